@@ -13,7 +13,11 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	$(XSCHEM) -o build/xschem --netlist_filename $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 
-.PHONY: test unit signoff sim trim clean
+CROSSINGS := ss_cold ff_hot_low ss_low_rc ff_high_rc
+BLOCK_BENCHES := lna_block lo_block mixer_block tia_block
+CROSSING_LOGS := $(foreach point,$(CROSSINGS),$(foreach bench,$(BLOCK_BENCHES),build/crossings/$(point)/$(bench).log))
+
+.PHONY: test unit signoff sim trim crossings clean
 test: unit netlist signoff
 
 unit:
@@ -29,6 +33,12 @@ sim: netlist
 trim: netlist
 	signoff sim signoff/frontend.toml trim --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) --out build/trim/$(CORNER)
 	cat build/trim/$(CORNER)/spec/trim/*/trim.record
+
+# Outside CI: every block bench at every crossing (make -j4 crossings), logs in build/crossings
+crossings: $(CROSSING_LOGS)
+
+build/crossings/%.log: $(NETLISTS)
+	tclsh tcl/crossings.tcl $(patsubst %/,%,$(dir $*)) $(notdir $*)
 
 clean:
 	rm -rf build
