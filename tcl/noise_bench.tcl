@@ -9,14 +9,18 @@ namespace eval noise::bench {
     variable pi 3.14159265358979
     # device groups by instance path, first match wins
     variable groups {
-        source  {^rsrc[pn]$}
-        choke   {^rchoke[pn]$}
-        lna     {\mxlna\M}
-        cmfb    {\mxcmfb\M}
-        bias    {\mxbias\M}
-        mixer   {\mxmixer\M}
-        tia     {\mxtia[iq]\M}
-        lo      {\mxlo\d+\M}
+        source      {^rsrc[pn]$}
+        choke       {^rchoke[pn]$}
+        lna_cg      {\mxlna\.xm1[pn]?$}
+        lna_cs      {\mxlna\.xm2[pn]?$}
+        lna_cascode {\mxlna\.xm4[pn]?$}
+        lna_load    {\mxlna\.x(m3|r3)[pn]?(\.\w+)?$}
+        lna         {\mxlna\M}
+        cmfb        {\mxcmfb\M}
+        bias        {\mxbias\M}
+        mixer       {\mxmixer\M}
+        tia         {\mxtia[iq]\M}
+        lo          {\mxlo\d+\M}
     }
 }
 

@@ -15,8 +15,17 @@ test densities-1 {device totals, squared, without their parts} {
 test groups-1 {device groups by path} {
     lassign [noise::bench::densities [file join $root tests cases noise_print.txt]] total devices
     set groups [noise::bench::by_group $devices]
-    lmap group {source lna mixer} {format %.3g [dict get $groups $group]}
+    lmap group {source lna_cg mixer} {format %.3g [dict get $groups $group]}
 } {8e-18 9e-18 1e-18}
+
+test groups-2 {the LNA split term by term} {
+    set devices {
+        xdut.xlna.xm1p 1 xdut.xlna.xm1n 2 xdut.xlna.xm2p 4 xdut.xlna.xm4n 8 xdut.xlna.xm3p 16
+        xdut.xlna.xr3n.rbody 32 xdut.xlna.xrgp.rbody 64 xdut.xlna.xm2p2 128 xdut.xcmfb.xm1p 256
+    }
+    set groups [noise::bench::by_group $devices]
+    lmap group {lna_cg lna_cs lna_cascode lna_load lna cmfb} {dict get $groups $group}
+} {3.0 4.0 8.0 48.0 192.0 256.0}
 
 set folder [makeDirectory noise_cases]
 proc write {path text} {
