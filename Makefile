@@ -1,9 +1,13 @@
 CORNER ?= tt
 VDD ?= 1.8
 TEMP ?= 27
+VIEW ?= extracted
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 LEAVES := bias lna lna_cmfb mixer lo_driver tia
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: netlist
 netlist: $(NETLISTS)
@@ -13,18 +17,34 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	$(XSCHEM) -o build/xschem --netlist_filename $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 
-.PHONY: test unit signoff sim trim clean
-test: unit netlist signoff
+.PHONY: test unit signoff sim trim core layout-png clean
+test: unit netlist core signoff
 
 unit:
 	tclsh tests/all.tcl
 
-signoff: netlist
+signoff: netlist core
+	signoff run signoff/core.toml -j $(or $(JOBS),8)
 	signoff run signoff/frontend.toml -j $(or $(JOBS),8)
 	@echo "== signoff/pending"; cat signoff/pending
 
-sim: netlist
-	signoff sim signoff/frontend.toml tones --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) --samples 0
+# DRAWN CORE
+# Magic draws the LNA and checks it, then the GDS is extracted finger by finger, the fingers are
+# merged, and signoff matches the merged netlist against the schematic.
+core: netlist
+	@mkdir -p build/layout
+	$(MAGIC) layout/core.tcl > build/layout/core.log 2>&1
+	@grep '^lna: ' build/layout/core.log
+	@grep -q '^lna: DRC errors 0$$' build/layout/core.log || { echo "core: Magic DRC errors, see build/layout/core.log"; exit 1; }
+	$(MAGIC) layout/extract.tcl > build/layout/extract.log 2>&1
+	tclsh layout/merge.tcl build/layout/lna_fingers.spice build/layout/lna_merged.spice
+	signoff extract signoff/core.toml lna
+
+layout-png: core
+	klayout -zz -r layout/png.py
+
+sim: netlist $(if $(filter extracted,$(VIEW)),core)
+	signoff sim signoff/frontend.toml tones --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) --samples 0 $(if $(filter schematic,$(VIEW)),--schematic)
 
 trim: netlist
 	signoff sim signoff/frontend.toml trim --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) --out build/trim/$(CORNER)

@@ -2,6 +2,14 @@ ariblockerfront tones: equal tones at LO+5 MHz and LO+100 MHz
 .include ../spice/frontend.spice
 .include board.spice
 
+* BLOCKS AROUND THE LNA
+* A configuration that lists a block drops its copy here, so these serve only where the LNA is judged alone.
+.include ../build/xschem/bias.spice
+.include ../build/xschem/lna_cmfb.spice
+.include ../build/xschem/mixer.spice
+.include ../build/xschem/lo_driver.spice
+.include ../build/xschem/tia.spice
+
 * FRONT END
 * Its loops are closed as in frontend, and the LNA output current is sensed into the mixer.
 xdut rfp rfn lo0 lo90 lo180 lo270 trim0 trim1 trim2 trim3 ibias bbip bbin bbqp bbqn vdd 0

@@ -1,0 +1,328 @@
+# PLACEMENT
+set out build/layout
+set row_top 0.0            ;# top of the device rings
+set footprint_gap 1.0      ;# between the stub zones of neighbouring devices
+set track_pitch 1.6
+set track_width 0.8
+set stub_width 0.6
+
+# C1 BANK AND FIXED C1
+# The integrator may resize these after a mixer change; the bank keeps the same unit scheme.
+set bank_unit 4.86         ;# side of one unit MIM square, about 51 fF
+set bank_units {1 2 4 8}   ;# units a side for bits 0 to 3
+set c1_side 10             ;# fixed C1, one square
+set c2_side 30
+set coupling_side 30
+set decap_side 30
+
+# NETS, ONE CHANNEL TRACK EACH
+set ports {rfp rfn outp outn trim0 trim1 trim2 trim3 vcg vcms nbias vdd vss}
+set inner {pload refsrc csbias cssrc vcasc casrc srcp srcn gcp gcn cdp cdn csp csn}
+foreach side {p n} {
+    foreach k {0 1 2 3} { lappend inner b${side}a$k b${side}b$k }
+}
+set nets [concat $ports $inner]
+set channel_bottom [expr {$row_top + 3.0}]
+set index 0
+foreach net $nets {
+    set track($net) [expr {$channel_bottom + $index * $track_pitch}]
+    set span($net) {}
+    incr index
+}
+set channel_top [expr {$channel_bottom + $index * $track_pitch + 2.0}]
+set cap_base [expr {$channel_top + 4.0}]
+
+# DRAWING PRIMITIVES
+proc grid {value} { return [format %.3f [expr {round($value * 200.0) / 200.0}]] }
+
+proc rect {layer x1 y1 x2 y2} {
+    set left [grid [expr {min($x1, $x2)}]]
+    set right [grid [expr {max($x1, $x2)}]]
+    set bottom [grid [expr {min($y1, $y2)}]]
+    set top [grid [expr {max($y1, $y2)}]]
+    box ${left}um ${bottom}um ${right}um ${top}um
+    paint $layer
+}
+
+# Place a kit device with its origin at (x, y) and return its ring half sizes.
+# The generator puts the lower left of FIXED_BBOX at the box, and a device's ring lies 0.085 um
+# outside it. A capacitor column's FIXED_BBOX covers one unit only.
+proc place {generator instance x y args} {
+    global made
+    # Each device is made far from the others, so that the new instance alone lies under the box.
+    # A repeated device is a new use of the cell made first, since a second gencell of the same
+    # parameters can lose its selection.
+    set stage -3000.0
+    box ${stage}um ${stage}um ${stage}um ${stage}um
+    set key [list $generator {*}$args]
+    if {[info exists made($key)]} {
+        getcell $made($key)
+        identify $instance
+    } else {
+        magic::gencell sky130::$generator $instance {*}$args
+    }
+    select cell $instance
+    set def [lindex [lindex [lindex [what -list] 2] 0] 1]
+    set made($key) $def
+    set fixed [cellname list property $def FIXED_BBOX]
+    shift [expr {$x - $stage + [lindex $fixed 0] * 0.005}] [expr {$y - $stage + [lindex $fixed 1] * 0.005}]
+    select clear
+    return [list [expr {[lindex $fixed 2] * 0.005 + 0.085}] [expr {[lindex $fixed 3] * 0.005 + 0.085}]]
+}
+
+proc shift {dx dy} {
+    if {$dx >= 0} { move e [grid $dx]um } else { move w [grid [expr {-$dx}]]um }
+    if {$dy >= 0} { move n [grid $dy]um } else { move s [grid [expr {-$dy}]]um }
+}
+
+# Place at the origin, learn the ring, then move the device so that its ring top meets the row top
+# and its stub zone starts at x.
+proc settle {generator instance x args} {
+    global row_top
+    set ring [place $generator $instance 0 0 {*}$args]
+    set cx [expr {$x + 1.0 + [lindex $ring 0]}]
+    set cy [expr {$row_top - [lindex $ring 1]}]
+    select cell $instance
+    shift $cx $cy
+    select clear
+    return [list $cx $cy {*}$ring]
+}
+
+# A cut with both of its metals 0.06 um beyond it, which covers the one-direction enclosures.
+# On finger stripes the metal grows only along the stripe, to keep the stripe spacing.
+array set below {via1 metal1 via2 metal2 via3 metal3}
+array set above {via1 metal2 via2 metal3 via3 metal4}
+proc via {type x1 y1 x2 y2 {side 0.06}} {
+    global below above
+    foreach layer [list $below($type) $above($type)] {
+        rect $layer [expr {$x1 - $side}] [expr {$y1 - 0.06}] [expr {$x2 + $side}] [expr {$y2 + 0.06}]
+    }
+    rect $type $x1 $y1 $x2 $y2
+}
+
+# met2 stub from a device up to its net's track
+proc drop {net x1 x2 y} {
+    global track track_width span
+    set t $track($net)
+    rect metal2 $x1 $y $x2 [expr {$t + $track_width / 2}]
+    via via2 [expr {$x1 + 0.06}] [expr {$t - $track_width / 2 + 0.06}] [expr {$x2 - 0.06}] [expr {$t + $track_width / 2 - 0.06}]
+    lappend span($net) $x1 $x2
+}
+
+# met4 stub from a capacitor down to its net's track
+proc rise {net x1 x2 y} {
+    global track track_width span
+    set t $track($net)
+    rect metal4 $x1 [expr {$t - $track_width / 2}] $x2 $y
+    via via3 [expr {$x1 + 0.06}] [expr {$t - $track_width / 2 + 0.06}] [expr {$x2 - 0.06}] [expr {$t + $track_width / 2 - 0.06}]
+    lappend span($net) $x1 $x2
+}
+
+# MOS DEVICE
+# Sources are strapped on met2 over the lower half of the fingers and leave to the left, drains over
+# the upper half and leave upwards, the gate contacts are tied on met1 at both ends and leave on the
+# right, and the ring leaves from its top side.
+proc mos {instance generator w l nf drain gate source body x} {
+    global row_top stub_width
+    set effective [expr {($nf > 1 && $l < 0.19) ? 0.19 : $l}]
+    set pitch [expr {$effective + 0.29}]
+    set half [expr {$nf * $pitch / 2.0}]
+    set p [string match *pfet* $generator]
+    lassign [settle $generator $instance $x w $w l $l nf $nf viagt 100] cx cy xr yr
+
+    set hw [expr {$w / 2.0}]
+    set drains {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        set xs [expr {$cx - $half + $i * $pitch}]
+        if {$i % 2 == 0} {
+            via via1 [expr {$xs - 0.13}] [expr {$cy - $hw + 0.08}] [expr {$xs + 0.13}] [expr {$cy - 0.21}] 0
+        } else {
+            via via1 [expr {$xs - 0.13}] [expr {$cy + 0.21}] [expr {$xs + 0.13}] [expr {$cy + $hw - 0.08}] 0
+            lappend drains $xs
+        }
+    }
+
+    # source strap and stub
+    set last_source [expr {$cx - $half + 2 * ($nf / 2) * $pitch}]
+    rect metal2 [expr {$cx - $xr - 1.0}] [expr {$cy - $hw + 0.02}] [expr {$last_source + 0.19}] [expr {$cy - 0.15}]
+    drop $source [expr {$cx - $xr - 1.0}] [expr {$cx - $xr - 1.0 + $stub_width}] [expr {$cy - $hw + 0.02}]
+
+    # drain strap and stub, at the drain finger nearest the centre
+    rect metal2 [expr {[lindex $drains 0] - 0.19}] [expr {$cy + 0.15}] [expr {[lindex $drains end] + 0.19}] [expr {$cy + $hw - 0.02}]
+    set middle [lindex $drains [expr {[llength $drains] / 2}]]
+    drop $drain [expr {$middle - 0.06}] [expr {$middle - 0.06 + $stub_width}] [expr {$cy + 0.15}]
+
+    # gate bars, tie and stub
+    set gx1 [expr {$cx - $half}]
+    set gx2 [expr {$cx + $xr + 1.0}]
+    rect metal1 $gx1 [expr {$cy + $hw + 0.16}] $gx2 [expr {$cy + $hw + 0.435}]
+    rect metal1 $gx1 [expr {$cy - $hw - 0.435}] $gx2 [expr {$cy - $hw - 0.16}]
+    rect metal1 [expr {$gx2 - $stub_width}] [expr {$cy - $hw - 0.435}] $gx2 [expr {$cy + $hw + 0.8}]
+    via via1 [expr {$gx2 - $stub_width + 0.06}] [expr {$cy + $hw + 0.3}] [expr {$gx2 - 0.06}] [expr {$cy + $hw + 0.74}]
+    drop $gate [expr {$gx2 - $stub_width}] $gx2 [expr {$cy + $hw + 0.24}]
+
+    # body, from the ring's top side
+    set ym [expr {$cy + $hw + ($p ? 0.83 : 0.785)}]
+    set bx [expr {$cx - $xr + 0.15}]
+    via via1 $bx [expr {$ym - 0.13}] [expr {$bx + $stub_width}] [expr {$ym + 0.13}]
+    drop $body [expr {$bx - 0.06}] [expr {$bx + $stub_width + 0.06}] [expr {$ym - 0.19}]
+
+    return [expr {$cx + $xr + 1.0}]
+}
+
+# POLY RESISTOR
+# The top terminal leaves upwards; the bottom one turns right and runs up beside the ring.
+proc resistor {instance generator w l top bottom x} {
+    global row_top stub_width
+    lassign [settle $generator $instance $x w $w l $l] cx cy xr yr
+    set hl [expr {$l / 2.0}]
+
+    via via1 [expr {$cx - 0.13}] [expr {$cy + $hl + 0.6}] [expr {$cx + 0.13}] [expr {$cy + $hl + 1.4}]
+    drop $top [expr {$cx - $stub_width / 2}] [expr {$cx + $stub_width / 2}] [expr {$cy + $hl + 0.54}]
+
+    via via1 [expr {$cx - 0.13}] [expr {$cy - $hl - 1.4}] [expr {$cx + 0.13}] [expr {$cy - $hl - 0.6}]
+    rect metal2 [expr {$cx - 0.19}] [expr {$cy - $hl - 1.46}] [expr {$cx + $xr + 1.0}] [expr {$cy - $hl - 0.54}]
+    drop $bottom [expr {$cx + $xr + 1.0 - $stub_width}] [expr {$cx + $xr + 1.0}] [expr {$cy - $hl - 1.46}]
+
+    return [expr {$cx + $xr + 1.0}]
+}
+
+# MIM CAPACITOR COLUMN
+# units stacked upwards from the cap base, so the generator ties their top plates and bottom plates
+# with met4 straps; both straps leave downwards to the channel on met4.
+proc capacitor {instance side units top bottom x} {
+    global cap_base
+    set pitch [expr {$side + 1.6}]
+    set ox [expr {$x + $side / 2.0 + 0.93}]
+    set oy [expr {$cap_base + ($units - 1) * $pitch / 2.0 + $side / 2.0 + 0.2}]
+    place sky130_fd_pr__cap_mim_m3_1 $instance $ox $oy w $side l $side nx 1 ny $units
+    if {$units > 1} {
+        set top_end [expr {$cap_base - 0.5}]
+        set bottom_end $top_end
+    } else {
+        set top_end [expr {$cap_base + 0.9}]
+        set bottom_end [expr {$cap_base + 0.3}]
+    }
+    rise $top [expr {$ox - 0.99}] [expr {$ox - 0.47}] $top_end
+    rise $bottom [expr {$ox + $side / 2.0 + 0.45}] [expr {$ox + $side / 2.0 + 0.9}] $bottom_end
+    return [expr {$ox + $side / 2.0 + 0.93 + 2.0}]
+}
+
+# CELL
+file mkdir $out
+cd $out
+foreach old [glob -nocomplain *.mag *.ext] { file delete $old }
+load lna -silent
+snap internal
+drc off
+set nfet sky130_fd_pr__nfet_01v8
+set pfet sky130_fd_pr__pfet_01v8_lvt
+
+# DEVICE ROW
+set x 0.0
+proc advance {value} { global footprint_gap; return [expr {$value + $footprint_gap}] }
+
+# bias references
+set x [advance [mos MB1 $nfet 7 1 1 pload nbias vss vss $x]]
+set x [advance [mos MB4 $nfet 6.25 0.25 1 csbias csbias vss vss $x]]
+set x [advance [mos MB6 $nfet 2.5 1 1 vcasc vcasc vss vss $x]]
+set x [advance [mos MB2 $pfet 5 0.5 1 pload pload refsrc vdd $x]]
+set x [advance [mos MB3 $pfet 10 1 1 csbias pload cssrc vdd $x]]
+set x [advance [mos MB5 $pfet 10 1 1 vcasc pload casrc vdd $x]]
+foreach {name net} {RB2 refsrc RB3 cssrc RB5 casrc} {
+    set x [advance [resistor $name sky130_fd_pr__res_high_po_1p41 1.41 12.58 $net vdd $x]]
+}
+
+# P side load, its source resistors and the CS cascode
+set x [advance [mos M3P $pfet 10 0.5 40 outp pload srcp vdd $x]]
+foreach i {0 1 2 3} {
+    set x [advance [resistor R3P_$i sky130_fd_pr__res_high_po_5p73 5.73 1.5 srcp vdd $x]]
+}
+set x [advance [mos M4P $nfet 5 0.15 10 outp vcasc cdp vss $x]]
+
+# CG pair, ABBA with dummies
+set x [advance [mos DCG0 $nfet 5 0.25 2 vss vss vss vss $x]]
+set x [advance [mos M1P_0 $nfet 5 0.25 25 outp gcp rfp vss $x]]
+set x [advance [mos M1N_0 $nfet 5 0.25 25 outn gcn rfn vss $x]]
+set x [advance [mos M1N_1 $nfet 5 0.25 25 outn gcn rfn vss $x]]
+set x [advance [mos M1P_1 $nfet 5 0.25 25 outp gcp rfp vss $x]]
+set x [advance [mos DCG1 $nfet 5 0.25 2 vss vss vss vss $x]]
+
+# CS pair, ABBA with dummies
+set x [advance [mos DCS0 $nfet 5 0.25 2 vss vss vss vss $x]]
+set x [advance [mos M2P_0 $nfet 5 0.25 10 cdp csp vss vss $x]]
+set x [advance [mos M2N_0 $nfet 5 0.25 10 cdn csn vss vss $x]]
+set x [advance [mos M2N_1 $nfet 5 0.25 10 cdn csn vss vss $x]]
+set x [advance [mos M2P_1 $nfet 5 0.25 10 cdp csp vss vss $x]]
+set x [advance [mos DCS1 $nfet 5 0.25 2 vss vss vss vss $x]]
+
+# N side
+set x [advance [mos M4N $nfet 5 0.15 10 outn vcasc cdn vss $x]]
+set x [advance [mos M3N $pfet 10 0.5 40 outn pload srcn vdd $x]]
+foreach i {0 1 2 3} {
+    set x [advance [resistor R3N_$i sky130_fd_pr__res_high_po_5p73 5.73 1.5 srcn vdd $x]]
+}
+
+# gate feeds and common-mode sense
+foreach {name top bottom} {RGP gcp vcg RGN gcn vcg RCP csp csbias RCN csn csbias RSP vcms outp RSN vcms outn} {
+    set x [advance [resistor $name sky130_fd_pr__res_high_po_0p35 0.35 50.4 $top $bottom $x]]
+}
+
+# bank switches and inner-node resistors
+foreach side {p n} {
+    foreach k {0 1 2 3} w {3 6 12 12.5} nf {1 1 1 2} {
+        set x [advance [mos MS$k$side $nfet $w 0.15 $nf b${side}a$k trim$k b${side}b$k vss $x]]
+        set x [advance [resistor RA$k$side sky130_fd_pr__res_high_po_0p35 0.35 101.8 b${side}a$k vss $x]]
+        set x [advance [resistor RB$k$side sky130_fd_pr__res_high_po_0p35 0.35 101.8 b${side}b$k vss $x]]
+    }
+}
+
+# CAPACITOR ROW
+set x 0.0
+set x [capacitor CD1 $decap_side 2 pload vdd $x]
+set x [capacitor CD2 $decap_side 1 csbias vss $x]
+set x [capacitor CD3 $decap_side 1 vcasc vss $x]
+set x [capacitor C2P $c2_side 1 gcp vss $x]
+set x [capacitor C1P $c1_side 1 outp gcp $x]
+set x [capacitor CCP $coupling_side 1 rfn csp $x]
+foreach side {p n} output {outp outn} gate {gcp gcn} {
+    foreach k {0 1 2 3} units $bank_units {
+        set x [capacitor CA$k$side $bank_unit $units $output b${side}a$k $x]
+        set x [capacitor CB$k$side $bank_unit $units $gate b${side}b$k $x]
+    }
+}
+set x [capacitor C2N $c2_side 1 gcn vss $x]
+set x [capacitor C1N $c1_side 1 outn gcn $x]
+set x [capacitor CCN $coupling_side 1 rfp csn $x]
+
+# CHANNEL TRACKS AND PORT LABELS
+foreach net $nets {
+    set t $track($net)
+    set xs [lsort -real $span($net)]
+    if {[llength $xs] == 0} { error "net $net has no connection" }
+    rect metal3 [lindex $xs 0] [expr {$t - $track_width / 2}] [lindex $xs end] [expr {$t + $track_width / 2}]
+}
+set order 1
+foreach net $nets {
+    set t $track($net)
+    set x0 [lindex [lsort -real $span($net)] 0]
+    box [grid $x0]um [grid [expr {$t - 0.3}]]um [grid [expr {$x0 + 0.6}]]um [grid [expr {$t + 0.3}]]um
+    label $net c metal3
+    if {$net in $ports} {
+        port make $order
+        incr order
+    }
+}
+
+# OUTPUTS AND DRC
+# The GDS is written before the check, since the full DRC style changes the CIF output style.
+select top cell
+writeall force
+gds write lna.gds
+drc on
+drc style drc(full)
+drc check
+drc catchup
+puts "lna: DRC errors [drc list count total]"
+foreach {why boxes} [drc listall why] { puts "lna: [llength $boxes] x $why" }
+quit -noprompt
