@@ -1,13 +1,7 @@
 * ESTIMATED WIRE LOADS
 * One capacitor a net, about 0.1 fF/um of met2/met3 over substrate. These go inside frontend.
 
-* RF input, pad to the CG sources and the CS coupling caps (about 150 um each)
-cwire_rfp rfp vss 15f
-cwire_rfn rfn vss 15f
-
-* LNA outputs to the C_AC plates and the C1 bank (about 200 um each)
-cwire_outp outp vss 20f
-cwire_outn outn vss 20f
+* rfp, rfn, outp and outn carry no estimate, since the extracted LNA holds their wiring.
 
 * switch gates, driver to two switches (about 100 um each)
 cwire_g0 g0 vss 10f

@@ -21,13 +21,13 @@ Input-Impedance Matching for Blocker Resilient Receivers" (Sections 4 to 7).
 
 | Cell | Kind | Contents |
 |---|---|---|
-| `lna` | xschem | CG pair (nfet_01v8 W=250 L=0.25, 5.9 mA), cascoded CS pair, lvt PMOS loads (W=400 L=0.5) with 39 ohm source resistors, C2 1.8 pF, C1 fixed 0.2 pF and 4-bit bank (25 to 200 fF bits, switches between series MIM pairs), CM sense |
+| `lna` | xschem, drawn in Magic | CG pair (nfet_01v8 W=250 L=0.25, 5.9 mA), cascoded CS pair, lvt PMOS loads (W=400 L=0.5) with 39 ohm source resistors, C2 1.8 pF, C1 fixed 0.2 pF and 4-bit bank (25 to 200 fF bits, switches between series MIM pairs), CM sense |
 | `lna_cmfb` | xschem | lvt NMOS error amplifier from the output common mode to the CG gate bias |
 | `bias` | xschem | 50 uA NMOS diode at `ibias`, PMOS diode, vmid = vdd/2 and vcmbb = 0.28 vdd from one res_high_po divider |
 | `lo_driver` | xschem | four skewed inverters from one LO phase to two switch gates |
 | `mixer` | xschem | C_AC 40 pF a side, eight nfet_01v8_lvt switches (10 ohm), C_NP 33 pF per pair, second pole 43 ohm and 11 pF differential, R_C 3.5 kohm with a 3.6 pF lead across each |
 | `tia` | xschem | two-stage fully differential op-amp with an lvt PMOS pair (7.7 mS a side), a flat open-loop gain (29.7 dB at 5 MHz at tt, 26.2 to 31.3 dB over the corners) and no Miller capacitor, its own CMFB and start-up sinks, R_F 16.7 kohm, C_F 35 fF |
-| `frontend` | SPICE | `spice/frontend.spice`, with estimated wire loads in `spice/wires.spice` |
+| `frontend` | SPICE | `spice/frontend.spice`, with estimated wire loads in `spice/wires.spice` outside the drawn LNA |
 
 | Port | Direction | Function |
 |---|---|---|
@@ -79,10 +79,12 @@ notes in `doc/notes.rst` give the causes, and `doc/design_review.rst` the review
 
 | Command | What it does |
 |---|---|
-| `make test` | unit tests of the measurement code, netlists, then `signoff run` on every configuration; this is what CI runs |
+| `make test` | unit tests of the measurement code, netlists, the drawn core, then `signoff run` on every configuration; this is what CI runs |
 | `make unit` | the tcltest files in `tests/` |
 | `make netlist` | xschem netlists of the leaf cells into `build/xschem` |
-| `make sim CORNER=ss VDD=1.62 TEMP=-20` | the whole front end in ngspice (tones bench) at any corner, supply and temperature |
+| `make core` | draws the LNA in Magic (`layout/core.tcl`), checks Magic's DRC, extracts the GDS, merges the fingers and runs LVS through `signoff extract` |
+| `make sim CORNER=ss VDD=1.62 TEMP=-20 VIEW=extracted` | the whole front end in ngspice (tones bench) at any corner, supply and temperature, with the extracted LNA or (`VIEW=schematic`) every block as a schematic |
+| `make layout-png` | `doc/lna_layout.png`, the metal and MIM layers of the drawn LNA |
 | `make trim CORNER=ss` | the production trim procedure, keeping its record in `build/trim/CORNER` |
 
 The trim procedure (`tcl/trim.tcl`) is written as a tester would run it. A four-step binary search on
@@ -99,7 +101,9 @@ and prints no code when any run fails.
 | xschem | netlists of the leaf cells, with the kit's xschemrc |
 | Tcl 8.6 with tcltest | benches' measurement code, trim and noise procedures, unit tests |
 | SKY130 (sky130A under `PDK_ROOT`) | device models and xschem symbols |
-| Magic and netgen | the drawn core, through `signoff` (not built yet) |
+| Magic | the drawn core from the kit's device generators, its DRC and extraction |
+| netgen | LVS of the drawn core, through `signoff` |
+| KLayout | the layout picture, and the kit's DRC deck through `signoff` |
 | Icarus Verilog | the baseband model (not built yet) |
 
 ## Run times
