@@ -93,6 +93,97 @@ Board
   brings the imaginary part within 12 ohm over the codes. The S11 rows are met at every corner since
   (signoff run).
 
+Layout
+------
+
+The LNA core is drawn by ``layout/core.tcl`` in Magic from the kit's device generators, and ``make
+core`` checks it with Magic's full DRC, extracts the GDS one finger at a time, merges the fingers
+(``layout/merge.tcl``) and matches the result against the schematic with ``signoff extract``.
+``doc/lna_layout.png`` shows the metal and MIM layers.
+
+We kept the floorplan plain. Every transistor and resistor stands in one row with the tops of their
+rings on one line, the MIM capacitors stand in a second row of columns, and between the two rows runs a
+channel with one met3 track a net (43 tracks at a 1.6 um pitch). Each transistor has its sources strapped
+on met2 over the lower half of its fingers and its drains over the upper half, its gate contacts tied on
+met1 at both ends, and every terminal, the ring included, rises on met2 to its own track. Each
+capacitor column is a stack of units whose top and bottom plates the generator joins with met4 straps,
+and both straps come down on met4 to their tracks. The cell is about 122,000 um2.
+
+- Matching: the CG pair (M1P, M1N) and the CS pair (M2P, M2N) are each drawn as four units in an ABBA
+  row with a two-finger dummy at each end (25 fingers a unit for the CG, 10 for the CS). The dummies
+  have gate, source, drain and ring on vss, and LVS drops them. The loads, cascodes and bias devices
+  are single devices.
+- C1 bank: unit MIM squares of 4.86 um (about 51 fF by the generator's 2 fF/um2 and 0.19 fF/um).
+  Bit k is a column of 2^k units on each side of its switch, which gives 25.5, 50.9, 101.9 and
+  203.7 fF bits against 25.9, 50.5, 100.7 and 201.3 fF before. The unit size, the unit counts and the
+  fixed C1 are variables at the top of the script. The schematic's bank caps are now MF units of the
+  same square. The LNA block bench at tt did not move beyond the fourth digit (UGF 13.79 to 13.78 MHz,
+  phase margin 68.83 to 68.85 degrees, noise figure 6.2514 to 6.2513 dB, currents and gm unchanged).
+- Extraction: Magic's netlist keeps every finger (264 transistors against 22 in the schematic).
+  ``layout/merge.tcl`` joins parallel fingers into one device with M fingers, with the junction areas
+  and perimeters summed by net and shared out again, since Magic's own merge keeps the areas of a single
+  finger or of a whole net. The merged netlist (23 transistors, 70 MIM units, 33 resistors, 391 wiring
+  capacitors) is the cell's ``extracted`` netlist in ``signoff/core.toml`` and
+  ``signoff/frontend.toml``. signoff checks that it matches the schematic and holds Magic's capacitance
+  (2.9 pF of wiring in all). Junction areas stay right by net, but on a net shared by several devices
+  of one type Magic gives all of the area to one of them.
+- The estimated wire loads of rfp, rfn, outp and outn were taken out of ``spice/wires.spice``. The
+  extraction puts about 290 fF on each LNA output, 150 to 170 fF on each input and 240 fF on each CG
+  gate (plates, tracks and their coupling).
+
+``signoff run signoff/core.toml`` (one row, the gain at 0.85 GHz on the extracted LNA, other blocks as
+schematics) ends in SIGNOFF PASS, with zero DRC errors in the kit's deck and Magic's, and an LVS
+match.
+
+==========  ============  ==============  ===============
+corner      gain (dB)     rejection (dB)  Re(Zin) (ohm)
+==========  ============  ==============  ===============
+tt          33.84         13.17           35.99
+ss          34.44         11.33           34.75
+ff          31.79
+==========  ============  ==============  ===============
+
+Rejection and Re(Zin) at code 8 come from single ``signoff sim signoff/frontend.toml tones --at
+flo=0.85e9`` runs. On the schematic the same runs read 34.15 dB, 13.37 dB and 37.69 ohm at tt and
+34.67 dB, 11.32 dB and 37.13 ohm at ss. The extracted output capacitance lowers Z_L at LO+5 MHz from
+125.7 to 116.7 ohm at tt and moves Re(Zin) about 2 ohm further below 50 ohm, which the trim range
+(see Trim range) can least afford.
+
+CPU time of one 500 ns tones run at 0.85 GHz (``signoff sim signoff/frontend.toml tones --samples 0``
+under ``/usr/bin/time``, user seconds, signoff's own work included):
+
+==========  =========  =========
+corner      schematic  extracted
+==========  =========  =========
+tt          103 s      132 s
+ss          88 s       115 s
+==========  =========  =========
+
+The whole ``signoff run signoff/core.toml`` took 281 s of wall time and 438 CPU-s with two jobs, the
+planted fault included.
+
+The planted fault ``tests/faults/cs_gates_swapped.patch`` swaps the gate tracks of the two inner units
+of the CS pair's ABBA row, so half of each CS device is driven from the wrong input. LVS catches it.
+
+Failures met while drawing:
+
+- A second ``magic::gencell`` with the same parameters sometimes lost its selection and stopped the
+  script. A repeated device is now a new use of the cell made first.
+- The script loaded the previous run's ``lna.mag`` and drew over it. It now deletes the old cells in
+  ``build/layout`` first.
+- Magic wants the metals 0.03 to 0.045 um beyond a via in one direction. Every via is drawn with both
+  metals 0.06 um beyond it, except on finger stripes, where the metal grows only along the stripe,
+  because widening it brings stripes at a 0.44 um pitch within 0.14 um.
+- A met2 strap over 10 um fingers is wider than 3 um and needs 0.28 um to other met2. The source and
+  drain straps are now 0.3 um apart.
+- A met3 bar that joined the bottom plates of a row of units counted as unrelated metal3 within 1.34
+  um of the MIM layer. The units are now stacked in columns, so that the generator's own straps join
+  them.
+- LVS first found res_generic_po where the schematic has res_high_po. The GDS had no RPM layer, since it
+  was written after the full DRC style had been loaded, which changes Magic's output style. The GDS is
+  now written first. Magic does not extract these resistors from its own cells either, so the
+  extraction reads the GDS.
+
 Runs outside CI
 ---------------
 

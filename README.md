@@ -75,6 +75,21 @@ that run is SIGNOFF OPEN: every failure is on the pending list, and nothing is s
 `signoff/pending` lists every row that is missed or not built yet, with its figure and reason. The design
 notes in `doc/notes.rst` give the causes, and `doc/design_review.rst` the review findings.
 
+## Drawn core
+
+The LNA and its C1 bank are drawn by `layout/core.tcl` in Magic, with the CG and CS pairs as ABBA rows
+between dummies and the bank as columns of 4.86 um MIM units (`doc/lna_layout.png`). Every bench of
+`signoff/frontend.toml` simulates its extraction with merged fingers (`make core`). The table above
+predates the drawn core. `signoff run signoff/core.toml` ends in SIGNOFF PASS: zero DRC errors in the
+kit's KLayout deck and in Magic's full rules, an LVS match, and the gain row met on the extracted LNA.
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| gain at 0.85 GHz, extracted LNA | >= 12 dB | 33.8 dB | 34.4 dB | 31.8 dB |
+
+Its planted fault (`tests/faults/cs_gates_swapped.patch`) is caught by LVS. `doc/notes.rst` (Layout)
+gives the floorplan, the extraction and the figures beside the schematic's.
+
 ## Use
 
 | Command | What it does |
@@ -109,5 +124,8 @@ and prints no code when any run fails.
 ## Run times
 
 One whole-front-end transient of 500 ns (tones bench at 0.7 GHz) takes 125 CPU-s at tt and 123 CPU-s at
-ss with the stock ngspice 45 that CI runs, measured with `/usr/bin/time` on the decks of the CI run. That
+ss with the stock ngspice 45 that CI runs, measured with `/usr/bin/time` on the decks of the CI run.
+With the extracted LNA, one `signoff sim signoff/frontend.toml tones --at flo=0.85e9 --samples 0` takes
+132 CPU-s at tt and 115 CPU-s at ss, against 103 and 88 CPU-s with `--schematic` (signoff's own work
+included). `signoff run signoff/core.toml` takes 4.7 minutes of wall time with two jobs. That
 run of `.ci/run` took 18.8 minutes of wall time and 130 CPU-min on 8 cores.
