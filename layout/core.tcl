@@ -7,7 +7,8 @@ set track_width 0.8
 set stub_width 0.6
 
 # C1 BANK AND FIXED C1
-# The integrator may resize these after a mixer change; the bank keeps the same unit scheme.
+# These may change with the mixer. The schematic's bank caps are MF units of the same square,
+# so both change together.
 set bank_unit 4.86         ;# side of one unit MIM square, about 51 fF
 set bank_units {1 2 4 8}   ;# units a side for bits 0 to 3
 set c1_side 10             ;# fixed C1, one square
@@ -101,7 +102,7 @@ proc via {type x1 y1 x2 y2 {side 0.06}} {
 }
 
 # met2 stub from a device up to its net's track
-proc drop {net x1 x2 y} {
+proc stub_up {net x1 x2 y} {
     global track track_width span
     set t $track($net)
     rect metal2 $x1 $y $x2 [expr {$t + $track_width / 2}]
@@ -110,7 +111,7 @@ proc drop {net x1 x2 y} {
 }
 
 # met4 stub from a capacitor down to its net's track
-proc rise {net x1 x2 y} {
+proc stub_down {net x1 x2 y} {
     global track track_width span
     set t $track($net)
     rect metal4 $x1 [expr {$t - $track_width / 2}] $x2 $y
@@ -145,12 +146,12 @@ proc mos {instance generator w l nf drain gate source body x} {
     # source strap and stub
     set last_source [expr {$cx - $half + 2 * ($nf / 2) * $pitch}]
     rect metal2 [expr {$cx - $xr - 1.0}] [expr {$cy - $hw + 0.02}] [expr {$last_source + 0.19}] [expr {$cy - 0.15}]
-    drop $source [expr {$cx - $xr - 1.0}] [expr {$cx - $xr - 1.0 + $stub_width}] [expr {$cy - $hw + 0.02}]
+    stub_up $source [expr {$cx - $xr - 1.0}] [expr {$cx - $xr - 1.0 + $stub_width}] [expr {$cy - $hw + 0.02}]
 
     # drain strap and stub, at the drain finger nearest the centre
     rect metal2 [expr {[lindex $drains 0] - 0.19}] [expr {$cy + 0.15}] [expr {[lindex $drains end] + 0.19}] [expr {$cy + $hw - 0.02}]
     set middle [lindex $drains [expr {[llength $drains] / 2}]]
-    drop $drain [expr {$middle - 0.06}] [expr {$middle - 0.06 + $stub_width}] [expr {$cy + 0.15}]
+    stub_up $drain [expr {$middle - 0.06}] [expr {$middle - 0.06 + $stub_width}] [expr {$cy + 0.15}]
 
     # gate bars, tie and stub
     set gx1 [expr {$cx - $half}]
@@ -159,13 +160,13 @@ proc mos {instance generator w l nf drain gate source body x} {
     rect metal1 $gx1 [expr {$cy - $hw - 0.435}] $gx2 [expr {$cy - $hw - 0.16}]
     rect metal1 [expr {$gx2 - $stub_width}] [expr {$cy - $hw - 0.435}] $gx2 [expr {$cy + $hw + 0.8}]
     via via1 [expr {$gx2 - $stub_width + 0.06}] [expr {$cy + $hw + 0.3}] [expr {$gx2 - 0.06}] [expr {$cy + $hw + 0.74}]
-    drop $gate [expr {$gx2 - $stub_width}] $gx2 [expr {$cy + $hw + 0.24}]
+    stub_up $gate [expr {$gx2 - $stub_width}] $gx2 [expr {$cy + $hw + 0.24}]
 
     # body, from the ring's top side
     set ym [expr {$cy + $hw + ($p ? 0.83 : 0.785)}]
     set bx [expr {$cx - $xr + 0.15}]
     via via1 $bx [expr {$ym - 0.13}] [expr {$bx + $stub_width}] [expr {$ym + 0.13}]
-    drop $body [expr {$bx - 0.06}] [expr {$bx + $stub_width + 0.06}] [expr {$ym - 0.19}]
+    stub_up $body [expr {$bx - 0.06}] [expr {$bx + $stub_width + 0.06}] [expr {$ym - 0.19}]
 
     return [expr {$cx + $xr + 1.0}]
 }
@@ -178,11 +179,11 @@ proc resistor {instance generator w l top bottom x} {
     set hl [expr {$l / 2.0}]
 
     via via1 [expr {$cx - 0.13}] [expr {$cy + $hl + 0.6}] [expr {$cx + 0.13}] [expr {$cy + $hl + 1.4}]
-    drop $top [expr {$cx - $stub_width / 2}] [expr {$cx + $stub_width / 2}] [expr {$cy + $hl + 0.54}]
+    stub_up $top [expr {$cx - $stub_width / 2}] [expr {$cx + $stub_width / 2}] [expr {$cy + $hl + 0.54}]
 
     via via1 [expr {$cx - 0.13}] [expr {$cy - $hl - 1.4}] [expr {$cx + 0.13}] [expr {$cy - $hl - 0.6}]
     rect metal2 [expr {$cx - 0.19}] [expr {$cy - $hl - 1.46}] [expr {$cx + $xr + 1.0}] [expr {$cy - $hl - 0.54}]
-    drop $bottom [expr {$cx + $xr + 1.0 - $stub_width}] [expr {$cx + $xr + 1.0}] [expr {$cy - $hl - 1.46}]
+    stub_up $bottom [expr {$cx + $xr + 1.0 - $stub_width}] [expr {$cx + $xr + 1.0}] [expr {$cy - $hl - 1.46}]
 
     return [expr {$cx + $xr + 1.0}]
 }
@@ -203,8 +204,8 @@ proc capacitor {instance side units top bottom x} {
         set top_end [expr {$cap_base + 0.9}]
         set bottom_end [expr {$cap_base + 0.3}]
     }
-    rise $top [expr {$ox - 0.99}] [expr {$ox - 0.47}] $top_end
-    rise $bottom [expr {$ox + $side / 2.0 + 0.45}] [expr {$ox + $side / 2.0 + 0.9}] $bottom_end
+    stub_down $top [expr {$ox - 0.99}] [expr {$ox - 0.47}] $top_end
+    stub_down $bottom [expr {$ox + $side / 2.0 + 0.45}] [expr {$ox + $side / 2.0 + 0.9}] $bottom_end
     return [expr {$ox + $side / 2.0 + 0.93 + 2.0}]
 }
 
