@@ -149,15 +149,17 @@ flo=0.85e9`` runs. On the schematic the same runs read 34.15 dB, 13.37 dB and 37
 125.7 to 116.7 ohm at tt and moves Re(Zin) about 2 ohm further below 50 ohm, which the trim range
 (see Trim range) can least afford.
 
-CPU time of one 500 ns tones run at 0.85 GHz (``signoff sim signoff/frontend.toml tones --samples 0``
-under ``/usr/bin/time``, user seconds, signoff's own work included):
+CPU time of one 500 ns tones run at 0.85 GHz, in user seconds under ``/usr/bin/time``. The first pair
+is the whole ``signoff sim signoff/frontend.toml tones --samples 0`` (with ``--schematic`` for the
+schematic), the second is ngspice alone on the deck that it left. The extracted LNA costs about 12 %
+in ngspice, and signoff adds about 25 s a run to read the extraction and compare it with Magic's.
 
-==========  =========  =========
-corner      schematic  extracted
-==========  =========  =========
-tt          103 s      132 s
-ss          88 s       115 s
-==========  =========  =========
+==========  =================  =================  ==================  ==================
+corner      signoff schematic  signoff extracted  ngspice schematic   ngspice extracted
+==========  =================  =================  ==================  ==================
+tt          103 s              132 s              90 s                101 s
+ss          88 s               115 s              81 s                91 s
+==========  =================  =================  ==================  ==================
 
 The whole ``signoff run signoff/core.toml`` took 281 s of wall time and 438 CPU-s with two jobs, the
 planted fault included.
