@@ -120,8 +120,8 @@ proc stub_down {net x1 x2 y} {
 }
 
 # MOS DEVICE
-# Sources are strapped on met2 over the lower half of the fingers and leave to the left, drains over
-# the upper half and leave upwards, the gate contacts are tied on met1 at both ends and leave on the
+# Sources are strapped on met2 over the lower ends of the fingers and leave to the left, drains over
+# the upper ends and leave upwards, the gate contacts are tied on met1 at both ends and leave on the
 # right, and the ring leaves from its top side.
 proc mos {instance generator w l nf drain gate source body x} {
     global row_top stub_width
@@ -131,27 +131,30 @@ proc mos {instance generator w l nf drain gate source body x} {
     set p [string match *pfet* $generator]
     lassign [settle $generator $instance $x w $w l $l nf $nf viagt 100] cx cy xr yr
 
+    # Each strap covers only the end of the fingers, which keeps its overlap with the other
+    # terminal's fingers (drain to source capacitance) small.
     set hw [expr {$w / 2.0}]
+    set strap 1.0
     set drains {}
     for {set i 0} {$i <= $nf} {incr i} {
         set xs [expr {$cx - $half + $i * $pitch}]
         if {$i % 2 == 0} {
-            via via1 [expr {$xs - 0.13}] [expr {$cy - $hw + 0.08}] [expr {$xs + 0.13}] [expr {$cy - 0.21}] 0
+            via via1 [expr {$xs - 0.13}] [expr {$cy - $hw + 0.08}] [expr {$xs + 0.13}] [expr {$cy - $hw + $strap - 0.06}] 0
         } else {
-            via via1 [expr {$xs - 0.13}] [expr {$cy + 0.21}] [expr {$xs + 0.13}] [expr {$cy + $hw - 0.08}] 0
+            via via1 [expr {$xs - 0.13}] [expr {$cy + $hw - $strap + 0.06}] [expr {$xs + 0.13}] [expr {$cy + $hw - 0.08}] 0
             lappend drains $xs
         }
     }
 
     # source strap and stub
     set last_source [expr {$cx - $half + 2 * ($nf / 2) * $pitch}]
-    rect metal2 [expr {$cx - $xr - 1.0}] [expr {$cy - $hw + 0.02}] [expr {$last_source + 0.19}] [expr {$cy - 0.15}]
+    rect metal2 [expr {$cx - $xr - 1.0}] [expr {$cy - $hw + 0.02}] [expr {$last_source + 0.19}] [expr {$cy - $hw + $strap}]
     stub_up $source [expr {$cx - $xr - 1.0}] [expr {$cx - $xr - 1.0 + $stub_width}] [expr {$cy - $hw + 0.02}]
 
     # drain strap and stub, at the drain finger nearest the centre
-    rect metal2 [expr {[lindex $drains 0] - 0.19}] [expr {$cy + 0.15}] [expr {[lindex $drains end] + 0.19}] [expr {$cy + $hw - 0.02}]
+    rect metal2 [expr {[lindex $drains 0] - 0.19}] [expr {$cy + $hw - $strap}] [expr {[lindex $drains end] + 0.19}] [expr {$cy + $hw - 0.02}]
     set middle [lindex $drains [expr {[llength $drains] / 2}]]
-    stub_up $drain [expr {$middle - 0.06}] [expr {$middle - 0.06 + $stub_width}] [expr {$cy + 0.15}]
+    stub_up $drain [expr {$middle - 0.06}] [expr {$middle - 0.06 + $stub_width}] [expr {$cy + $hw - $strap}]
 
     # gate bars, tie and stub
     set gx1 [expr {$cx - $half}]
