@@ -104,8 +104,8 @@ core`` checks it with Magic's full DRC, extracts the GDS one finger at a time, m
 We kept the floorplan plain. Every transistor and resistor stands in one row with the tops of their
 rings on one line, the MIM capacitors stand in a second row of columns, and between the two rows runs a
 channel with one met3 track a net (43 tracks at a 1.6 um pitch). Each transistor has its sources strapped
-on met2 over the lower half of its fingers and its drains over the upper half, its gate contacts tied on
-met1 at both ends, and every terminal, the ring included, rises on met2 to its own track. Each
+on met2 over the lower ends of its fingers and its drains over the upper ends, its gate contacts tied
+on met1 at both ends, and every terminal, the ring included, rises on met2 to its own track. Each
 capacitor column is a stack of units whose top and bottom plates the generator joins with met4 straps,
 and both straps come down on met4 to their tracks. The cell is about 122,000 um2.
 
@@ -125,34 +125,47 @@ and both straps come down on met4 to their tracks. The cell is about 122,000 um2
   finger or of a whole net. The merged netlist (23 transistors, 70 MIM units, 33 resistors, 391 wiring
   capacitors) is the cell's ``extracted`` netlist in ``signoff/core.toml`` and
   ``signoff/frontend.toml``. signoff checks that it matches the schematic and holds Magic's capacitance
-  (2.9 pF of wiring in all). Junction areas stay right by net, but on a net shared by several devices
+  (2.83 pF of wiring in all). Junction areas stay right by net, but on a net shared by several devices
   of one type Magic gives all of the area to one of them.
 - The estimated wire loads of rfp, rfn, outp and outn were taken out of ``spice/wires.spice``. The
-  extraction puts about 290 fF on each LNA output, 150 to 170 fF on each input and 240 fF on each CG
-  gate (plates, tracks and their coupling).
+  extraction puts about 260 fF on each LNA output, 145 to 165 fF on each input and 240 fF on each CG
+  gate, most of it to neighbouring nets. The largest parts on an output are the finger-to-finger
+  coupling inside the load (43 fF to its source) and inside the CG pair (45 fF to the input).
 
 ``signoff run signoff/core.toml`` (one row, the gain at 0.85 GHz on the extracted LNA, other blocks as
 schematics) ends in SIGNOFF PASS, with zero DRC errors in the kit's deck and Magic's, and an LVS
-match.
+match. It took 265 s of wall time and 393 CPU-s with two jobs, the planted fault included.
 
-==========  ============  ==============  ===============
-corner      gain (dB)     rejection (dB)  Re(Zin) (ohm)
-==========  ============  ==============  ===============
-tt          33.84         13.17           35.99
-ss          34.44         11.33           34.75
-ff          31.79
-==========  ============  ==============  ===============
+======  ==============================
+corner  gain at 0.85 GHz, code 8 (dB)
+======  ==============================
+tt      33.87
+ss      34.46
+ff      31.83
+======  ==============================
 
-Rejection and Re(Zin) at code 8 come from single ``signoff sim signoff/frontend.toml tones --at
-flo=0.85e9`` runs. On the schematic the same runs read 34.15 dB, 13.37 dB and 37.69 ohm at tt and
-34.67 dB, 11.32 dB and 37.13 ohm at ss. The extracted output capacitance lowers Z_L at LO+5 MHz from
+``signoff sim signoff/frontend.toml tones --corner tt --samples 0`` on the extracted LNA reads:
+
+=========  =========  ==============  ==================  ===============
+LO         gain (dB)  rejection (dB)  zin_blocker (ohm)   Re(Zin) (ohm)
+=========  =========  ==============  ==================  ===============
+0.7 GHz    34.21      13.40           20.35               33.21
+0.9 GHz    33.75      13.13           20.14               36.18
+1.0 GHz    33.52      12.82           20.28               35.79
+=========  =========  ==============  ==================  ===============
+
+On the first drawn state, whose straps covered half of each finger, single runs at 0.85 GHz read
+33.85 dB, 13.17 dB and Re(Zin) 35.99 ohm at tt and 34.44 dB, 11.33 dB and 34.75 ohm at ss, against
+34.15 dB, 13.37 dB and 37.69 ohm at tt and 34.67 dB, 11.32 dB and 37.13 ohm at ss on the schematic
+(no wire loads on the four LNA nets). The extracted output capacitance lowers Z_L at LO+5 MHz from
 125.7 to 116.7 ohm at tt and moves Re(Zin) about 2 ohm further below 50 ohm, which the trim range
 (see Trim range) can least afford.
 
-CPU time of one 500 ns tones run at 0.85 GHz, in user seconds under ``/usr/bin/time``. The first pair
-is the whole ``signoff sim signoff/frontend.toml tones --samples 0`` (with ``--schematic`` for the
-schematic), the second is ngspice alone on the deck that it left. The extracted LNA costs about 12 %
-in ngspice, and signoff adds about 25 s a run to read the extraction and compare it with Magic's.
+CPU time of one 500 ns tones run at 0.85 GHz on that first state, in user seconds under
+``/usr/bin/time``. The first pair is the whole ``signoff sim signoff/frontend.toml tones --samples 0``
+(with ``--schematic`` for the schematic), the second is ngspice alone on the deck that it left. The
+extracted LNA costs about 12 % in ngspice, and signoff adds about 25 s a run to read the extraction and
+compare it with Magic's.
 
 ==========  =================  =================  ==================  ==================
 corner      signoff schematic  signoff extracted  ngspice schematic   ngspice extracted
@@ -160,9 +173,6 @@ corner      signoff schematic  signoff extracted  ngspice schematic   ngspice ex
 tt          103 s              132 s              90 s                101 s
 ss          88 s               115 s              81 s                91 s
 ==========  =================  =================  ==================  ==================
-
-The whole ``signoff run signoff/core.toml`` took 281 s of wall time and 438 CPU-s with two jobs, the
-planted fault included.
 
 The planted fault ``tests/faults/cs_gates_swapped.patch`` swaps the gate tracks of the two inner units
 of the CS pair's ABBA row, so half of each CS device is driven from the wrong input. LVS catches it.
@@ -177,7 +187,8 @@ Failures met while drawing:
   metals 0.06 um beyond it, except on finger stripes, where the metal grows only along the stripe,
   because widening it brings stripes at a 0.44 um pitch within 0.14 um.
 - A met2 strap over 10 um fingers is wider than 3 um and needs 0.28 um to other met2. The source and
-  drain straps are now 0.3 um apart.
+  drain straps were set 0.3 um apart. They now cover only 1 um at each end of the fingers, which took
+  the output's wiring capacitance from 291 to 261 fF (load drain to source 61 to 43 fF).
 - A met3 bar that joined the bottom plates of a row of units counted as unrelated metal3 within 1.34
   um of the MIM layer. The units are now stacked in columns, so that the generator's own straps join
   them.

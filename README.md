@@ -85,7 +85,7 @@ kit's KLayout deck and in Magic's full rules, an LVS match, and the gain row met
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| gain at 0.85 GHz, extracted LNA | >= 12 dB | 33.8 dB | 34.4 dB | 31.8 dB |
+| gain at 0.85 GHz, extracted LNA | >= 12 dB | 33.9 dB | 34.5 dB | 31.8 dB |
 
 Its planted fault (`tests/faults/cs_gates_swapped.patch`) is caught by LVS. `doc/notes.rst` (Layout)
 gives the floorplan, the extraction and the figures beside the schematic's.
@@ -127,5 +127,5 @@ One whole-front-end transient of 500 ns (tones bench at 0.7 GHz) takes 125 CPU-s
 ss with the stock ngspice 45 that CI runs, measured with `/usr/bin/time` on the decks of the CI run.
 With the extracted LNA, one `signoff sim signoff/frontend.toml tones --at flo=0.85e9 --samples 0` takes
 132 CPU-s at tt and 115 CPU-s at ss, against 103 and 88 CPU-s with `--schematic` (signoff's own work
-included). ngspice alone takes 101 and 91 CPU-s on those decks, against 90 and 81 CPU-s. `signoff run signoff/core.toml` takes 4.7 minutes of wall time with two jobs. That
+included). ngspice alone takes 101 and 91 CPU-s on those decks, against 90 and 81 CPU-s. `signoff run signoff/core.toml` takes 4.4 minutes of wall time with two jobs. That
 run of `.ci/run` took 18.8 minutes of wall time and 130 CPU-min on 8 cores.
