@@ -21,13 +21,13 @@ Input-Impedance Matching for Blocker Resilient Receivers" (Sections 4 to 7).
 
 | Cell | Kind | Contents |
 |---|---|---|
-| `lna` | xschem | CG pair (nfet_01v8 W=250 L=0.25, 5.9 mA), cascoded CS pair, lvt PMOS loads (W=400 L=0.5) with 39 ohm source resistors, C2 1.8 pF, C1 fixed 0.2 pF and 4-bit bank (25 to 200 fF bits, switches between series MIM pairs), CM sense |
+| `lna` | xschem, drawn in Magic | CG pair (nfet_01v8 W=250 L=0.25, 5.9 mA), cascoded CS pair, lvt PMOS loads (W=400 L=0.5) with 39 ohm source resistors, C2 1.8 pF, C1 fixed 0.2 pF and 4-bit bank (25 to 200 fF bits, switches between series MIM pairs), CM sense |
 | `lna_cmfb` | xschem | lvt NMOS error amplifier from the output common mode to the CG gate bias |
 | `bias` | xschem | 50 uA NMOS diode at `ibias`, PMOS diode, vmid = vdd/2 and vcmbb = 0.28 vdd from one res_high_po divider |
 | `lo_driver` | xschem | four skewed inverters from one LO phase to two switch gates |
 | `mixer` | xschem | C_AC 40 pF a side, eight nfet_01v8_lvt switches (10 ohm), C_NP 33 pF per pair, second pole 43 ohm and 11 pF differential, R_C 3.5 kohm with a 3.6 pF lead across each |
 | `tia` | xschem | two-stage fully differential op-amp with an lvt PMOS pair (7.7 mS a side), a flat open-loop gain (29.7 dB at 5 MHz at tt, 26.2 to 31.3 dB over the corners) and no Miller capacitor, its own CMFB and start-up sinks, R_F 16.7 kohm, C_F 35 fF |
-| `frontend` | SPICE | `spice/frontend.spice`, with estimated wire loads in `spice/wires.spice` |
+| `frontend` | SPICE | `spice/frontend.spice`, with estimated wire loads in `spice/wires.spice` outside the drawn LNA |
 
 | Port | Direction | Function |
 |---|---|---|
@@ -75,14 +75,31 @@ that run is SIGNOFF OPEN: every failure is on the pending list, and nothing is s
 `signoff/pending` lists every row that is missed or not built yet, with its figure and reason. The design
 notes in `doc/notes.rst` give the causes, and `doc/design_review.rst` the review findings.
 
+## Drawn core
+
+The LNA and its C1 bank are drawn by `layout/core.tcl` in Magic, with the CG and CS pairs as ABBA rows
+between dummies and the bank as columns of 4.86 um MIM units (`doc/lna_layout.png`). Every bench of
+`signoff/frontend.toml` simulates its extraction with merged fingers (`make core`). The table above
+predates the drawn core. `signoff run signoff/core.toml` ends in SIGNOFF PASS: zero DRC errors in the
+kit's KLayout deck and in Magic's full rules, an LVS match, and the gain row met on the extracted LNA.
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| gain at 0.85 GHz, extracted LNA | >= 12 dB | 33.9 dB | 34.5 dB | 31.8 dB |
+
+Its planted fault (`tests/faults/cs_gates_swapped.patch`) is caught by LVS. `doc/notes.rst` (Layout)
+gives the floorplan, the extraction and the figures beside the schematic's.
+
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make test` | unit tests of the measurement code, netlists, then `signoff run` on every configuration; this is what CI runs |
+| `make test` | unit tests of the measurement code, netlists, the drawn core, then `signoff run` on every configuration; this is what CI runs |
 | `make unit` | the tcltest files in `tests/` |
 | `make netlist` | xschem netlists of the leaf cells into `build/xschem` |
-| `make sim CORNER=ss VDD=1.62 TEMP=-20` | the whole front end in ngspice (tones bench) at any corner, supply and temperature |
+| `make core` | draws the LNA in Magic (`layout/core.tcl`), checks Magic's DRC, extracts the GDS, merges the fingers and runs LVS through `signoff extract` |
+| `make sim CORNER=ss VDD=1.62 TEMP=-20 VIEW=extracted` | the whole front end in ngspice (tones bench) at any corner, supply and temperature, with the extracted LNA or (`VIEW=schematic`) every block as a schematic |
+| `make layout-png` | `doc/lna_layout.png`, the metal and MIM layers of the drawn LNA |
 | `make trim CORNER=ss` | the production trim procedure, keeping its record in `build/trim/CORNER` |
 
 The trim procedure (`tcl/trim.tcl`) is written as a tester would run it. A four-step binary search on
@@ -99,11 +116,16 @@ and prints no code when any run fails.
 | xschem | netlists of the leaf cells, with the kit's xschemrc |
 | Tcl 8.6 with tcltest | benches' measurement code, trim and noise procedures, unit tests |
 | SKY130 (sky130A under `PDK_ROOT`) | device models and xschem symbols |
-| Magic and netgen | the drawn core, through `signoff` (not built yet) |
+| Magic | the drawn core from the kit's device generators, its DRC and extraction |
+| netgen | LVS of the drawn core, through `signoff` |
+| KLayout | the layout picture, and the kit's DRC deck through `signoff` |
 | Icarus Verilog | the baseband model (not built yet) |
 
 ## Run times
 
 One whole-front-end transient of 500 ns (tones bench at 0.7 GHz) takes 125 CPU-s at tt and 123 CPU-s at
-ss with the stock ngspice 45 that CI runs, measured with `/usr/bin/time` on the decks of the CI run. That
+ss with the stock ngspice 45 that CI runs, measured with `/usr/bin/time` on the decks of the CI run.
+With the extracted LNA, one `signoff sim signoff/frontend.toml tones --at flo=0.85e9 --samples 0` takes
+132 CPU-s at tt and 115 CPU-s at ss, against 103 and 88 CPU-s with `--schematic` (signoff's own work
+included). ngspice alone takes 101 and 91 CPU-s on those decks, against 90 and 81 CPU-s. `signoff run signoff/core.toml` takes 4.4 minutes of wall time with two jobs. That
 run of `.ci/run` took 18.8 minutes of wall time and 130 CPU-min on 8 cores.
