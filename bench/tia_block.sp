@@ -97,6 +97,7 @@ crl2 ron 0 {cload}
 set num_threads=1
 set noaskquit
 set wr_singlescale
+shell mkdir -p build/tia_block
 echo
 echo "OPERATING POINT"
 op
@@ -110,8 +111,8 @@ echo "one TIA (A, W), seven fixtures share the supply:"
 let itia = ivdd/7
 let ptia = itia*v(vdd)
 print itia ptia
-show all > build/h_tia/tia_block.op
-print all > build/h_tia/tia_block.nodes
+show all > build/tia_block/tia_block.op
+print all > build/tia_block/tia_block.nodes
 
 echo
 echo "OPEN-LOOP GAIN, INPUT IMPEDANCE, CLOSED LOOP"
@@ -144,7 +145,13 @@ let a_ref = a_db_dc - 3
 meas ac f_3db when a_db=a_ref fall=1
 let gbw = f_3db*10^(a_db_dc/20)
 print gbw
-wrdata build/h_tia/tia_ac.txt a_db a_deg zin_mag zin_deg acl_db
+wrdata build/tia_block/tia_ac.txt a_db a_deg zin_mag zin_deg acl_db
+
+echo
+echo "INPUT-REFERRED NOISE OF THE OPEN-LOOP AMPLIFIER"
+noise v(aop,aon) vap lin 3 4meg 6meg
+print noise1.inoise_spectrum noise1.onoise_spectrum
+setplot ac1
 
 * voltage injection
 alter @vdp[acmag] = 0.5
@@ -182,7 +189,7 @@ meas ac pm_c_raw find tc_deg when tc_db=0 fall=1
 let pm_d = 180 + pm_d_raw
 let pm_c = 180 + pm_c_raw
 print pm_d pm_c
-wrdata build/h_tia/tia_loops.txt td_db td_deg tc_db tc_deg
+wrdata build/tia_block/tia_loops.txt td_db td_deg tc_db tc_deg
 
 echo
 echo "SWING AND START-UP, 1 us RAMP"
@@ -201,7 +208,7 @@ meas tran t_s_settle when cm_s=0.6 fall=last
 let err_r = cm_r - v(rcmbb)
 meas tran err_r_max max err_r from=3u to=6u
 meas tran err_r_min min err_r from=3u to=6u
-wrdata build/h_tia/tia_startup_1u.txt cm_s cm_r v(sp) v(rp)
+wrdata build/tia_block/tia_startup_1u.txt cm_s cm_r v(sp) v(rp)
 let wd = v(wop)-v(won)
 let wcmv = (v(wop)+v(won))/2
 meas tran wop_max max v(wop) from=4u to=6u
@@ -234,6 +241,6 @@ meas tran cm_r_end find cm_r at=1.2m
 meas tran rcmbb_end find v(rcmbb) at=1.2m
 meas tran err_max max err_r from=0.9m to=1.2m
 meas tran err_min min err_r from=0.9m to=1.2m
-wrdata build/h_tia/tia_startup_1m.txt cm_r v(rcmbb) v(rp)
+wrdata build/tia_block/tia_startup_1m.txt cm_r v(rcmbb) v(rp)
 .endc
 .end

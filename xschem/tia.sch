@@ -69,18 +69,19 @@ C {lab_pin.sym} -380 -190 0 1 {name=l25 lab=x1n}
 C {lab_pin.sym} -420 -160 0 0 {name=l26 lab=x1n}
 C {lab_pin.sym} -380 -130 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} -380 -160 0 1 {name=l28 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 -160 0 0 {name=MXP L=1 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 -160 0 0 {name=MXP L=1 W=36 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -180 -190 0 1 {name=l29 lab=x1p}
 C {lab_pin.sym} -220 -160 0 0 {name=l30 lab=x1n}
 C {lab_pin.sym} -180 -130 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} -180 -160 0 1 {name=l32 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -160 0 0 {name=MXN L=1 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -160 0 0 {name=MXN L=1 W=36 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -190 0 1 {name=l33 lab=x1n}
 C {lab_pin.sym} -20 -160 0 0 {name=l34 lab=x1p}
 C {lab_pin.sym} 20 -130 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 20 -160 0 1 {name=l36 lab=vss}
 T {diode against cross-coupled pair} -600 -100 0 0 0.2 0.2 {}
-T {W ratio 32/47 sets stage gain} -600 -75 0 0 0.2 0.2 {}
+T {W ratio 36/47 sets stage gain} -600 -75 0 0 0.2 0.2 {}
+T {Stage 1 carries more of the gain, so the output node can be lower and faster.} -600 -50 0 0 0.2 0.2 {}
 
 T {OUTPUT STAGE} 300 -760 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -460 0 0 {name=MLP L=0.5 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -117,16 +118,16 @@ C {lab_pin.sym} 620 130 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 620 100 0 1 {name=l60 lab=vss}
 T {Fixed 50 uA sinks pull the outputs down when the input pair is off.} 300 160 0 0 0.2 0.2 {}
 T {The CMFB then shuts the loads off, so the TIA cannot latch at vdd.} 300 185 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 -300 0 0 {name=RLP W=1.41 L=10 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 900 -300 0 0 {name=RLP W=1.41 L=6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 -330 0 1 {name=l61 lab=outp}
 C {lab_pin.sym} 900 -270 0 1 {name=l62 lab=cms}
 C {lab_pin.sym} 880 -300 0 0 {name=l63 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1100 -300 0 0 {name=RLN W=1.41 L=10 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1100 -300 0 0 {name=RLN W=1.41 L=6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1100 -330 0 1 {name=l64 lab=outn}
 C {lab_pin.sym} 1100 -270 0 1 {name=l65 lab=cms}
 C {lab_pin.sym} 1080 -300 0 0 {name=l66 lab=vss}
 T {CM sense, also the load} 900 -240 0 0 0.2 0.2 {}
-T {that sets the stage gain} 900 -215 0 0 0.2 0.2 {}
+T {1.9 kohm, output pole above 30 MHz with 2 pF} 900 -215 0 0 0.2 0.2 {}
 
 T {COMMON-MODE FEEDBACK} 1400 -760 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -660 0 0 {name=MCT L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -186,3 +187,22 @@ C {lab_pin.sym} -300 530 0 1 {name=l103 lab=fbp}
 C {lab_pin.sym} -300 590 0 1 {name=l104 lab=inn}
 T {R_F about 17 kohm, Z_in = R_F/(1+A)} -900 630 0 0 0.2 0.2 {}
 T {C_F about 35 fF, trims only above 100 MHz} -900 655 0 0 0.2 0.2 {}
+
+T {MILLER COMPENSATION} 900 400 0 0 0.3 0.3 {}
+T {C_c 0.2 pF, R_z 3.5 kohm} 1000 770 0 0 0.2 0.2 {}
+T {R_z above 1/gm2 (0.52 kohm) puts the zero in the left half plane, near 260 MHz.} 1000 795 0 0 0.2 0.2 {}
+T {C_c is kept small because every fF of it lags the I-Q loop near 10 MHz.} 1000 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 560 0 0 {name=RZP W=1.41 L=13 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1000 530 0 1 {name=l113 lab=outp}
+C {lab_pin.sym} 1000 590 0 1 {name=l114 lab=mzp}
+C {lab_pin.sym} 980 560 0 0 {name=l115 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 700 0 0 {name=CCP model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1000 670 0 1 {name=l116 lab=mzp}
+C {lab_pin.sym} 1000 730 0 1 {name=l117 lab=x1n}
+C {sky130_fd_pr/res_high_po.sym} 1300 560 0 0 {name=RZN W=1.41 L=13 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1300 530 0 1 {name=l118 lab=outn}
+C {lab_pin.sym} 1300 590 0 1 {name=l119 lab=mzn}
+C {lab_pin.sym} 1280 560 0 0 {name=l120 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 700 0 0 {name=CCN model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1300 670 0 1 {name=l121 lab=mzn}
+C {lab_pin.sym} 1300 730 0 1 {name=l122 lab=x1p}
