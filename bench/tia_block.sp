@@ -1,4 +1,4 @@
-TIA block bench: operating point, open-loop gain, input impedance, loop gains, swing and start-up
+TIA block bench: operating point, open-loop gain, input impedance and noise, loop gains, swing and start-up
 * Run from the project root: make build/xschem/tia.spice, then ngspice -b bench/tia_block.sp
 * Other corners: replace the three lines below (ss 1.62 V -20 C, ff 1.98 V 85 C).
 

@@ -124,8 +124,9 @@ Second reading
      - A TIA whose input impedance comes from 1/(2 pi GBW C_F) lags by 90 degrees, so R_C adds conductance
        and cannot re-centre the N-path.
      - rejection
-     - The op-amp has a flat gain (29.7 dB and -10.8 degrees at 5 MHz at tt; -11.3 degrees at ss)
-       and no Miller capacitor. Its input impedance at 5 MHz is about 610 ohm at +2 degrees in the TIA
-       block bench, and R_C is sized against that gain in the front end.
+     - The Miller op-amp keeps a flat gain (28.3 dB and -11.2 degrees at 5 MHz at tt, -12.0 degrees
+       at ss, tia_gain bench), with its Miller capacitors small enough to leave the pole at 33 MHz. Its
+       input impedance at 5 MHz is about 680 ohm at +1.5 degrees in the TIA block bench, and R_C is
+       sized against its gain in the front end.
      - row tia_flat_gain of the project's own configuration (phase within 20 degrees at 5 MHz, every
        corner); Z_L angle in the tones bench

@@ -62,8 +62,82 @@ TIA
 - A W=2 CMFB pair pushed its tail node to 1.56 V, into triode. The pair is W=8 now.
 - A bench parameter named ``ln`` is read by ngspice as the logarithm and gives a formula error. It was
   renamed.
-- The TIA has no Miller capacitor. The loop is stable without one, and one would pull the op-amp pole
-  down and add phase at 5 MHz.
+- The first cut had no Miller capacitor, which the specification names. Each half of the second stage
+  now has a 0.2 pF cap_mim_m3_1 in series with a 3.5 kohm res_high_po nulling resistor, from the output
+  back to the first-stage node that drives it (M6 below).
+- A Miller branch cannot give the op-amp a net lead below its poles. For a two-stage op-amp with node
+  resistances R1, R2, node capacitances C1, C2 and the branch C_c, R_z, the phase at low frequency is
+  -omega (R1 C1 + R2 C2 + C_c (R1 + R2 + gm2 R1 R2 + 1/gm2)). R_z drops out, because its zero at
+  1/(C_c (R_z - 1/gm2)) takes back exactly the time constant that R_z adds to the poles. The nulling
+  resistor only keeps the zero out of the right half plane.
+
+TIA differential loop with a Miller op-amp, at tt unless named. We worked the budget on paper from the
+first cut's operating point (TIA block bench, tt): gm1 7.7 mS, R1 0.89 kohm and C1 about 1.2 pF at the
+first-stage node, gm2 2.0 mS, R2 2.0 kohm and C2 about 2.1 pF with the 2 pF board load. R1 C1 + R2 C2 is
+5.0 ns, which gives a 36 MHz pole (35.5 MHz in the bench) and 16.5 degrees of lag at 9 MHz. Each 0.1 pF
+of C_c adds 0.68 ns, or 2.2 degrees at 9 MHz. A Miller pole at 50 MHz needs the whole sum below 3.2 ns,
+but the gain fixes R1 R2, so at these transconductances the sum cannot fall below
+2 sqrt(R1 R2 C1 C2) = 4.3 ns, reached with R1 C1 = R2 C2. It would take more second-stage current or less
+load.
+
+The I-Q loop was worked the same way. Taking I and Q together, each TIA input node obeys
+Y + 1/R_C + (1 + A)/R_F -+ j A/R_C = 0, with Y the admittance of the network behind it. When A lags by
+phi, the cross term becomes a negative conductance (A/R_C) sin phi against G = 1/R_C + (1 + A)/R_F. At
+tt G is about 2.0 mS and A/R_C about 7.7 mS, so about 15 degrees of lag uses up all of the damping. The
+lead capacitor C_L across R_C adds a conductance A omega C_L, about 5.5 mS at 9 MHz, which the TIA's own
+phase cannot replace. The first cut gave pm_tia 56.7 degrees with that lead and 25.6, 27.6 and 26.9
+degrees without it at tt, ss and ff (stability bench, lead capacitors removed from a local copy of the
+mixer).
+
+The runs below were ``signoff sim`` on the schematic (stability bench with and without the lead,
+tia_gain, tones at 1.0 GHz) and the TIA block bench, at tt unless named. Each bullet gives the runs it
+made.
+
+- M1, undone: C_c 0.2 pF (W=L=10) and R_z 3.5 kohm (L=13), nothing else changed. Predicted 4.1 degrees
+  more lag at 9 MHz. pm_tia 51.2 degrees with the lead and 20.7 without it, tia_gain phase -13.5 degrees
+  (stability, tia_gain and block bench, tt).
+- M2, undone: M1 with more of the gain in the first stage (cross-coupled pair W=32 to 38) and a lower
+  second-stage load (RL L=10 to 6, 2.6 to 1.9 kohm), so that R1 C1 comes near R2 C2. Predicted -17.9
+  degrees at 9 MHz against -20.6 for M1, measured -20.2. pm_tia 56.4, 64.2 and 49.1 degrees at tt, ss
+  and ff with the lead, 17.4, 18.8 and 20.5 without it. Rejection at 1.0 GHz fell from 13.12 to 12.30 dB
+  at tt and from 15.03 to 14.35 dB at ff (tones bench), with Z_L(LO+5) from 132 to 116 ohm at tt. The
+  lower output resistance loses less gain into R_C and the lead, so R_C saw a larger gain in the front
+  end than the block bench showed.
+- M3, undone: C_c 0.1 pF (W=L=7) with the first cut's gain split. pm_tia 53.9 and 23.1 degrees, tia_gain
+  phase -12.1 degrees (stability and tia_gain, tt).
+- M4, undone: M2 with the second-stage devices from W=34 to 40 for more output current. 30.0 dB and Zin
+  518 ohm, no higher output peak (0.785 V), 1.67 mA a TIA (block bench only).
+- M5, undone: M2 with the cross-coupled pair at W=37. Rejection 12.64 dB at tt, 1.0 GHz (tones only).
+- M6, kept: the cross-coupled pair at W=36, aimed at the first cut's gain in the front end rather than in
+  the block bench. Conversion gain 14.24 against 14.22 and rejection 12.92 against 13.12 dB at tt,
+  1.0 GHz; 14.84 against 15.03 dB at ff, where Z_L(LO+100) rose from 17.7 to 18.7 ohm. With R_C and its
+  lead into 600 ohm as an extra load on each output (a local copy of the block bench), the gain and
+  input impedance at 5 MHz are within 0.2 dB and 2 % of the first cut at tt, ss and ff. Noise estimate
+  7.34 dB at tt, 0.85 GHz, against 7.39 dB on the same bench for the first cut (TIA share 21.1 against
+  22.1 %). Op-amp input noise 3.13 nV/sqrt(Hz) at 5 MHz (3.20 before), 1.61 mA a TIA at tt (1.63
+  before). At a drive scaled for 0.3 V peak a side the output reaches 0.287 V a side with 3.5 % THD
+  (0.289 V and 2.6 % before). Gain row 31.97 dB at ff, 1.0 GHz. powerup_settle 1.14 us at ss (1 us ramp), tia_start_high
+  27.8 mV at ff.
+- M7, undone: M6 with C_c 0.1 pF. Rejection 12.87 dB at tt and 14.79 dB at ff, 1.0 GHz, so C_c is not
+  what costs rejection in M6 (tones only).
+
+M6 at each corner (stability, tia_gain and block bench):
+
+======  ===============  ===============  ===================  ====================  ===============
+corner  pm_tia lead      pm_tia no lead   pm_tia_cm lead/no    tia_gain 5 MHz        Zin block 5 MHz
+======  ===============  ===============  ===================  ====================  ===============
+tt      57.6 deg         22.0 deg         75.1 / 77.7 deg      28.3 dB, -11.2 deg    683 ohm
+ss      66.2 deg         23.2 deg         73.8 / 76.8 deg      30.1 dB, -12.0 deg    607 ohm
+ff      49.9 deg         24.7 deg         81.3 / 83.9 deg      24.5 dB, -9.7 deg     935 ohm
+======  ===============  ===============  ===================  ====================  ===============
+
+The Miller pole of M6 is at 33 MHz (block bench, tt), not the 50 MHz that was aimed at, and no sizing
+reached 45 degrees without the lead. So the lead across R_C stays until the crossover moves well above
+the IF. The block bench loads the TIA with 2 pF and R_F only. M6 loses less gain than the first cut to
+the load in the front end, so the block bench reads its gain about 1 dB lower while the front end sees
+the same gain, and reads its input impedance at ff as 935 ohm against 815 ohm for the first cut. The output
+common mode sits up to 28 mV from vcmbb at ff (12 mV before), because the lower RL also lowers the
+common-mode loop gain.
 
 Benches and measurement code
 ----------------------------

@@ -26,7 +26,7 @@ Input-Impedance Matching for Blocker Resilient Receivers" (Sections 4 to 7).
 | `bias` | xschem | 50 uA NMOS diode at `ibias`, PMOS diode, vmid = vdd/2 and vcmbb = 0.28 vdd from one res_high_po divider |
 | `lo_driver` | xschem | four skewed inverters from one LO phase to two switch gates |
 | `mixer` | xschem | C_AC 40 pF a side, eight nfet_01v8_lvt switches (10 ohm), C_NP 33 pF per pair, second pole 43 ohm and 11 pF differential, R_C 3.5 kohm with a 3.6 pF lead across each |
-| `tia` | xschem | two-stage fully differential op-amp with an lvt PMOS pair (7.7 mS a side), a flat open-loop gain (29.7 dB at 5 MHz at tt, 26.2 to 31.3 dB over the corners) and no Miller capacitor, its own CMFB and start-up sinks, R_F 16.7 kohm, C_F 35 fF |
+| `tia` | xschem | two-stage fully differential Miller op-amp with an lvt PMOS pair (7.7 mS a side), 0.2 pF Miller capacitors with 3.5 kohm nulling resistors, a flat open-loop gain (28.3 dB and -11.2 deg at 5 MHz at tt, 24.5 to 30.1 dB over the corners with the 2 pF board load), its own CMFB and start-up sinks, R_F 16.7 kohm, C_F 35 fF |
 | `frontend` | SPICE | `spice/frontend.spice`, with estimated wire loads in `spice/wires.spice` |
 
 | Port | Direction | Function |
