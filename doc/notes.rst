@@ -97,7 +97,7 @@ made.
   more lag at 9 MHz. pm_tia 51.2 degrees with the lead and 20.7 without it, tia_gain phase -13.5 degrees
   (stability, tia_gain and block bench, tt).
 - M2, undone: M1 with more of the gain in the first stage (cross-coupled pair W=32 to 38) and a lower
-  second-stage load (RL L=10 to 6, 2.6 to 1.9 kohm), so that R1 C1 comes near R2 C2. Predicted -17.9
+  second-stage load (RL L=10 to 6, 2.8 to 1.9 kohm), so that R1 C1 comes near R2 C2. Predicted -17.9
   degrees at 9 MHz against -20.6 for M1, measured -20.2. pm_tia 56.4, 64.2 and 49.1 degrees at tt, ss
   and ff with the lead, 17.4, 18.8 and 20.5 without it. Rejection at 1.0 GHz fell from 13.12 to 12.30 dB
   at tt and from 15.03 to 14.35 dB at ff (tones bench), with Z_L(LO+5) from 132 to 116 ohm at tt. The
@@ -116,7 +116,9 @@ made.
   7.34 dB at tt, 0.85 GHz, against 7.39 dB on the same bench for the first cut (TIA share 21.1 against
   22.1 %). Op-amp input noise 3.13 nV/sqrt(Hz) at 5 MHz (3.20 before), 1.61 mA a TIA at tt (1.63
   before). At a drive scaled for 0.3 V peak a side the output reaches 0.287 V a side with 3.5 % THD
-  (0.289 V and 2.6 % before). Gain row 31.97 dB at ff, 1.0 GHz. powerup_settle 1.14 us at ss (1 us ramp), tia_start_high
+  (0.289 V and 2.6 % before). Gain row 31.97 dB at ff, 1.0 GHz. The -8 dBm blocker compresses the
+  desired output by 0.49 dB at tt (0.54 dB in the CI run before) and by 1.01 dB at ff against 0.92 dB
+  for the first cut on the same bench (function bench; the row is judged at tt). powerup_settle 1.14 us at ss (1 us ramp), tia_start_high
   27.8 mV at ff.
 - M7, undone: M6 with C_c 0.1 pF. Rejection 12.87 dB at tt and 14.79 dB at ff, 1.0 GHz, so C_c is not
   what costs rejection in M6 (tones only).
