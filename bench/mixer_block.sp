@@ -1,4 +1,5 @@
 Mixer block bench, LNA Norton source into the mixer and baseband network
+* Other corners: replace the .lib section and the two lines under CORNER (ss 1.62 V -20 C, ff 1.98 V 85 C).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/xschem/lo_driver.spice
 .include ../build/xschem/mixer.spice
@@ -44,7 +45,10 @@ roln inn vmid 1.5k
 colp inp 0 0.6p
 coln inn 0 0.6p
 
-xmix inp inn g0 g90 g180 g270 tip tin tqp tqn bip bin bqp bqn 0 mixer
+* The N-path branch alone is read through the sense sources, as in the tones bench.
+vsensep inp mixp 0
+vsensen inn mixn 0
+xmix mixp mixn g0 g90 g180 g270 tip tin tqp tqn bip bin bqp bqn 0 mixer
 
 * TIA PAIR
 ibias vdd nbias 50u
@@ -58,15 +62,16 @@ clqn bqn 0 2p
 
 .control
 set num_threads=1
-save v(inp) v(inn) v(tip) v(tin) v(tqp) v(tqn)
+save v(inp) v(inn) v(tip) v(tin) v(tqp) v(tqn) i(vsensep) i(vsensen)
 tran 10p 500n 0
-linearize v(inp) v(inn) v(tip) v(tin) v(tqp) v(tqn)
+linearize v(inp) v(inn) v(tip) v(tin) v(tqp) v(tqn) i(vsensep) i(vsensen)
 
 * WINDOW 300 TO 500 NS
 let t = time[30000,49999]
 let vrf = v(inp)[30000,49999] - v(inn)[30000,49999]
 let vti = v(tip)[30000,49999] - v(tin)[30000,49999]
 let vtq = v(tqp)[30000,49999] - v(tqn)[30000,49999]
+let isense = i(vsensep)[30000,49999] - i(vsensen)[30000,49999]
 let idesired = 0.2e-3
 let iblocker = 1e-3
 let frf5 = flo + 5e6
@@ -87,6 +92,12 @@ let zl5_deg = 180/pi*atan(rf5c/rf5s)
 let zl100_deg = 180/pi*atan(rf100c/rf100s)
 let zl_ratio = zl5/zl100
 
+* N-PATH BRANCH PER SIDE
+let in5 = sqrt((2*mean(isense*sin(2*pi*frf5*t)))^2 + (2*mean(isense*cos(2*pi*frf5*t)))^2)
+let in100 = sqrt((2*mean(isense*sin(2*pi*frf100*t)))^2 + (2*mean(isense*cos(2*pi*frf100*t)))^2)
+let znp5 = rf5/in5
+let znp100 = rf100/in100
+
 * BASEBAND AMPLITUDES AT THE TIA INPUTS
 let ti5 = sqrt((2*mean(vti*sin(2*pi*5e6*t)))^2 + (2*mean(vti*cos(2*pi*5e6*t)))^2)
 let tq5 = sqrt((2*mean(vtq*sin(2*pi*5e6*t)))^2 + (2*mean(vtq*cos(2*pi*5e6*t)))^2)
@@ -100,6 +111,7 @@ let blocker_tia_mv = 1e3*0.24*ti100/rf100
 let blocker_tia_q_mv = 1e3*0.24*tq100/rf100
 
 echo "zl5_ohm $&zl5 zl5_deg $&zl5_deg zl100_ohm $&zl100 zl100_deg $&zl100_deg zl_ratio $&zl_ratio"
+echo "znp5_ohm $&znp5 znp100_ohm $&znp100"
 echo "gain_i_db $&gain_i_db gain_q_db $&gain_q_db blocker_tia_i_mv $&blocker_tia_mv blocker_tia_q_mv $&blocker_tia_q_mv"
 .endc
 .end

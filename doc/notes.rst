@@ -51,6 +51,84 @@ LO driver and mixer
   4.2 k   170 ohm    -46 deg    11.8 dB      30 deg
   ======  =========  =========  ===========  =========
 
+Baseband network rework
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The rejection row and the blocker at the TIA input were worked in the mixer and its baseband network,
+since eq. 9 caps rejection at the N-path's own ratio (128/29.8 ohm at ss, 1.0 GHz before this work).
+Each change was first predicted from eq. 7 and the parameters measured at the corner. R_SW at DC, full
+gate, source at 0.5 V: 10.2, 12.8 and 9.4 ohm at tt, ss and ff for W=120 (6.8, 8.5 and 6.3 ohm for
+W=180). Mixer block bench figures are the whole load with its 1.5 kohm and 0.6 pF stand-in, and front-end
+figures are ``signoff sim ... tones`` at ss, 1.0 GHz unless named.
+
+- M1, kept: C_NP from 33 to 66 pF differential. Eq. 7 gives 2(2/pi^2) Z_CNP(100 MHz) of 9.8 ohm
+  before and 4.9 ohm after, so Z_L(LO+100) was predicted about 3 to 5 ohm lower and the 100 MHz blocker
+  at the TIA input about 0.5 times. Block bench: 28.4 to 27.7 ohm and 51 to 32 mV. The floor was not C_NP.
+- M2, probe: the lo_driver cells replaced by ideal buffers with 40 ps edges in the block bench. Z_L(LO+100)
+  fell from 28.4 to 17.7 ohm at -39 degrees, whose real part (13.8 ohm) is R_SW at ss. The driver's
+  dead time between adjacent gates (25 ps at the 0.9 V level at ss, 1.0 GHz, LO driver block bench)
+  leaves the LNA output open for a tenth of each period, and that, not C_NP, set the floor.
+- M3, undone: the last two driver stages 1.5 times wider, predicted to sharpen the edges. Block bench
+  31.0 ohm, because the larger third stage slowed the second and the dead time at ss grew to 43 ps.
+- M4, undone: the third-stage pull-down from W=8 to 12 and 10 (W=9 kept for M5 to M7). At 12 the
+  gates overlap by 8 ps at ff; at 10 the dead time at ss is 9.4 ps (block bench 23.7 ohm) with no gap
+  left at ff; at 9 it is 16 ps with a 4.6 ps gap at ff.
+- M5, undone: a 130 ohm second-pole resistor with R_C at the TIA inputs, R_C from 2.0 to 2.8 kohm,
+  driver as M4 at 9. Predicted that R_C near 2.8 kohm re-centres the doubled C_NP (A/R_C from 8.9 to
+  11 mS). Measured 9.35 to 9.39 dB with Z_L(LO+5) at 101 to 103 ohm and -36 to -41 degrees whatever
+  R_C: behind a series R2 the TIA side can present at most 1/(2 R2) = 3.8 mS of inductive susceptance at
+  the N-path node, less than the 4.1 mS of C_NP at 5 MHz.
+- M6, kept: R_C and the lead moved to the N-path nodes, ahead of the second pole. 12.33, 13.20 and
+  13.94 dB for R_C of 3.5, 2.8 and 2.35 kohm, with Z_L(LO+5) at 219 ohm and +4 degrees for 2.35 kohm.
+  R_C of 2.0 kohm gave 14.55 dB, and the third-stage pull-down at 10 with 2.35 kohm gave 14.62 dB
+  (Z_L(LO+100) 22.6 ohm), close to the 15.2 dB predicted for the two together.
+- M7, undone: C_NP of 99 pF with R_C at 1.75 kohm. 13.58 dB, Z_L(LO+100) 25.3 ohm. More C_NP does not
+  lower the floor.
+- M8, kept: every driver stage 1.5 times wider, with the third-stage pull-down at W=15 (2.6 times weaker
+  than its pull-up instead of 3.25). Dead time 5.8 ps at ss, 1.0 GHz and a 4.0 ps gap at ff, 1.0 GHz
+  (LO driver block bench). Predicted between the 23.7 ohm of M4 at 9.4 ps and the 17.7 ohm of the ideal
+  drive. Measured 16.29 and 16.68 dB for R_C of 2.0 and 1.75 kohm, with Z_L(LO+100) at 20.4 ohm.
+- M9, kept: switches from W=120 to 150. Predicted R_SW 12.8 to 10.2 ohm at ss and Z_L(LO+100) 2.6 ohm
+  lower. Measured 20.4 to 17.9 ohm and 16.92 dB with R_C at 1.9 kohm. With the 150 um load the driver
+  leaves a 3.1 ps gap at ff, 1.0 GHz and 6.8 ps of dead time at ss, 1.0 GHz, and conducts 24.7 % at ss,
+  0.7 GHz. It draws 9.6 mW at tt, 0.9 GHz.
+
+The state after M9 (second pole 130 ohm and 11 pF, R_C 1.9 kohm and the 3.6 pF lead at the N-path
+nodes) reads as follows on the tones bench at code 8, and the function bench at 0.85 GHz.
+
+  ======  =====  =========  ==========  ===========  ==========  ========  ===========  ============
+  corner  LO     rejection  Z_L(LO+5)   Z_L(LO+100)  gain        power     blocker at   compression
+                                                                            TIA input
+  ======  =====  =========  ==========  ===========  ==========  ========  ===========  ============
+  ss      0.7    17.99 dB   196 ohm     16.9 ohm     35.9 dB
+  ss      1.0    16.92 dB   213 ohm     17.9 ohm     35.2 dB
+  tt      0.7    19.06 dB   196 ohm     15.0 ohm     34.6 dB
+  tt      0.9    18.69 dB   186 ohm     15.8 ohm     34.1 dB     42.1 mW
+  tt      1.0    18.00 dB   176 ohm     16.9 ohm     33.9 dB
+  ff      0.7    19.61 dB   238 ohm     15.1 ohm     31.7 dB
+  ff      1.0    19.19 dB   221 ohm     14.7 ohm     30.9 dB
+  tt      0.85                                                             11.8 mV      0.05 dB
+  ss      0.85                                                             8.9 mV       0.29 dB
+  ff      0.85                                                             15.3 mV      0.36 dB
+  ======  =====  =========  ==========  ===========  ==========  ========  ===========  ============
+
+The I-Q loop pays for it. The N-path is now a narrow complex resonance at +5 MHz, and with today's TIA
+the differential loop margin (stability bench) is 10.1, 10.8 and 13.0 degrees at tt, ss and ff with the
+lead, and -3.7 degrees at tt without it. R_C and the lead trade margin against rejection as below
+(margin at tt, rejection at ss, 1.0 GHz).
+
+  =============================================  ==========  =========
+  R_C and lead                                   pm_tia      rejection
+  =============================================  ==========  =========
+  1.9 kohm, 3.6 pF at the N-path nodes           10.1 deg    16.92 dB
+  2.8 kohm, 3.6 pF at the N-path nodes           25.5 deg    15.39 dB
+  3.5 kohm, 3.6 pF at the N-path nodes           35.0 deg    14.56 dB
+  1.9 kohm, 7.2 pF at the N-path nodes           20.0 deg
+  1.9 kohm, 14.4 pF at the N-path nodes          22.4 deg
+  1.9 kohm, 5.4 pF at the TIA inputs                         14.65 dB
+  1.9 kohm, 7.2 pF at the TIA inputs             41.5 deg    14.04 dB
+  =============================================  ==========  =========
+
 TIA
 ---
 

@@ -204,12 +204,15 @@ proc tones::port {table frequency from to} {
 }
 
 # LNA LOAD AND CONVERSION GAIN
-# The load is the LNA's p output voltage over the current sensed into the mixer. The conversion gain
-# runs from the LNA output at the desired tone to the I output at the IF.
+# The load per side is the differential LNA output voltage over the differential current sensed into
+# the mixer. A single side would also take in common-mode products: at a 0.7 GHz LO the 56th LO
+# harmonic (common mode, 39.2 GHz) aliases onto LO+100 MHz on the 50 ps sample grid. The conversion
+# gain runs from the LNA output at the desired tone to the I output at the IF.
 proc tones::lna_load {table frequency from to} {
     set time [column $table time]
-    return [divide [phasor $time [column $table v(lnap)] $frequency $from $to] \
-                   [phasor $time [column $table i(vsensep)] $frequency $from $to]]
+    set voltage [difference [column $table v(lnap)] [column $table v(lnan)]]
+    set current [difference [column $table i(vsensep)] [column $table i(vsensen)]]
+    return [divide [phasor $time $voltage $frequency $from $to] [phasor $time $current $frequency $from $to]]
 }
 
 proc tones::conversion {table desired from to} {

@@ -101,6 +101,7 @@ test parameter-1 {a missing parameter fails} -body {
 
 # WHOLE BENCH FIGURES FROM A MADE-UP TABLE
 # Gain 16.7 (I) and 8.3 (Q), Zin 16.7 and 33.3 ohm at the blocker, LNA rejection 10, 36 mW, 3 mV offset.
+# The LNA side also carries a common-mode product at LO+100 MHz, as an aliased LO harmonic would.
 proc bench_table {path flo swap} {
     global pi times
     set f1 [expr {$flo + 5e6}]
@@ -111,13 +112,16 @@ proc bench_table {path flo swap} {
     foreach time $times {
         set c1 [expr {cos(2 * $pi * $f1 * $time)}]
         set c2 [expr {cos(2 * $pi * $f2 * $time)}]
+        set s1 [expr {sin(2 * $pi * $f1 * $time)}]
+        set s2 [expr {sin(2 * $pi * $f2 * $time)}]
+        set sense [expr {2.5e-4 * $c1 - 1e-4 * $s1 + 2.5e-4 * $c2}]
         set ci [expr {cos(2 * $pi * 5e6 * $time)}]
         set sq [expr {sin(2 * $pi * 5e6 * $time)}]
         puts $handle [join [list $time 1.8 -0.02 \
             [expr {0.002 * $c1 + 0.002 * $c2}] [expr {-0.002 * $c1 - 0.002 * $c2}] \
             [expr {0.0012 * $c1 + $near * $c2}] [expr {-0.0012 * $c1 - $far * $c2}] \
-            [expr {0.9 + 0.05 * $c1 + 0.005 * $c2}] [expr {0.9 - 0.05 * $c1 - 0.005 * $c2}] \
-            [expr {2.5e-4 * $c1 - 1e-4 * sin(2 * $pi * $f1 * $time) + 2.5e-4 * $c2}] [expr {-2.5e-4 * $c1}] \
+            [expr {0.9 + 0.05 * $c1 + 0.005 * $c2 + 0.004 * $s2}] [expr {0.9 - 0.05 * $c1 - 0.005 * $c2 + 0.004 * $s2}] \
+            [expr {$sense + 2e-4 * $c2}] [expr {-$sense + 2e-4 * $c2}] \
             [expr {0.503 + 0.02 * $ci}] [expr {0.5 - 0.02 * $ci}] \
             [expr {0.5 + 0.01 * $sq}] [expr {0.5 - 0.01 * $sq}] 0.5 0.5]]
     }
@@ -148,7 +152,8 @@ test post-1 {gains, mismatch, rejection, power and offset} {
         [format %.1f [dict get $figures swing_mv]]
 } {24.44 18.42 6.02 20.00 36.00 3.00 20.0}
 
-# Load: 50 mV over (0.25 + j0.1) mA at LO+5 MHz, 5 mV over 0.25 mA at LO+100 MHz.
+# Load: 50 mV over (0.25 + j0.1) mA at LO+5 MHz, 5 mV over 0.25 mA at LO+100 MHz. The p side alone
+# would take in the common-mode product as well and read 14.2 ohm at LO+100 MHz.
 test post-4 {load of the LNA and conversion gain} {
     set figures $result(0)
     list [format %.2f [dict get $figures zl5_ohm]] [format %.2f [dict get $figures zl5_deg]] \
