@@ -61,7 +61,7 @@ gate, source at 0.5 V: 10.2, 12.8 and 9.4 ohm at tt, ss and ff for W=120 (6.8, 8
 W=180). Mixer block bench figures are the whole load with its 1.5 kohm and 0.6 pF stand-in, and front-end
 figures are ``signoff sim ... tones`` at ss, 1.0 GHz unless named.
 
-- M1, kept: C_NP from 33 to 66 pF differential. Eq. 7 gives 2(2/pi^2) Z_CNP(100 MHz) of 9.8 ohm
+- M1, kept until M10: C_NP from 33 to 66 pF differential. Eq. 7 gives 2(2/pi^2) Z_CNP(100 MHz) of 9.8 ohm
   before and 4.9 ohm after, so Z_L(LO+100) was predicted about 3 to 5 ohm lower and the 100 MHz blocker
   at the TIA input about 0.5 times. Block bench: 28.4 to 27.7 ohm and 51 to 32 mV. The floor was not C_NP.
 - M2, probe: the lo_driver cells replaced by ideal buffers with 40 ps edges in the block bench. Z_L(LO+100)
@@ -92,42 +92,73 @@ figures are ``signoff sim ... tones`` at ss, 1.0 GHz unless named.
   lower. Measured 20.4 to 17.9 ohm and 16.92 dB with R_C at 1.9 kohm. With the 150 um load the driver
   leaves a 3.1 ps gap at ff, 1.0 GHz and 6.8 ps of dead time at ss, 1.0 GHz, and conducts 24.7 % at ss,
   0.7 GHz. It draws 9.6 mW at tt, 0.9 GHz.
+- M10, kept: the noise estimate after M9 read 11.06 dB at tt, 0.85 GHz (TIA 52 %, mixer 16 %) against
+  7.7 dB before. As in Q3, the impedance that the TIA input sees to ground at the IF sets the op-amp's
+  noise gain, and M1 with the 130 ohm R2 had taken the magnitude of R2 + Z_CNP at 5 MHz from 484 to
+  274 ohm. Predicted near the old figure with C_NP back at 33 pF, and 7.23 dB was read with nothing else
+  changed. R2 then went to 260 ohm (548 ohm for R2 + Z_CNP), so that the smaller C_NP still keeps the
+  100 MHz blocker under 20 mV at the TIA input. R_C of 2.8 kohm gave 15.64 dB with 8.06 dB of noise
+  estimate, and 2.35 kohm gave 16.00 dB with 7.59 dB (LNA 54 %, TIA 17 %, mixer 9 %).
+- M11, undone: C_NP of 44 pF with R_C at 2.13 kohm on top of M10. 17.01 dB, but 8.56 dB of noise
+  estimate and 4.8 degrees of TIA loop margin at tt.
 
-The state after M9 (second pole 130 ohm and 11 pF, R_C 1.9 kohm and the 3.6 pF lead at the N-path
-nodes) reads as follows on the tones bench at code 8, and the function bench at 0.85 GHz.
+The state after M10 (C_NP 33 pF, second pole 260 ohm and 11 pF, R_C 2.35 kohm and the 3.6 pF lead at the
+N-path nodes, switches W=150, driver of M8) reads as follows. Rejection, loads, gain, S11 and power are
+from the tones bench at code 8, and the blocker and compression from the function bench at 0.85 GHz.
 
-  ======  =====  =========  ==========  ===========  ==========  ========  ===========  ============
-  corner  LO     rejection  Z_L(LO+5)   Z_L(LO+100)  gain        power     blocker at   compression
-                                                                            TIA input
-  ======  =====  =========  ==========  ===========  ==========  ========  ===========  ============
-  ss      0.7    17.99 dB   196 ohm     16.9 ohm     35.9 dB
-  ss      1.0    16.92 dB   213 ohm     17.9 ohm     35.2 dB
-  tt      0.7    19.06 dB   196 ohm     15.0 ohm     34.6 dB
-  tt      0.9    18.69 dB   186 ohm     15.8 ohm     34.1 dB     42.1 mW
-  tt      1.0    18.00 dB   176 ohm     16.9 ohm     33.9 dB
-  ff      0.7    19.61 dB   238 ohm     15.1 ohm     31.7 dB
-  ff      1.0    19.19 dB   221 ohm     14.7 ohm     30.9 dB
-  tt      0.85                                                             11.8 mV      0.05 dB
-  ss      0.85                                                             8.9 mV       0.29 dB
-  ff      0.85                                                             15.3 mV      0.36 dB
-  ======  =====  =========  ==========  ===========  ==========  ========  ===========  ============
+  ======  ===  =========  =========  ===========  =======  ========  =======
+  corner  LO   rejection  Z_L(LO+5)  Z_L(LO+100)  gain     S11       power
+  ======  ===  =========  =========  ===========  =======  ========  =======
+  ss      0.7  15.97 dB   151 ohm    19.4 ohm     35.4 dB  -8.1 dB   32.4 mW
+  ss      1.0  16.00 dB   166 ohm    19.8 ohm     34.7 dB  -18.5 dB  34.5 mW
+  tt      0.7  16.37 dB   152 ohm    18.6 ohm     34.3 dB  -7.2 dB   40.0 mW
+  tt      0.9  16.81 dB   151 ohm    18.9 ohm     33.9 dB  -12.0 dB  42.1 mW
+  tt      1.0  16.57 dB   161 ohm    19.6 ohm     33.6 dB  -16.2 dB  43.3 mW
+  ff      0.7  16.92 dB   192 ohm    19.5 ohm     31.9 dB  -7.7 dB   46.9 mW
+  ff      1.0  17.36 dB   220 ohm    18.7 ohm     31.2 dB  -16.7 dB  51.0 mW
+  ======  ===  =========  =========  ===========  =======  ========  =======
 
-The I-Q loop pays for it. The N-path is now a narrow complex resonance at +5 MHz, and with today's TIA
-the differential loop margin (stability bench) is 10.1, 10.8 and 13.0 degrees at tt, ss and ff with the
-lead, and -3.7 degrees at tt without it. R_C and the lead trade margin against rejection as below
-(margin at tt, rejection at ss, 1.0 GHz).
+  ======  ==================  ===========  =====================
+  corner  blocker at the TIA  compression  pm_tia with / without
+          input (-8 dBm)                   the 3.6 pF lead
+  ======  ==================  ===========  =====================
+  tt      12.2 mV             0.14 dB      6.9 / -16.3 deg
+  ss      9.1 mV              0.19 dB      7.2 / -20.2 deg
+  ff      16.3 mV             0.31 dB      11.1 / -5.4 deg
+  ======  ==================  ===========  =====================
 
-  =============================================  ==========  =========
-  R_C and lead                                   pm_tia      rejection
-  =============================================  ==========  =========
-  1.9 kohm, 3.6 pF at the N-path nodes           10.1 deg    16.92 dB
-  2.8 kohm, 3.6 pF at the N-path nodes           25.5 deg    15.39 dB
-  3.5 kohm, 3.6 pF at the N-path nodes           35.0 deg    14.56 dB
-  1.9 kohm, 7.2 pF at the N-path nodes           20.0 deg
-  1.9 kohm, 14.4 pF at the N-path nodes          22.4 deg
-  1.9 kohm, 5.4 pF at the TIA inputs                         14.65 dB
-  1.9 kohm, 7.2 pF at the TIA inputs             41.5 deg    14.04 dB
-  =============================================  ==========  =========
+The noise estimate at tt, 0.85 GHz is 7.59 dB. Z_L(LO+5) leans inductive, by +27 to +35
+degrees at 0.7 GHz and +5 to +29 degrees at 1.0 GHz, because the susceptance of C_out that R_C also
+cancels grows with the LO. This is why S11 at code 8 reads -7 to -8 dB at 0.7 GHz. The trim has not been
+run on this state.
+
+The I-Q loop pays for the narrow N-path. With the N-path centred on +5 MHz the baseband nodes form a
+lightly damped complex resonance there, and with today's TIA the differential loop margin (stability
+bench) is far below 45 degrees. R_C and the lead trade margin against rejection as below (margin at tt,
+rejection at ss, 1.0 GHz; the first six rows are on the M9 network, the last three on M10).
+
+  =================================================  ==========  =========
+  network, R_C and lead                              pm_tia      rejection
+  =================================================  ==========  =========
+  M9, 1.9 kohm, 3.6 pF at the N-path nodes           10.1 deg    16.92 dB
+  M9, 2.8 kohm, 3.6 pF at the N-path nodes           25.5 deg    15.39 dB
+  M9, 3.5 kohm, 3.6 pF at the N-path nodes           35.0 deg    14.56 dB
+  M9, 1.9 kohm, 7.2 pF at the N-path nodes           20.0 deg
+  M9, 1.9 kohm, 14.4 pF at the N-path nodes          22.4 deg
+  M9, 1.9 kohm, 7.2 pF at the TIA inputs             41.5 deg    14.04 dB
+  M10, 2.35 kohm, 3.6 pF at the N-path nodes         6.9 deg     16.00 dB
+  M10, 2.35 kohm, no lead                            -16.3 deg   17.53 dB
+  M10, 2.8 kohm, 3.6 pF at the N-path nodes          16.7 deg    15.64 dB
+  =================================================  ==========  =========
+
+A lead of 5.4 pF at the TIA inputs on M9 gave 14.65 dB. The second pole sits inside the I-Q loop. From C2
+alone it lags about 6 degrees a pass at the crossover (5 to 8 MHz) with 130 ohm and 15 degrees with
+260 ohm, more with the TIA pair's capacitance, so a lead taken at the
+TIA inputs, past R2, buys more margin than one at the N-path nodes. No state here meets the 45 degree
+row with today's TIA. The margin comes from a bench with the LO frozen, where the Q nodes see no LNA
+conductance. With the LO running, the 500 ns tones runs show a normal output swing at every point run
+(42 to 47 mV with the lead, 29 to 31 mV without it), but none was run long enough to show whether the
+loop rings.
 
 TIA
 ---
@@ -203,6 +234,24 @@ These were run once with ``signoff sim`` or a block bench, and are kept here.
   switch conducts 23.6 % of a period at ss, 0.7 GHz (LO driver block bench).
 - CPU time (F9): one 500 ns tones run takes 125 CPU-s at tt and 123 CPU-s at ss with the stock ngspice
   45 that CI runs (the decks of a ``.ci/run`` run under ``/usr/bin/time``).
+- Z_L at LO+100 MHz at ff, 0.7 GHz (V6), on the design before the baseband network rework. The tones
+  bench read 7.1 ohm at -62 degrees, below R_SW, while the differential rejection (15.1 dB) was sound.
+  The load was read on the p side alone, and the 50 ps sample grid of the tones deck (20 GHz) folds the
+  56th LO harmonic (39.2 GHz) onto exactly 800 MHz. That harmonic is a multiple of 4 f_LO, so it is
+  common mode: with the blocker removed the same run still carried 148 uV and 19.3 uA at 800 MHz on
+  each side, in phase, against 27 nV of differential LNA output. No low multiple of 4 f_LO folds onto
+  LO+100 MHz at 0.85, 0.9 or 1.0 GHz, which is why only 0.7 GHz disagreed, and the alias also split
+  zin_blocker into 19.3 and 22.6 ohm. A second reading on a 20 ps grid (the deck with ``.tran 20p``)
+  gave 16.6 ohm on the p side and 19.9 and 21.9 ohm for the two zin sides. The differential load
+  (differential voltage over differential current) reads 19.9 ohm at -48 degrees on both grids, and
+  the mixer block bench, with its own Norton drive at LO+100 MHz on a 10 ps grid, gives 18.9 ohm at
+  -50 degrees for its whole stand-in load. The differential 19.9 ohm is the right reading: it cancels
+  every common-mode product, and with it the N-path ratio at ff, 0.7 GHz is 17.9 dB against 15.1 dB of
+  rejection, as eq. 9 requires (the single-ended reading gave 26.9 dB). ``tones::lna_load`` now reads
+  the load differentially, and a tcltest case with a common-mode product at LO+100 MHz failed before
+  that change. zin_blocker stays single-ended, as its row defines it, so at 0.7 GHz it still carries
+  the alias (0.65 ohm high at ff). A 20 ps step in the tones deck would move the first folding
+  harmonic of 4 f_LO at 0.7 GHz to the 144th.
 
 Attempts on missed rows
 -----------------------
