@@ -2,9 +2,10 @@
 set out build/layout
 set row_top 0.0            ;# top of the device rings
 set footprint_gap 1.0      ;# between the stub zones of neighbouring devices
-set track_pitch 1.6
-set track_width 0.8
+set track_pitch 1.2
+set track_width 0.6
 set stub_width 0.6
+set lower_top -14.0        ;# first track under the transistors
 
 # C1 BANK AND FIXED C1
 # These may change with the mixer. The schematic's bank caps are MF units of the same square,
@@ -16,22 +17,34 @@ set c2_side 30
 set coupling_side 30
 set decap_side 30
 
-# NETS, ONE CHANNEL TRACK EACH
+# CHANNEL ROWS
+# The channel over the devices is listed upwards from the device row, the one under the
+# transistors downwards. Nets that share a row lie apart along it, and the script stops if their
+# tracks would meet. Static lines that reach only transistor gates and resistor bottoms run under
+# the row, so that the channel the RF stubs cross stays low. Rows with more device stubs than
+# capacitor stubs sit nearer the devices.
+set upper_rows {
+    vss vdd cdp cdn {srcp srcn} csp csn rfp rfn
+    {bpa0 bna0 refsrc} {bpb0 bnb0 cssrc} {bpa1 bna1 casrc} {bpb1 bnb1}
+    {bpa2 bna2} {bpb2 bnb2} {bpa3 bna3} {bpb3 bnb3}
+    outp outn pload vcasc csbias gcp gcn
+}
+set lower_rows {{trim0 nbias} trim1 trim2 trim3 vcg vcms}
 set ports {rfp rfn outp outn trim0 trim1 trim2 trim3 vcg vcms nbias vdd vss}
-set inner {pload refsrc csbias cssrc vcasc casrc srcp srcn gcp gcn cdp cdn csp csn}
-foreach side {p n} {
-    foreach k {0 1 2 3} { lappend inner b${side}a$k b${side}b$k }
+set nets {}
+set y [expr {$row_top + 3.0}]
+foreach row $upper_rows {
+    foreach net $row { set track($net) $y; set span($net) {}; lappend nets $net }
+    set y [expr {$y + $track_pitch}]
 }
-set nets [concat $ports $inner]
-set channel_bottom [expr {$row_top + 3.0}]
-set index 0
-foreach net $nets {
-    set track($net) [expr {$channel_bottom + $index * $track_pitch}]
-    set span($net) {}
-    incr index
-}
-set channel_top [expr {$channel_bottom + $index * $track_pitch + 2.0}]
+set channel_top [expr {$y + 2.0}]
 set cap_base [expr {$channel_top + 4.0}]
+set y $lower_top
+foreach row $lower_rows {
+    foreach net $row { set track($net) $y; set span($net) {}; lappend nets $net }
+    set y [expr {$y - $track_pitch}]
+}
+set rows [concat $upper_rows $lower_rows]
 
 # DRAWING PRIMITIVES
 proc grid {value} { return [format %.3f [expr {round($value * 200.0) / 200.0}]] }
@@ -101,14 +114,16 @@ proc via {type x1 y1 x2 y2 {side 0.06}} {
     rect $type $x1 $y1 $x2 $y2
 }
 
-# met2 stub from a device up to its net's track
+# met2 stub from a device terminal at y to its net's track, above or below
 proc stub_up {net x1 x2 y} {
     global track track_width span
     set t $track($net)
-    rect metal2 $x1 $y $x2 [expr {$t + $track_width / 2}]
+    rect metal2 $x1 [expr {min($y, $t - $track_width / 2)}] $x2 [expr {max($y, $t + $track_width / 2)}]
     via via2 [expr {$x1 + 0.06}] [expr {$t - $track_width / 2 + 0.06}] [expr {$x2 - 0.06}] [expr {$t + $track_width / 2 - 0.06}]
     lappend span($net) $x1 $x2
 }
+
+proc lower {net} { global track row_top; return [expr {$track($net) < $row_top}] }
 
 # met4 stub from a capacitor down to its net's track
 proc stub_down {net x1 x2 y} {
@@ -161,9 +176,15 @@ proc mos {instance generator w l nf drain gate source body x} {
     set gx2 [expr {$cx + $xr + 1.0}]
     rect metal1 $gx1 [expr {$cy + $hw + 0.16}] $gx2 [expr {$cy + $hw + 0.435}]
     rect metal1 $gx1 [expr {$cy - $hw - 0.435}] $gx2 [expr {$cy - $hw - 0.16}]
-    rect metal1 [expr {$gx2 - $stub_width}] [expr {$cy - $hw - 0.435}] $gx2 [expr {$cy + $hw + 0.8}]
-    via via1 [expr {$gx2 - $stub_width + 0.06}] [expr {$cy + $hw + 0.3}] [expr {$gx2 - 0.06}] [expr {$cy + $hw + 0.74}]
-    stub_up $gate [expr {$gx2 - $stub_width}] $gx2 [expr {$cy + $hw + 0.24}]
+    if {[lower $gate]} {
+        rect metal1 [expr {$gx2 - $stub_width}] [expr {$cy - $hw - 0.8}] $gx2 [expr {$cy + $hw + 0.435}]
+        via via1 [expr {$gx2 - $stub_width + 0.06}] [expr {$cy - $hw - 0.74}] [expr {$gx2 - 0.06}] [expr {$cy - $hw - 0.3}]
+        stub_up $gate [expr {$gx2 - $stub_width}] $gx2 [expr {$cy - $hw - 0.24}]
+    } else {
+        rect metal1 [expr {$gx2 - $stub_width}] [expr {$cy - $hw - 0.435}] $gx2 [expr {$cy + $hw + 0.8}]
+        via via1 [expr {$gx2 - $stub_width + 0.06}] [expr {$cy + $hw + 0.3}] [expr {$gx2 - 0.06}] [expr {$cy + $hw + 0.74}]
+        stub_up $gate [expr {$gx2 - $stub_width}] $gx2 [expr {$cy + $hw + 0.24}]
+    }
 
     # body, from the ring's top side
     set ym [expr {$cy + $hw + ($p ? 0.83 : 0.785)}]
@@ -177,7 +198,7 @@ proc mos {instance generator w l nf drain gate source body x} {
 # POLY RESISTOR
 # The top terminal leaves upwards; the bottom one turns right and runs up beside the ring.
 proc resistor {instance generator w l top bottom x} {
-    global row_top stub_width
+    global row_top stub_width track
     lassign [settle $generator $instance $x w $w l $l] cx cy xr yr
     set hl [expr {$l / 2.0}]
 
@@ -186,7 +207,8 @@ proc resistor {instance generator w l top bottom x} {
 
     via via1 [expr {$cx - 0.13}] [expr {$cy - $hl - 1.4}] [expr {$cx + 0.13}] [expr {$cy - $hl - 0.6}]
     rect metal2 [expr {$cx - 0.19}] [expr {$cy - $hl - 1.46}] [expr {$cx + $xr + 1.0}] [expr {$cy - $hl - 0.54}]
-    stub_up $bottom [expr {$cx + $xr + 1.0 - $stub_width}] [expr {$cx + $xr + 1.0}] [expr {$cy - $hl - 1.46}]
+    set edge [expr {$track($bottom) < $cy - $hl - 1.0 ? $cy - $hl - 0.54 : $cy - $hl - 1.46}]
+    stub_up $bottom [expr {$cx + $xr + 1.0 - $stub_width}] [expr {$cx + $xr + 1.0}] $edge
 
     return [expr {$cx + $xr + 1.0}]
 }
@@ -237,14 +259,31 @@ foreach {name net} {RB2 refsrc RB3 cssrc RB5 casrc} {
     set x [advance [resistor $name sky130_fd_pr__res_high_po_1p41 1.41 12.58 $net vdd $x]]
 }
 
-# P side load, its source resistors and the CS cascode
-set x [advance [mos M3P $pfet 10 0.5 40 outp pload srcp vdd $x]]
+# Each side's load, bank, gate feed and cascode form a cluster beside the two pairs in the middle,
+# and the N side mirrors the P side. Every resistor has its RF end at the top, next to the channel.
+
+# P side load and its source resistors
 foreach i {0 1 2 3} {
     set x [advance [resistor R3P_$i sky130_fd_pr__res_high_po_5p73 5.73 1.5 srcp vdd $x]]
 }
-set x [advance [mos M4P $nfet 5 0.15 10 outp vcasc cdp vss $x]]
+set x [advance [mos M3P $pfet 10 0.5 40 outp pload srcp vdd $x]]
+
+# P side bank, bit 0 outermost
+foreach k {0 1 2 3} w {3 6 12 12.5} nf {1 1 1 2} {
+    set at(bitp$k) $x
+    set x [advance [resistor RA${k}p sky130_fd_pr__res_high_po_0p35 0.35 101.8 bpa$k vss $x]]
+    set x [advance [mos MS${k}p $nfet $w 0.15 $nf bpa$k trim$k bpb$k vss $x]]
+    set x [advance [resistor RB${k}p sky130_fd_pr__res_high_po_0p35 0.35 101.8 bpb$k vss $x]]
+}
+
+# P side gate feed, common-mode sense and CS gate bias
+set at(feedp) $x
+foreach {name top bottom} {RGP gcp vcg RSP outp vcms RCP csp csbias} {
+    set x [advance [resistor $name sky130_fd_pr__res_high_po_0p35 0.35 50.4 $top $bottom $x]]
+}
 
 # CG pair, ABBA with dummies
+set at(cg) $x
 set x [advance [mos DCG0 $nfet 5 0.25 2 vss vss vss vss $x]]
 set x [advance [mos M1P_0 $nfet 5 0.25 25 outp gcp rfp vss $x]]
 set x [advance [mos M1N_0 $nfet 5 0.25 25 outn gcn rfn vss $x]]
@@ -252,70 +291,86 @@ set x [advance [mos M1N_1 $nfet 5 0.25 25 outn gcn rfn vss $x]]
 set x [advance [mos M1P_1 $nfet 5 0.25 25 outp gcp rfp vss $x]]
 set x [advance [mos DCG1 $nfet 5 0.25 2 vss vss vss vss $x]]
 
-# CS pair, ABBA with dummies
+# cascodes either side of the CS pair, ABBA with dummies
+set x [advance [mos M4P $nfet 5 0.15 10 outp vcasc cdp vss $x]]
 set x [advance [mos DCS0 $nfet 5 0.25 2 vss vss vss vss $x]]
 set x [advance [mos M2P_0 $nfet 5 0.25 10 cdp csp vss vss $x]]
 set x [advance [mos M2N_0 $nfet 5 0.25 10 cdn csn vss vss $x]]
 set x [advance [mos M2N_1 $nfet 5 0.25 10 cdn csn vss vss $x]]
 set x [advance [mos M2P_1 $nfet 5 0.25 10 cdp csp vss vss $x]]
 set x [advance [mos DCS1 $nfet 5 0.25 2 vss vss vss vss $x]]
-
-# N side
 set x [advance [mos M4N $nfet 5 0.15 10 outn vcasc cdn vss $x]]
+
+# N side, mirrored
+set at(feedn) $x
+foreach {name top bottom} {RCN csn csbias RSN outn vcms RGN gcn vcg} {
+    set x [advance [resistor $name sky130_fd_pr__res_high_po_0p35 0.35 50.4 $top $bottom $x]]
+}
+foreach k {3 2 1 0} w {12.5 12 6 3} nf {2 1 1 1} {
+    set at(bitn$k) $x
+    set x [advance [resistor RB${k}n sky130_fd_pr__res_high_po_0p35 0.35 101.8 bnb$k vss $x]]
+    set x [advance [mos MS${k}n $nfet $w 0.15 $nf bna$k trim$k bnb$k vss $x]]
+    set x [advance [resistor RA${k}n sky130_fd_pr__res_high_po_0p35 0.35 101.8 bna$k vss $x]]
+}
+set at(loadn) $x
 set x [advance [mos M3N $pfet 10 0.5 40 outn pload srcn vdd $x]]
-foreach i {0 1 2 3} {
+foreach i {3 2 1 0} {
     set x [advance [resistor R3N_$i sky130_fd_pr__res_high_po_5p73 5.73 1.5 srcn vdd $x]]
 }
 
-# gate feeds and common-mode sense
-foreach {name top bottom} {RGP gcp vcg RGN gcn vcg RCP csp csbias RCN csn csbias RSP vcms outp RSN vcms outn} {
-    set x [advance [resistor $name sky130_fd_pr__res_high_po_0p35 0.35 50.4 $top $bottom $x]]
-}
-
-# bank switches and inner-node resistors
-foreach side {p n} {
-    foreach k {0 1 2 3} w {3 6 12 12.5} nf {1 1 1 2} {
-        set x [advance [mos MS$k$side $nfet $w 0.15 $nf b${side}a$k trim$k b${side}b$k vss $x]]
-        set x [advance [resistor RA$k$side sky130_fd_pr__res_high_po_0p35 0.35 101.8 b${side}a$k vss $x]]
-        set x [advance [resistor RB$k$side sky130_fd_pr__res_high_po_0p35 0.35 101.8 b${side}b$k vss $x]]
-    }
-}
-
 # CAPACITOR ROW
+# Bank columns stand over their switches, the other capacitors as near their devices as the row
+# allows.
+proc over {x anchor} { return [expr {max($x, $anchor)}] }
 set x 0.0
 set x [capacitor CD1 $decap_side 2 pload vdd $x]
 set x [capacitor CD2 $decap_side 1 csbias vss $x]
 set x [capacitor CD3 $decap_side 1 vcasc vss $x]
-set x [capacitor C2P $c2_side 1 gcp vss $x]
+set x [capacitor C2P $c2_side 1 gcp vss [over $x [expr {$at(bitp0) - $c2_side - 4.0}]]]
+foreach k {0 1 2 3} units $bank_units {
+    set x [capacitor CA${k}p $bank_unit $units outp bpa$k [over $x $at(bitp$k)]]
+    set x [capacitor CB${k}p $bank_unit $units gcp bpb$k $x]
+}
 set x [capacitor C1P $c1_side 1 outp gcp $x]
+set x [capacitor CCN $coupling_side 1 rfp csn [over $x $at(cg)]]
 set x [capacitor CCP $coupling_side 1 rfn csp $x]
-foreach side {p n} output {outp outn} gate {gcp gcn} {
-    foreach k {0 1 2 3} units $bank_units {
-        set x [capacitor CA$k$side $bank_unit $units $output b${side}a$k $x]
-        set x [capacitor CB$k$side $bank_unit $units $gate b${side}b$k $x]
-    }
+set x [capacitor C1N $c1_side 1 outn gcn [over $x [expr {$at(bitn3) - $c1_side - 4.0}]]]
+foreach k {3 2 1 0} units [lreverse $bank_units] {
+    set x [capacitor CB${k}n $bank_unit $units gcn bnb$k [over $x $at(bitn$k)]]
+    set x [capacitor CA${k}n $bank_unit $units outn bna$k $x]
 }
 set x [capacitor C2N $c2_side 1 gcn vss $x]
-set x [capacitor C1N $c1_side 1 outn gcn $x]
-set x [capacitor CCN $coupling_side 1 rfp csn $x]
 
 # CHANNEL TRACKS AND PORT LABELS
-foreach net $nets {
-    set t $track($net)
-    set xs [lsort -real $span($net)]
-    if {[llength $xs] == 0} { error "net $net has no connection" }
-    rect metal3 [lindex $xs 0] [expr {$t - $track_width / 2}] [lindex $xs end] [expr {$t + $track_width / 2}]
+foreach row $rows {
+    set ends {}
+    foreach net $row {
+        set xs [lsort -real $span($net)]
+        if {[llength $xs] == 0} { error "net $net has no connection" }
+        set t $track($net)
+        rect metal3 [lindex $xs 0] [expr {$t - $track_width / 2}] [lindex $xs end] [expr {$t + $track_width / 2}]
+        lappend ends [list [lindex $xs 0] [lindex $xs end] $net]
+    }
+    set ends [lsort -real -index 0 $ends]
+    for {set i 1} {$i < [llength $ends]} {incr i} {
+        if {[lindex $ends $i 0] < [lindex $ends [expr {$i - 1}] 1] + 1.0} {
+            error "tracks of [lindex $ends [expr {$i - 1}] 2] and [lindex $ends $i 2] meet"
+        }
+    }
 }
-set order 1
 foreach net $nets {
     set t $track($net)
     set x0 [lindex [lsort -real $span($net)] 0]
     box [grid $x0]um [grid [expr {$t - 0.3}]]um [grid [expr {$x0 + 0.6}]]um [grid [expr {$t + 0.3}]]um
     label $net c metal3
-    if {$net in $ports} {
-        port make $order
-        incr order
-    }
+}
+set order 1
+foreach net $ports {
+    set t $track($net)
+    set x0 [lindex [lsort -real $span($net)] 0]
+    box [grid $x0]um [grid [expr {$t - 0.3}]]um [grid [expr {$x0 + 0.6}]]um [grid [expr {$t + 0.3}]]um
+    port make $order
+    incr order
 }
 
 # OUTPUTS AND DRC

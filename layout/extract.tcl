@@ -11,4 +11,8 @@ ext2spice subcircuit top on
 ext2spice cthresh 0
 ext2spice merge none
 ext2spice -o lna_fingers.spice
+
+# kept apart from the devices' own capacitance by layout/wirecap.tcl
+ext2spice hierarchy on
+ext2spice -o lna_hierarchy.spice
 quit -noprompt

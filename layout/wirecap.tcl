@@ -1,0 +1,87 @@
+# Capacitance by net in Magic's hierarchical netlist of the lna cell, in fF. The capacitors inside a
+# kit device's own cell (its fingers, its MIM plates' fringe) are counted apart from the capacitors
+# that the top cell adds, which are the wiring.
+# Usage: tclsh layout/wirecap.tcl HIERARCHICAL.spice [NET ...]
+
+proc femto {value} {
+    array set scale {a 1e-3 f 1.0 p 1e3 n 1e6 u 1e9}
+    if {[regexp {^([-+0-9.eE]+)([afpnu]?)$} $value -> number unit] && [string is double -strict $number]} {
+        return [expr {$number * ($unit eq "" ? 1e15 : $scale($unit))}]
+    }
+    error "cannot read capacitance '$value'"
+}
+
+proc add {table net value} {
+    upvar $table sums
+    if {![info exists sums($net)]} { set sums($net) 0.0 }
+    set sums($net) [expr {$sums($net) + $value}]
+}
+
+# Returns a dict: net -> {wiring own}, for the subcircuit named top.
+proc netcaps {text top} {
+    set lines [split [string map [list "\n+" " "] $text] "\n"]
+    set cell ""
+    set cells [dict create]
+    foreach line $lines {
+        set words [regexp -inline -all {\S+} $line]
+        if {[llength $words] == 0} continue
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set cell [lindex $words 1]
+            dict set cells $cell [dict create ports [lrange $words 2 end] caps {} uses {}]
+        } elseif {$first eq ".ends"} {
+            set cell ""
+        } elseif {$cell ne "" && [string match c* $first] && [llength $words] >= 4} {
+            dict with cells $cell { lappend caps [list [lindex $words 1] [lindex $words 2] [femto [lindex $words 3]]] }
+        } elseif {$cell ne "" && [string match x* $first]} {
+            dict with cells $cell { lappend uses [list [lindex $words end] [lrange $words 1 end-1]] }
+        }
+    }
+    if {![dict exists $cells $top]} { error "no subcircuit $top" }
+
+    array set wiring {}
+    array set own {}
+    foreach ports [dict get $cells $top ports] { set wiring($ports) 0.0; set own($ports) 0.0 }
+    foreach cap [dict get $cells $top caps] {
+        lassign $cap a b value
+        add wiring $a $value
+        add wiring $b $value
+    }
+    foreach use [dict get $cells $top uses] {
+        lassign $use name nets
+        if {![dict exists $cells $name]} continue
+        set ports [dict get $cells $name ports]
+        if {[llength $ports] != [llength $nets]} { error "$name is used with [llength $nets] of its [llength $ports] ports" }
+        set map [dict create]
+        foreach port $ports net $nets { dict set map $port $net }
+        foreach cap [dict get $cells $name caps] {
+            lassign $cap a b value
+            foreach end [list $a $b] {
+                # A node inside the device that no port reaches is not a net of the cell.
+                if {[dict exists $map $end]} { add own [dict get $map $end] $value }
+            }
+        }
+    }
+
+    set result [dict create]
+    foreach net [lsort [array names wiring]] {
+        dict set result $net [list $wiring($net) [expr {[info exists own($net)] ? $own($net) : 0.0}]]
+    }
+    return $result
+}
+
+if {[info script] eq $argv0} {
+    if {[llength $argv] < 1} { puts stderr "usage: tclsh layout/wirecap.tcl HIERARCHICAL.spice \[NET ...\]"; exit 2 }
+    set file [open [lindex $argv 0]]
+    set text [read $file]
+    close $file
+    if {[catch {netcaps $text lna} caps]} { puts stderr "wirecap: $caps"; exit 1 }
+    set nets [lrange $argv 1 end]
+    if {[llength $nets] == 0} { set nets [dict keys $caps] }
+    puts [format "%-8s %9s %9s" net wiring own]
+    foreach net $nets {
+        if {![dict exists $caps $net]} { puts stderr "wirecap: no net $net"; exit 1 }
+        lassign [dict get $caps $net] wiring own
+        puts [format "%-8s %9.1f %9.1f" $net $wiring $own]
+    }
+}
