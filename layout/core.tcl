@@ -21,13 +21,16 @@ set decap_side 30
 # The channel over the devices is listed upwards from the device row, the one under the
 # transistors downwards. Nets that share a row lie apart along it, and the script stops if their
 # tracks would meet. Static lines that reach only transistor gates and resistor bottoms run under
-# the row, so that the channel the RF stubs cross stays low. Rows with more device stubs than
-# capacitor stubs sit nearer the devices.
+# the row, so that the channel the RF stubs cross stays low. Each RF pair lies between a row with
+# a P side net below and a row with the mirrored N side net above, so that both sides of the pair
+# see the same neighbours.
 set upper_rows {
-    vss vdd cdp cdn {srcp srcn} csp csn rfp rfn
-    {bpa0 bna0 refsrc} {bpb0 bnb0 cssrc} {bpa1 bna1 casrc} {bpb1 bnb1}
-    {bpa2 bna2} {bpb2 bnb2} {bpa3 bna3} {bpb3 bnb3}
-    outp outn pload vcasc csbias gcp gcn
+    csbias vcasc pload vss vdd
+    {srcp bna0} cdp cdn {bpa0 srcn}
+    {bpb0 bna1} csp csn {bpa1 bnb0}
+    {bpb1 bna2 refsrc} rfp rfn {bpa2 bnb1 cssrc}
+    {bpb2 bna3 casrc} outp outn {bpa3 bnb2}
+    bpb3 gcp gcn bnb3
 }
 set lower_rows {{trim0 nbias} trim1 trim2 trim3 vcg vcms}
 set ports {rfp rfn outp outn trim0 trim1 trim2 trim3 vcg vcms nbias vdd vss}
@@ -117,6 +120,7 @@ proc via {type x1 y1 x2 y2 {side 0.06}} {
 # met2 stub from a device terminal at y to its net's track, above or below
 proc stub_up {net x1 x2 y} {
     global track track_width span
+    lassign [lsort -real [list $x1 $x2]] x1 x2
     set t $track($net)
     rect metal2 $x1 [expr {min($y, $t - $track_width / 2)}] $x2 [expr {max($y, $t + $track_width / 2)}]
     via via2 [expr {$x1 + 0.06}] [expr {$t - $track_width / 2 + 0.06}] [expr {$x2 - 0.06}] [expr {$t + $track_width / 2 - 0.06}]
@@ -137,78 +141,88 @@ proc stub_down {net x1 x2 y} {
 # MOS DEVICE
 # Sources are strapped on met2 over the lower ends of the fingers and leave to the left, drains over
 # the upper ends and leave upwards, the gate contacts are tied on met1 at both ends and leave on the
-# right, and the ring leaves from its top side.
-proc mos {instance generator w l nf drain gate source body x} {
+# right, and the ring leaves from its top side. A mirrored device has left and right swapped, which
+# keeps the two sides of the cell alike.
+proc mos {instance generator w l nf drain gate source body x {mirror 0}} {
     global row_top stub_width
     set effective [expr {($nf > 1 && $l < 0.19) ? 0.19 : $l}]
     set pitch [expr {$effective + 0.29}]
     set half [expr {$nf * $pitch / 2.0}]
     set p [string match *pfet* $generator]
     lassign [settle $generator $instance $x w $w l $l nf $nf viagt 100] cx cy xr yr
+    set s [expr {$mirror ? -1.0 : 1.0}]
+    set at [list apply {{cx s offset} { expr {$cx + $s * $offset} }} $cx $s]
 
     # Each strap covers only the end of the fingers, which keeps its overlap with the other
     # terminal's fingers (drain to source capacitance) small.
     set hw [expr {$w / 2.0}]
-    set strap 1.0
+    set strap 0.7
     set drains {}
     for {set i 0} {$i <= $nf} {incr i} {
-        set xs [expr {$cx - $half + $i * $pitch}]
+        set xs [{*}$at [expr {-$half + $i * $pitch}]]
         if {$i % 2 == 0} {
             via via1 [expr {$xs - 0.13}] [expr {$cy - $hw + 0.08}] [expr {$xs + 0.13}] [expr {$cy - $hw + $strap - 0.06}] 0
         } else {
             via via1 [expr {$xs - 0.13}] [expr {$cy + $hw - $strap + 0.06}] [expr {$xs + 0.13}] [expr {$cy + $hw - 0.08}] 0
-            lappend drains $xs
+            lappend drains [expr {-$half + $i * $pitch}]
         }
     }
 
     # source strap and stub
-    set last_source [expr {$cx - $half + 2 * ($nf / 2) * $pitch}]
-    rect metal2 [expr {$cx - $xr - 1.0}] [expr {$cy - $hw + 0.02}] [expr {$last_source + 0.19}] [expr {$cy - $hw + $strap}]
-    stub_up $source [expr {$cx - $xr - 1.0}] [expr {$cx - $xr - 1.0 + $stub_width}] [expr {$cy - $hw + 0.02}]
+    set outer [expr {-$xr - 1.0}]
+    set last_source [expr {-$half + 2 * ($nf / 2) * $pitch}]
+    rect metal2 [{*}$at $outer] [expr {$cy - $hw + 0.02}] [{*}$at [expr {$last_source + 0.19}]] [expr {$cy - $hw + $strap}]
+    stub_up $source [{*}$at $outer] [{*}$at [expr {$outer + $stub_width}]] [expr {$cy - $hw + 0.02}]
 
     # drain strap and stub, at the drain finger nearest the centre
-    rect metal2 [expr {[lindex $drains 0] - 0.19}] [expr {$cy + $hw - $strap}] [expr {[lindex $drains end] + 0.19}] [expr {$cy + $hw - 0.02}]
+    rect metal2 [{*}$at [expr {[lindex $drains 0] - 0.19}]] [expr {$cy + $hw - $strap}] [{*}$at [expr {[lindex $drains end] + 0.19}]] [expr {$cy + $hw - 0.02}]
     set middle [lindex $drains [expr {[llength $drains] / 2}]]
-    stub_up $drain [expr {$middle - 0.06}] [expr {$middle - 0.06 + $stub_width}] [expr {$cy + $hw - $strap}]
+    stub_up $drain [{*}$at [expr {$middle - 0.06}]] [{*}$at [expr {$middle - 0.06 + $stub_width}]] [expr {$cy + $hw - $strap}]
 
     # gate bars, tie and stub
-    set gx1 [expr {$cx - $half}]
-    set gx2 [expr {$cx + $xr + 1.0}]
-    rect metal1 $gx1 [expr {$cy + $hw + 0.16}] $gx2 [expr {$cy + $hw + 0.435}]
-    rect metal1 $gx1 [expr {$cy - $hw - 0.435}] $gx2 [expr {$cy - $hw - 0.16}]
+    set g1 [{*}$at [expr {-$half}]]
+    set g2 [{*}$at [expr {$xr + 1.0}]]
+    set t1 [{*}$at [expr {$xr + 1.0 - $stub_width}]]
+    rect metal1 $g1 [expr {$cy + $hw + 0.16}] $g2 [expr {$cy + $hw + 0.435}]
+    rect metal1 $g1 [expr {$cy - $hw - 0.435}] $g2 [expr {$cy - $hw - 0.16}]
     if {[lower $gate]} {
-        rect metal1 [expr {$gx2 - $stub_width}] [expr {$cy - $hw - 0.8}] $gx2 [expr {$cy + $hw + 0.435}]
-        via via1 [expr {$gx2 - $stub_width + 0.06}] [expr {$cy - $hw - 0.74}] [expr {$gx2 - 0.06}] [expr {$cy - $hw - 0.3}]
-        stub_up $gate [expr {$gx2 - $stub_width}] $gx2 [expr {$cy - $hw - 0.24}]
+        rect metal1 $t1 [expr {$cy - $hw - 0.8}] $g2 [expr {$cy + $hw + 0.435}]
+        via via1 [expr {min($t1, $g2) + 0.06}] [expr {$cy - $hw - 0.74}] [expr {max($t1, $g2) - 0.06}] [expr {$cy - $hw - 0.3}]
+        stub_up $gate $t1 $g2 [expr {$cy - $hw - 0.24}]
     } else {
-        rect metal1 [expr {$gx2 - $stub_width}] [expr {$cy - $hw - 0.435}] $gx2 [expr {$cy + $hw + 0.8}]
-        via via1 [expr {$gx2 - $stub_width + 0.06}] [expr {$cy + $hw + 0.3}] [expr {$gx2 - 0.06}] [expr {$cy + $hw + 0.74}]
-        stub_up $gate [expr {$gx2 - $stub_width}] $gx2 [expr {$cy + $hw + 0.24}]
+        rect metal1 $t1 [expr {$cy - $hw - 0.435}] $g2 [expr {$cy + $hw + 0.8}]
+        via via1 [expr {min($t1, $g2) + 0.06}] [expr {$cy + $hw + 0.3}] [expr {max($t1, $g2) - 0.06}] [expr {$cy + $hw + 0.74}]
+        stub_up $gate $t1 $g2 [expr {$cy + $hw + 0.24}]
     }
 
     # body, from the ring's top side
     set ym [expr {$cy + $hw + ($p ? 0.83 : 0.785)}]
-    set bx [expr {$cx - $xr + 0.15}]
-    via via1 $bx [expr {$ym - 0.13}] [expr {$bx + $stub_width}] [expr {$ym + 0.13}]
-    stub_up $body [expr {$bx - 0.06}] [expr {$bx + $stub_width + 0.06}] [expr {$ym - 0.19}]
+    set b1 [{*}$at [expr {-$xr + 0.15}]]
+    set b2 [{*}$at [expr {-$xr + 0.15 + $stub_width}]]
+    via via1 [expr {min($b1, $b2)}] [expr {$ym - 0.13}] [expr {max($b1, $b2)}] [expr {$ym + 0.13}]
+    stub_up $body [expr {min($b1, $b2) - 0.06}] [expr {max($b1, $b2) + 0.06}] [expr {$ym - 0.19}]
 
     return [expr {$cx + $xr + 1.0}]
 }
 
 # POLY RESISTOR
-# The top terminal leaves upwards; the bottom one turns right and runs up beside the ring.
-proc resistor {instance generator w l top bottom x} {
+# The top terminal leaves upwards; the bottom one turns right (left when mirrored) and runs up or
+# down beside the ring.
+proc resistor {instance generator w l top bottom x {mirror 0}} {
     global row_top stub_width track
     lassign [settle $generator $instance $x w $w l $l] cx cy xr yr
+    set s [expr {$mirror ? -1.0 : 1.0}]
     set hl [expr {$l / 2.0}]
 
     via via1 [expr {$cx - 0.13}] [expr {$cy + $hl + 0.6}] [expr {$cx + 0.13}] [expr {$cy + $hl + 1.4}]
     stub_up $top [expr {$cx - $stub_width / 2}] [expr {$cx + $stub_width / 2}] [expr {$cy + $hl + 0.54}]
 
     via via1 [expr {$cx - 0.13}] [expr {$cy - $hl - 1.4}] [expr {$cx + 0.13}] [expr {$cy - $hl - 0.6}]
-    rect metal2 [expr {$cx - 0.19}] [expr {$cy - $hl - 1.46}] [expr {$cx + $xr + 1.0}] [expr {$cy - $hl - 0.54}]
+    rect metal2 [expr {$cx - $s * 0.19}] [expr {$cy - $hl - 1.46}] [expr {$cx + $s * ($xr + 1.0)}] [expr {$cy - $hl - 0.54}]
     set edge [expr {$track($bottom) < $cy - $hl - 1.0 ? $cy - $hl - 0.54 : $cy - $hl - 1.46}]
-    stub_up $bottom [expr {$cx + $xr + 1.0 - $stub_width}] [expr {$cx + $xr + 1.0}] $edge
+    set e1 [expr {$cx + $s * ($xr + 1.0 - $stub_width)}]
+    set e2 [expr {$cx + $s * ($xr + 1.0)}]
+    stub_up $bottom [expr {min($e1, $e2)}] [expr {max($e1, $e2)}] $edge
 
     return [expr {$cx + $xr + 1.0}]
 }
@@ -248,17 +262,6 @@ set pfet sky130_fd_pr__pfet_01v8_lvt
 set x 0.0
 proc advance {value} { global footprint_gap; return [expr {$value + $footprint_gap}] }
 
-# bias references
-set x [advance [mos MB1 $nfet 7 1 1 pload nbias vss vss $x]]
-set x [advance [mos MB4 $nfet 6.25 0.25 1 csbias csbias vss vss $x]]
-set x [advance [mos MB6 $nfet 2.5 1 1 vcasc vcasc vss vss $x]]
-set x [advance [mos MB2 $pfet 5 0.5 1 pload pload refsrc vdd $x]]
-set x [advance [mos MB3 $pfet 10 1 1 csbias pload cssrc vdd $x]]
-set x [advance [mos MB5 $pfet 10 1 1 vcasc pload casrc vdd $x]]
-foreach {name net} {RB2 refsrc RB3 cssrc RB5 casrc} {
-    set x [advance [resistor $name sky130_fd_pr__res_high_po_1p41 1.41 12.58 $net vdd $x]]
-}
-
 # Each side's load, bank, gate feed and cascode form a cluster beside the two pairs in the middle,
 # and the N side mirrors the P side. Every resistor has its RF end at the top, next to the channel.
 
@@ -287,35 +290,47 @@ set at(cg) $x
 set x [advance [mos DCG0 $nfet 5 0.25 2 vss vss vss vss $x]]
 set x [advance [mos M1P_0 $nfet 5 0.25 25 outp gcp rfp vss $x]]
 set x [advance [mos M1N_0 $nfet 5 0.25 25 outn gcn rfn vss $x]]
-set x [advance [mos M1N_1 $nfet 5 0.25 25 outn gcn rfn vss $x]]
-set x [advance [mos M1P_1 $nfet 5 0.25 25 outp gcp rfp vss $x]]
-set x [advance [mos DCG1 $nfet 5 0.25 2 vss vss vss vss $x]]
+set x [advance [mos M1N_1 $nfet 5 0.25 25 outn gcn rfn vss $x 1]]
+set x [advance [mos M1P_1 $nfet 5 0.25 25 outp gcp rfp vss $x 1]]
+set x [advance [mos DCG1 $nfet 5 0.25 2 vss vss vss vss $x 1]]
 
 # cascodes either side of the CS pair, ABBA with dummies
-set x [advance [mos M4P $nfet 5 0.15 10 outp vcasc cdp vss $x]]
+set x [advance [mos M4P $nfet 5 0.15 10 outp vcasc cdp vss $x 1]]
 set x [advance [mos DCS0 $nfet 5 0.25 2 vss vss vss vss $x]]
 set x [advance [mos M2P_0 $nfet 5 0.25 10 cdp csp vss vss $x]]
 set x [advance [mos M2N_0 $nfet 5 0.25 10 cdn csn vss vss $x]]
-set x [advance [mos M2N_1 $nfet 5 0.25 10 cdn csn vss vss $x]]
-set x [advance [mos M2P_1 $nfet 5 0.25 10 cdp csp vss vss $x]]
-set x [advance [mos DCS1 $nfet 5 0.25 2 vss vss vss vss $x]]
+set x [advance [mos M2N_1 $nfet 5 0.25 10 cdn csn vss vss $x 1]]
+set x [advance [mos M2P_1 $nfet 5 0.25 10 cdp csp vss vss $x 1]]
+set x [advance [mos DCS1 $nfet 5 0.25 2 vss vss vss vss $x 1]]
 set x [advance [mos M4N $nfet 5 0.15 10 outn vcasc cdn vss $x]]
 
 # N side, mirrored
 set at(feedn) $x
 foreach {name top bottom} {RCN csn csbias RSN outn vcms RGN gcn vcg} {
-    set x [advance [resistor $name sky130_fd_pr__res_high_po_0p35 0.35 50.4 $top $bottom $x]]
+    set x [advance [resistor $name sky130_fd_pr__res_high_po_0p35 0.35 50.4 $top $bottom $x 1]]
 }
 foreach k {3 2 1 0} w {12.5 12 6 3} nf {2 1 1 1} {
     set at(bitn$k) $x
-    set x [advance [resistor RB${k}n sky130_fd_pr__res_high_po_0p35 0.35 101.8 bnb$k vss $x]]
-    set x [advance [mos MS${k}n $nfet $w 0.15 $nf bna$k trim$k bnb$k vss $x]]
-    set x [advance [resistor RA${k}n sky130_fd_pr__res_high_po_0p35 0.35 101.8 bna$k vss $x]]
+    set x [advance [resistor RB${k}n sky130_fd_pr__res_high_po_0p35 0.35 101.8 bnb$k vss $x 1]]
+    set x [advance [mos MS${k}n $nfet $w 0.15 $nf bna$k trim$k bnb$k vss $x 1]]
+    set x [advance [resistor RA${k}n sky130_fd_pr__res_high_po_0p35 0.35 101.8 bna$k vss $x 1]]
 }
 set at(loadn) $x
-set x [advance [mos M3N $pfet 10 0.5 40 outn pload srcn vdd $x]]
+set x [advance [mos M3N $pfet 10 0.5 40 outn pload srcn vdd $x 1]]
 foreach i {3 2 1 0} {
-    set x [advance [resistor R3N_$i sky130_fd_pr__res_high_po_5p73 5.73 1.5 srcn vdd $x]]
+    set x [advance [resistor R3N_$i sky130_fd_pr__res_high_po_5p73 5.73 1.5 srcn vdd $x 1]]
+}
+
+# bias references
+set at(bias) $x
+set x [advance [mos MB1 $nfet 7 1 1 pload nbias vss vss $x]]
+set x [advance [mos MB4 $nfet 6.25 0.25 1 csbias csbias vss vss $x]]
+set x [advance [mos MB6 $nfet 2.5 1 1 vcasc vcasc vss vss $x]]
+set x [advance [mos MB2 $pfet 5 0.5 1 pload pload refsrc vdd $x]]
+set x [advance [mos MB3 $pfet 10 1 1 csbias pload cssrc vdd $x]]
+set x [advance [mos MB5 $pfet 10 1 1 vcasc pload casrc vdd $x]]
+foreach {name net} {RB2 refsrc RB3 cssrc RB5 casrc} {
+    set x [advance [resistor $name sky130_fd_pr__res_high_po_1p41 1.41 12.58 $net vdd $x]]
 }
 
 # CAPACITOR ROW
@@ -323,9 +338,6 @@ foreach i {3 2 1 0} {
 # allows.
 proc over {x anchor} { return [expr {max($x, $anchor)}] }
 set x 0.0
-set x [capacitor CD1 $decap_side 2 pload vdd $x]
-set x [capacitor CD2 $decap_side 1 csbias vss $x]
-set x [capacitor CD3 $decap_side 1 vcasc vss $x]
 set x [capacitor C2P $c2_side 1 gcp vss [over $x [expr {$at(bitp0) - $c2_side - 4.0}]]]
 foreach k {0 1 2 3} units $bank_units {
     set x [capacitor CA${k}p $bank_unit $units outp bpa$k [over $x $at(bitp$k)]]
@@ -340,6 +352,9 @@ foreach k {3 2 1 0} units [lreverse $bank_units] {
     set x [capacitor CA${k}n $bank_unit $units outn bna$k $x]
 }
 set x [capacitor C2N $c2_side 1 gcn vss $x]
+set x [capacitor CD3 $decap_side 1 vcasc vss [over $x $at(bias)]]
+set x [capacitor CD2 $decap_side 1 csbias vss $x]
+set x [capacitor CD1 $decap_side 2 pload vdd $x]
 
 # CHANNEL TRACKS AND PORT LABELS
 foreach row $rows {
