@@ -34,8 +34,9 @@ signoff: netlist core
 
 # DRAWN CORE
 # Magic draws the LNA and checks it, then the GDS is extracted finger by finger, the fingers are
-# merged, and signoff matches the merged netlist against the schematic. A mismatch is reported but
-# does not stop the build, so that signoff run judges it as an LVS failure.
+# merged, the wiring capacitance of the RF nets is listed, and signoff matches the merged netlist
+# against the schematic. A mismatch is reported but does not stop the build, so that signoff run
+# judges it as an LVS failure.
 core: netlist
 	@mkdir -p build/layout
 	$(MAGIC) layout/core.tcl > build/layout/core.log 2>&1
@@ -43,6 +44,7 @@ core: netlist
 	@grep -q '^lna: DRC errors 0$$' build/layout/core.log || { echo "core: Magic DRC errors, see build/layout/core.log"; exit 1; }
 	$(MAGIC) layout/extract.tcl > build/layout/extract.log 2>&1
 	tclsh layout/merge.tcl build/layout/lna_fingers.spice build/layout/lna_merged.spice
+	tclsh layout/wirecap.tcl build/layout/lna_hierarchy.spice rfp rfn outp outn gcp gcn csp csn cdp cdn
 	signoff extract signoff/core.toml lna || echo "core: LVS does not match, see the message above"
 
 layout-png: core

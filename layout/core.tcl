@@ -5,6 +5,7 @@ set footprint_gap 1.0      ;# between the stub zones of neighbouring devices
 set track_pitch 1.2
 set track_width 0.6
 set stub_width 0.6
+set drain_via_top +30     ;# drain contacts of the devices on outp, percent from the upper end
 set lower_top -14.0        ;# first track under the transistors
 
 # C1 BANK AND FIXED C1
@@ -143,13 +144,13 @@ proc stub_down {net x1 x2 y} {
 # the upper ends and leave upwards, the gate contacts are tied on met1 at both ends and leave on the
 # right, and the ring leaves from its top side. A mirrored device has left and right swapped, which
 # keeps the two sides of the cell alike.
-proc mos {instance generator w l nf drain gate source body x {mirror 0}} {
+proc mos {instance generator w l nf drain gate source body x {mirror 0} {drain_via 100}} {
     global row_top stub_width
     set effective [expr {($nf > 1 && $l < 0.19) ? 0.19 : $l}]
     set pitch [expr {$effective + 0.29}]
     set half [expr {$nf * $pitch / 2.0}]
     set p [string match *pfet* $generator]
-    lassign [settle $generator $instance $x w $w l $l nf $nf viagt 100] cx cy xr yr
+    lassign [settle $generator $instance $x w $w l $l nf $nf viagt 100 viadrn $drain_via] cx cy xr yr
     set s [expr {$mirror ? -1.0 : 1.0}]
     set at [list apply {{cx s offset} { expr {$cx + $s * $offset} }} $cx $s]
 
@@ -269,7 +270,7 @@ proc advance {value} { global footprint_gap; return [expr {$value + $footprint_g
 foreach i {0 1 2 3} {
     set x [advance [resistor R3P_$i sky130_fd_pr__res_high_po_5p73 5.73 1.5 srcp vdd $x]]
 }
-set x [advance [mos M3P $pfet 10 0.5 40 outp pload srcp vdd $x]]
+set x [advance [mos M3P $pfet 10 0.5 40 outp pload srcp vdd $x 0 $drain_via_top]]
 
 # P side bank, bit 0 outermost
 foreach k {0 1 2 3} w {3 6 12 12.5} nf {1 1 1 2} {
@@ -288,21 +289,21 @@ foreach {name top bottom} {RGP gcp vcg RSP outp vcms RCP csp csbias} {
 # CG pair, ABBA with dummies
 set at(cg) $x
 set x [advance [mos DCG0 $nfet 5 0.25 2 vss vss vss vss $x]]
-set x [advance [mos M1P_0 $nfet 5 0.25 25 outp gcp rfp vss $x]]
-set x [advance [mos M1N_0 $nfet 5 0.25 25 outn gcn rfn vss $x]]
+set x [advance [mos M1P_0 $nfet 5 0.25 25 outp gcp rfp vss $x 0]]
+set x [advance [mos M1N_0 $nfet 5 0.25 25 outn gcn rfn vss $x 0]]
 set x [advance [mos M1N_1 $nfet 5 0.25 25 outn gcn rfn vss $x 1]]
 set x [advance [mos M1P_1 $nfet 5 0.25 25 outp gcp rfp vss $x 1]]
 set x [advance [mos DCG1 $nfet 5 0.25 2 vss vss vss vss $x 1]]
 
 # cascodes either side of the CS pair, ABBA with dummies
-set x [advance [mos M4P $nfet 5 0.15 10 outp vcasc cdp vss $x 1]]
+set x [advance [mos M4P $nfet 5 0.15 10 outp vcasc cdp vss $x 1 $drain_via_top]]
 set x [advance [mos DCS0 $nfet 5 0.25 2 vss vss vss vss $x]]
 set x [advance [mos M2P_0 $nfet 5 0.25 10 cdp csp vss vss $x]]
 set x [advance [mos M2N_0 $nfet 5 0.25 10 cdn csn vss vss $x]]
 set x [advance [mos M2N_1 $nfet 5 0.25 10 cdn csn vss vss $x 1]]
 set x [advance [mos M2P_1 $nfet 5 0.25 10 cdp csp vss vss $x 1]]
 set x [advance [mos DCS1 $nfet 5 0.25 2 vss vss vss vss $x 1]]
-set x [advance [mos M4N $nfet 5 0.15 10 outn vcasc cdn vss $x]]
+set x [advance [mos M4N $nfet 5 0.15 10 outn vcasc cdn vss $x 0 $drain_via_top]]
 
 # N side, mirrored
 set at(feedn) $x
@@ -316,7 +317,7 @@ foreach k {3 2 1 0} w {12.5 12 6 3} nf {2 1 1 1} {
     set x [advance [resistor RA${k}n sky130_fd_pr__res_high_po_0p35 0.35 101.8 bna$k vss $x 1]]
 }
 set at(loadn) $x
-set x [advance [mos M3N $pfet 10 0.5 40 outn pload srcn vdd $x 1]]
+set x [advance [mos M3N $pfet 10 0.5 40 outn pload srcn vdd $x 1 $drain_via_top]]
 foreach i {3 2 1 0} {
     set x [advance [resistor R3N_$i sky130_fd_pr__res_high_po_5p73 5.73 1.5 srcn vdd $x 1]]
 }

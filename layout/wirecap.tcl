@@ -44,6 +44,7 @@ proc netcaps {text top} {
     foreach ports [dict get $cells $top ports] { set wiring($ports) 0.0; set own($ports) 0.0 }
     foreach cap [dict get $cells $top caps] {
         lassign $cap a b value
+        if {$a eq $b} continue
         add wiring $a $value
         add wiring $b $value
     }
@@ -56,9 +57,15 @@ proc netcaps {text top} {
         foreach port $ports net $nets { dict set map $port $net }
         foreach cap [dict get $cells $name caps] {
             lassign $cap a b value
+            # A node inside the device that no port reaches is not a net of the cell, and a
+            # capacitor whose ends meet on one net is shorted.
+            set ends {}
             foreach end [list $a $b] {
-                # A node inside the device that no port reaches is not a net of the cell.
-                if {[dict exists $map $end]} { add own [dict get $map $end] $value }
+                lappend ends [expr {[dict exists $map $end] ? [dict get $map $end] : ""}]
+            }
+            if {[lindex $ends 0] eq [lindex $ends 1]} continue
+            foreach net $ends {
+                if {$net ne ""} { add own $net $value }
             }
         }
     }
