@@ -177,13 +177,31 @@ core`` checks it with Magic's full DRC, extracts the GDS one finger at a time, m
 (``layout/merge.tcl``) and matches the result against the schematic with ``signoff extract``.
 ``doc/lna_layout.png`` shows the metal and MIM layers.
 
-We kept the floorplan plain. Every transistor and resistor stands in one row with the tops of their
-rings on one line, the MIM capacitors stand in a second row of columns, and between the two rows runs a
-channel with one met3 track a net (43 tracks at a 1.6 um pitch). Each transistor has its sources strapped
-on met2 over the lower ends of its fingers and its drains over the upper ends, its gate contacts tied
-on met1 at both ends, and every terminal, the ring included, rises on met2 to its own track. Each
-capacitor column is a stack of units whose top and bottom plates the generator joins with met4 straps,
-and both straps come down on met4 to their tracks. The cell is about 122,000 um2.
+Every transistor and resistor stands in one row with the tops of their rings on one line, and the MIM
+capacitors stand in a second row of columns above a channel of met3 tracks. The two pairs are in the
+middle (the CG pair, then M4P, the CS pair and M4N), and each side's load, C1 bank and gate feeds form a
+cluster beside them, the N side mirroring the P side. From the outside in, a cluster holds the load's
+source resistors, the load, the four bank bits (each as its two inner-node resistors around its switch)
+and the gate, common-mode sense and CS bias resistors. The bank columns stand over their switches and
+C2, C1 and the coupling caps over their own devices, so the RF nets span only their own cluster and
+the pairs. The bias references and the decoupling caps are at the right-hand end.
+
+The channel holds 25 rows at a 1.2 um pitch, and nets of the two sides share a row where their tracks
+lie apart. The static lines that reach only transistor gates and resistor bottoms (trim0 to trim3,
+vcg, vcms, nbias) run in six rows under the transistors, so the channel that every RF stub crosses
+stays low. Each RF pair (cdp/cdn, csp/csn, rfp/rfn, outp/outn, gcp/gcn) lies between a row with a P
+side bank or source net below and a row with its mirrored N side net above, so both nets of the pair
+see the same neighbours. The devices in the right half of each pair, on the N side and M4P are drawn
+mirrored (source and gate stubs on the other side), which keeps the stubs of the two sides alike.
+Each transistor has its sources strapped on met2 over the lower 0.7 um of its fingers and its drains
+over the upper 0.7 um, and every terminal rises or falls on met2 to its own track. The load and
+cascode devices have their drain contacts and metal only over the upper 30 % of each finger, under the
+strap. This leaves about 10 ohm of local interconnect in series with each load drain and 18 ohm with
+each cascode drain, which the capacitance-only extraction does not see and which is negligible beside
+the output resistance of either device.
+Each capacitor column is a stack of units whose plates the generator joins with met4 straps, and both
+straps come down on met4 to their tracks. The cell is 542 by 209 um (113,000 um2, against 122,000 um2
+for the first floorplan).
 
 - Matching: the CG pair (M1P, M1N) and the CS pair (M2P, M2N) are each drawn as four units in an ABBA
   row with a two-finger dummy at each end (25 fingers a unit for the CG, 10 for the CS). The dummies
@@ -198,29 +216,105 @@ and both straps come down on met4 to their tracks. The cell is about 122,000 um2
 - Extraction: Magic's netlist keeps every finger (264 transistors against 22 in the schematic).
   ``layout/merge.tcl`` joins parallel fingers into one device with M fingers, with the junction areas
   and perimeters summed by net and shared out again, since Magic's own merge keeps the areas of a single
-  finger or of a whole net. The merged netlist (23 transistors, 70 MIM units, 33 resistors, 391 wiring
+  finger or of a whole net. The merged netlist (23 transistors, 70 MIM units, 33 resistors, 338 wiring
   capacitors) is the cell's ``extracted`` netlist in ``signoff/core.toml`` and
   ``signoff/frontend.toml``. signoff checks that it matches the schematic and holds Magic's capacitance
-  (2.83 pF of wiring in all). Junction areas stay right by net, but on a net shared by several devices
-  of one type Magic gives all of the area to one of them.
-- The estimated wire loads of rfp, rfn, outp and outn were taken out of ``spice/wires.spice``. The
-  extraction puts about 260 fF on each LNA output, 145 to 165 fF on each input and 240 fF on each CG
-  gate, most of it to neighbouring nets. The largest parts on an output are the finger-to-finger
-  coupling inside the load (43 fF to its source) and inside the CG pair (45 fF to the input).
+  (2.28 pF of wiring in all, 2.83 pF on the first floorplan). Junction areas stay right by net, but on
+  a net shared by several devices of one type Magic gives all of the area to one of them.
+- The estimated wire loads of rfp, rfn, outp and outn were taken out of ``spice/wires.spice``, so the
+  extraction alone loads these nets.
+
+Capacitance of the RF nets
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first floorplan had one met3 track a net across the whole cell (43 tracks at a 1.6 um pitch) and
+put about 260 fF on each output. The table gives, for each net, the sum of the capacitors that touch it
+in the merged netlist (total), split by ``layout/wirecap.tcl`` into what the top cell adds (wiring) and
+what lies inside the kit's own device cells (own). The split comes from a second, hierarchical netlist
+that ``layout/extract.tcl`` writes, and ``make core`` prints the wiring and own columns. The own part is
+mostly the MIM plates' edge capacitance (about 80 fF between the plates of each 30 um square, 3 fF on
+each plate of a bank unit) and the coupling between the generator's finger stripes (20.5 fF from drain
+to source in each CG unit, 44 fF in each load). A floorplan cannot remove it.
+
+=====  ==================  ==================  ==================  ===================
+net    first total (fF)    first wiring (fF)   clustered total     clustered wiring
+=====  ==================  ==================  ==================  ===================
+rfp    165.7               42.7                146.2               23.2
+rfn    143.7               20.7                144.7               21.6
+outp   261.1               99.8                202.4               55.1
+outn   257.1               95.8                207.5               60.2
+gcp    241.1               81.7                203.7               44.3
+gcn    246.4               87.0                203.7               44.3
+csp    155.2               50.0                135.9               30.7
+csn    159.2               53.9                133.9               28.7
+cdp    64.8                39.3                36.9                14.5
+cdn    53.6                28.0                36.2                13.8
+=====  ==================  ==================  ==================  ===================
+
+The own part is 123 fF on rfp and rfn, 159 fF on gcp and gcn, 105 fF on csp and csn, and on outp and
+outn 161 fF before and 147 fF after, since the shorter drain contacts took the load's stripe coupling
+on the output from 55 to 44 fF. The outputs stay 5 fF (9 % of the wiring, 2.5 % of the total) apart,
+because outn crosses M4P and the CS pair on its way to the N cluster while outp ends at M4P. With
+ABBA rows in one line, one side's output must pass the other's devices. Against the targets of at
+most 120 fF on each output and CG gate and 80 fF on each input, the wiring column of the first
+floorplan was already below them (but for the sides of rfp and rfn, 43 against 21 fF), and the total
+column cannot reach them on either floorplan, since the devices' own part alone is above them.
+
+Attempts, each measured with ``make core`` (wiring on outp/outn, gcp/gcn and rfp/rfn, fF):
+
+- Clusters beside the pairs, one channel with all nets and a 1.6 um gap around every RF row:
+  83.2/88.9, 65.1/67.1, 29.5/30.3.
+- Static lines (trims, vcg, vcms, nbias) moved under the transistors, the gaps removed and the pitch
+  cut to 1.2 um, which lowered every RF stub by half: 62.8/71.5, 52.6/41.7, 22.5/22.6. The sides
+  differed because each P net had a long full-width bias line beside it and each N net a short one.
+- Each RF pair set between mirrored P and N rows, the bias block and decoupling caps moved to the
+  right-hand end so that the P bank columns stand over their switches: 59.5/65.1, 46.3/48.0,
+  23.1/22.9.
+- N side and right-hand pair units mirrored, straps cut from 1.0 to 0.7 um: 56.1/61.3, 44.3/44.3,
+  23.2/21.6.
+- Drain contacts of the load and cascode devices only under the strap: 55.1/60.2 with the own part
+  on the outputs 14 fF lower. The same change on the CG units failed LVS, so they keep full
+  contacts.
+
+The tones bench at 0.85 GHz and tt (``signoff sim signoff/frontend.toml tones --corner tt --at
+flo=0.85e9 --samples 0``), on the first floorplan (rebuilt from its script) and on the clustered one:
+
+==============  ===============  =================
+figure          first floorplan  clustered
+==============  ===============  =================
+gain_db         33.854           33.956
+rejection_db    13.018           13.107
+zl5_ohm         121.96           117.32
+zl5_deg         3.04             -1.44
+re_zin_ohm      35.953           36.905
+s11_db          -15.206          -15.455
+==============  ===============  =================
+
+Gain, rejection, Re(Zin) and S11 moved the expected way, by little. Scaling the drop from the
+schematic to the first drawn state (125.7 to 116.7 ohm for 291 fF on an output) gives about +2 ohm
+of Z_L for the 50 to 59 fF taken off the outputs. It fell by 4.6 ohm instead, and its phase changed
+sign. Z_L is read on the mixer side of the sense sources, so the LNA's own output capacitance is not
+part of it, and it can move only through what the N-path folds back from the LNA's output at the LO
+harmonics. To check, we added 59 fF from each output to vss in a copy of the clustered netlist and
+ran the same bench once. Z_L went to 118.52 ohm at 0.67 degrees, the gain to 33.872 dB,
+rejection to 13.052 dB and Re(Zin) to 36.59 ohm. In this bench the output capacitance therefore
+raises Z_L slightly, and the 4.6 ohm fall comes from another part of the extraction, which we have
+not traced.
 
 ``signoff run signoff/core.toml`` (one row, the gain at 0.85 GHz on the extracted LNA, other blocks as
 schematics) ends in SIGNOFF PASS, with zero DRC errors in the kit's deck and Magic's, and an LVS
-match. It took 265 s of wall time and 393 CPU-s with two jobs, the planted fault included.
+match. It took 409 s of wall time and 410 CPU-s with one job, the planted fault included (265 s with
+two jobs on the first floorplan).
 
-======  ==============================
-corner  gain at 0.85 GHz, code 8 (dB)
-======  ==============================
-tt      33.87
-ss      34.46
-ff      31.83
-======  ==============================
+======  ===============================  ===============================
+corner  first floorplan, gain (dB)       clustered, gain (dB)
+======  ===============================  ===============================
+tt      33.87                            33.96
+ss      34.46                            34.52
+ff      31.83                            32.02
+======  ===============================  ===============================
 
-``signoff sim signoff/frontend.toml tones --corner tt --samples 0`` on the extracted LNA reads:
+The frontend's tones bench was run across LO only on the first floorplan:
 
 =========  =========  ==============  ==================  ===============
 LO         gain (dB)  rejection (dB)  zin_blocker (ohm)   Re(Zin) (ohm)
@@ -233,15 +327,13 @@ LO         gain (dB)  rejection (dB)  zin_blocker (ohm)   Re(Zin) (ohm)
 On the first drawn state, whose straps covered half of each finger, single runs at 0.85 GHz read
 33.85 dB, 13.17 dB and Re(Zin) 35.99 ohm at tt and 34.44 dB, 11.33 dB and 34.75 ohm at ss, against
 34.15 dB, 13.37 dB and 37.69 ohm at tt and 34.67 dB, 11.32 dB and 37.13 ohm at ss on the schematic
-(no wire loads on the four LNA nets). The extracted output capacitance lowers Z_L at LO+5 MHz from
-125.7 to 116.7 ohm at tt and moves Re(Zin) about 2 ohm further below 50 ohm, which the trim range
-(see Trim range) can least afford.
+(no wire loads on the four LNA nets).
 
 CPU time of one 500 ns tones run at 0.85 GHz on that first state, in user seconds under
 ``/usr/bin/time``. The first pair is the whole ``signoff sim signoff/frontend.toml tones --samples 0``
 (with ``--schematic`` for the schematic), the second is ngspice alone on the deck that it left. The
 extracted LNA costs about 12 % in ngspice, and signoff adds about 25 s a run to read the extraction and
-compare it with Magic's.
+compare it with Magic's. On the clustered floorplan the whole run at tt took 130 s.
 
 ==========  =================  =================  ==================  ==================
 corner      signoff schematic  signoff extracted  ngspice schematic   ngspice extracted
@@ -263,8 +355,9 @@ Failures met while drawing:
   metals 0.06 um beyond it, except on finger stripes, where the metal grows only along the stripe,
   because widening it brings stripes at a 0.44 um pitch within 0.14 um.
 - A met2 strap over 10 um fingers is wider than 3 um and needs 0.28 um to other met2. The source and
-  drain straps were set 0.3 um apart. They now cover only 1 um at each end of the fingers, which took
-  the output's wiring capacitance from 291 to 261 fF (load drain to source 61 to 43 fF).
+  drain straps were set 0.3 um apart. They then covered only 1 um at each end of the fingers, which
+  took the output's capacitance from 291 to 261 fF (load drain to source 61 to 43 fF), and 0.7 um in
+  the clustered floorplan.
 - A met3 bar that joined the bottom plates of a row of units counted as unrelated metal3 within 1.34
   um of the MIM layer. The units are now stacked in columns, so that the generator's own straps join
   them.
@@ -272,6 +365,11 @@ Failures met while drawing:
   was written after the full DRC style had been loaded, which changes Magic's output style. The GDS is
   now written first. Magic does not extract these resistors from its own cells either, so the
   extraction reads the GDS.
+- The generator's partial drain contacts are anchored by the sign of their coverage, and -30 put
+  them at the lower ends of the fingers, away from the drain strap, so LVS found every drain stripe
+  of the load and cascode open. +30 puts them at the upper ends.
+- With partial drain contacts LVS failed on the CG units (25 fingers, an odd count). We did not find
+  which stripes lost their contact, and the CG units keep contacts over the whole finger.
 
 Runs outside CI
 ---------------

@@ -78,16 +78,20 @@ notes in `doc/notes.rst` give the causes, and `doc/design_review.rst` the review
 ## Drawn core
 
 The LNA and its C1 bank are drawn by `layout/core.tcl` in Magic, with the CG and CS pairs as ABBA rows
-between dummies and the bank as columns of 4.86 um MIM units (`doc/lna_layout.png`). Every bench of
+between dummies in the middle and each side's load, bank and gate feeds in a mirrored cluster beside
+them (`doc/lna_layout.png`). The bank is built from columns of 4.86 um MIM units. Every bench of
 `signoff/frontend.toml` simulates its extraction with merged fingers (`make core`). The table above
 predates the drawn core. `signoff run signoff/core.toml` ends in SIGNOFF PASS: zero DRC errors in the
 kit's KLayout deck and in Magic's full rules, an LVS match, and the gain row met on the extracted LNA.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| gain at 0.85 GHz, extracted LNA | >= 12 dB | 33.9 dB | 34.5 dB | 31.8 dB |
+| gain at 0.85 GHz, extracted LNA | >= 12 dB | 34.0 dB | 34.5 dB | 32.0 dB |
 
-Its planted fault (`tests/faults/cs_gates_swapped.patch`) is caught by LVS. `doc/notes.rst` (Layout)
+The extraction puts 55 to 60 fF of wiring on each LNA output, 44 fF on each CG gate and 22 to 23 fF on
+each input, on top of the devices' own 147, 159 and 123 fF (MIM plate edges and finger coupling).
+
+The core's planted fault (`tests/faults/cs_gates_swapped.patch`) is caught by LVS. `doc/notes.rst` (Layout)
 gives the floorplan, the extraction and the figures beside the schematic's.
 
 ## Use
@@ -97,7 +101,7 @@ gives the floorplan, the extraction and the figures beside the schematic's.
 | `make test` | unit tests of the measurement code, netlists, the drawn core, then `signoff run` on every configuration; this is what CI runs |
 | `make unit` | the tcltest files in `tests/` |
 | `make netlist` | xschem netlists of the leaf cells into `build/xschem` |
-| `make core` | draws the LNA in Magic (`layout/core.tcl`), checks Magic's DRC, extracts the GDS, merges the fingers and runs LVS through `signoff extract` |
+| `make core` | draws the LNA in Magic (`layout/core.tcl`), checks Magic's DRC, extracts the GDS, merges the fingers, lists the wiring capacitance of the RF nets (`layout/wirecap.tcl`) and runs LVS through `signoff extract` |
 | `make sim CORNER=ss VDD=1.62 TEMP=-20 VIEW=extracted` | the whole front end in ngspice (tones bench) at any corner, supply and temperature, with the extracted LNA or (`VIEW=schematic`) every block as a schematic |
 | `make layout-png` | `doc/lna_layout.png`, the metal and MIM layers of the drawn LNA |
 | `make trim CORNER=ss` | the production trim procedure, keeping its record in `build/trim/CORNER` |
