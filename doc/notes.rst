@@ -294,12 +294,23 @@ Gain, rejection, Re(Zin) and S11 moved the expected way, by little. Scaling the 
 schematic to the first drawn state (125.7 to 116.7 ohm for 291 fF on an output) gives about +2 ohm
 of Z_L for the 50 to 59 fF taken off the outputs. It fell by 4.6 ohm instead, and its phase changed
 sign. Z_L is read on the mixer side of the sense sources, so the LNA's own output capacitance is not
-part of it, and it can move only through what the N-path folds back from the LNA's output at the LO
-harmonics. To check, we added 59 fF from each output to vss in a copy of the clustered netlist and
-ran the same bench once. Z_L went to 118.52 ohm at 0.67 degrees, the gain to 33.872 dB,
-rejection to 13.052 dB and Re(Zin) to 36.59 ohm. In this bench the output capacitance therefore
-raises Z_L slightly, and the 4.6 ohm fall comes from another part of the extraction, which we have
-not traced.
+part of it, and it can move only through what the N-path folds back from the LNA's output. To check,
+we added capacitors to vss in copies of the clustered netlist and ran the same bench once each:
+
+==============================  ========  ==============  ================  ===========
+added                           gain_db   rejection_db    zl5_ohm           zl5_deg
+==============================  ========  ==============  ================  ===========
+none                            33.956    13.107          117.32            -1.44
+59 fF on outp and outn          33.872    13.052          118.52            0.67
+37 fF on gcp and gcn            34.010    13.116          115.51            -1.45
+both (50 fF on outn)            33.931    13.064          124.75            1.76
+==============================  ========  ==============  ================  ===========
+
+The changes of Z_L do not add up (-1.8 and +1.2 ohm apart, +7.4 ohm together), so Z_L in this bench
+moves by several ohm with small changes of the netlist, and a few ohm between two layouts say little
+about their capacitance. Gain and rejection behave smoothly: output capacitance costs about 0.08 dB of
+gain and 0.05 dB of rejection for 59 fF, and CG gate capacitance adds about 0.05 dB of gain, as the
+lower feedback factor predicts.
 
 ``signoff run signoff/core.toml`` (one row, the gain at 0.85 GHz on the extracted LNA, other blocks as
 schematics) ends in SIGNOFF PASS, with zero DRC errors in the kit's deck and Magic's, and an LVS

@@ -5,8 +5,11 @@ set footprint_gap 1.0      ;# between the stub zones of neighbouring devices
 set track_pitch 1.2
 set track_width 0.6
 set stub_width 0.6
-set drain_via_top +30     ;# drain contacts of the devices on outp, percent from the upper end
 set lower_top -14.0        ;# first track under the transistors
+
+# The generator anchors partial contacts by their sign, and +30 puts them over the upper 30 % of
+# each finger, under the drain strap. A minus sign would put them at the far end, away from it.
+set drain_via_top +30      ;# drain contacts of the loads and cascodes
 
 # C1 BANK AND FIXED C1
 # These may change with the mixer. The schematic's bank caps are MF units of the same square,
@@ -281,7 +284,6 @@ foreach k {0 1 2 3} w {3 6 12 12.5} nf {1 1 1 2} {
 }
 
 # P side gate feed, common-mode sense and CS gate bias
-set at(feedp) $x
 foreach {name top bottom} {RGP gcp vcg RSP outp vcms RCP csp csbias} {
     set x [advance [resistor $name sky130_fd_pr__res_high_po_0p35 0.35 50.4 $top $bottom $x]]
 }
@@ -306,7 +308,6 @@ set x [advance [mos DCS1 $nfet 5 0.25 2 vss vss vss vss $x 1]]
 set x [advance [mos M4N $nfet 5 0.15 10 outn vcasc cdn vss $x 0 $drain_via_top]]
 
 # N side, mirrored
-set at(feedn) $x
 foreach {name top bottom} {RCN csn csbias RSN outn vcms RGN gcn vcg} {
     set x [advance [resistor $name sky130_fd_pr__res_high_po_0p35 0.35 50.4 $top $bottom $x 1]]
 }
@@ -316,7 +317,6 @@ foreach k {3 2 1 0} w {12.5 12 6 3} nf {2 1 1 1} {
     set x [advance [mos MS${k}n $nfet $w 0.15 $nf bna$k trim$k bnb$k vss $x 1]]
     set x [advance [resistor RA${k}n sky130_fd_pr__res_high_po_0p35 0.35 101.8 bna$k vss $x 1]]
 }
-set at(loadn) $x
 set x [advance [mos M3N $pfet 10 0.5 40 outn pload srcn vdd $x 1 $drain_via_top]]
 foreach i {3 2 1 0} {
     set x [advance [resistor R3N_$i sky130_fd_pr__res_high_po_5p73 5.73 1.5 srcn vdd $x 1]]

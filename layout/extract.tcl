@@ -12,7 +12,7 @@ ext2spice cthresh 0
 ext2spice merge none
 ext2spice -o lna_fingers.spice
 
-# kept apart from the devices' own capacitance by layout/wirecap.tcl
+# hierarchical copy for the wiring capacitance by net (layout/wirecap.tcl)
 ext2spice hierarchy on
 ext2spice -o lna_hierarchy.spice
 quit -noprompt

@@ -1,6 +1,5 @@
-# Capacitance by net in Magic's hierarchical netlist of the lna cell, in fF. The capacitors inside a
-# kit device's own cell (its fingers, its MIM plates' fringe) are counted apart from the capacitors
-# that the top cell adds, which are the wiring.
+# Capacitance by net of the lna cell in fF, from Magic's hierarchical netlist. What the top cell adds
+# (wiring) is kept apart from what lies inside the kit's device cells (own).
 # Usage: tclsh layout/wirecap.tcl HIERARCHICAL.spice [NET ...]
 
 proc femto {value} {
