@@ -315,7 +315,9 @@ lower feedback factor predicts.
 ``signoff run signoff/core.toml`` (one row, the gain at 0.85 GHz on the extracted LNA, other blocks as
 schematics) ends in SIGNOFF PASS, with zero DRC errors in the kit's deck and Magic's, and an LVS
 match. It took 409 s of wall time and 410 CPU-s with one job, the planted fault included (265 s with
-two jobs on the first floorplan).
+two jobs on the first floorplan). Its runs read a rejection of 13.11, 11.08 and 14.66 dB and a
+Re(Zin) of 36.9, 35.8 and 41.0 ohm at tt, ss and ff. The tones bench across LO (0.7 to 1.0 GHz) was
+not run again on the clustered floorplan.
 
 ======  ===============================  ===============================
 corner  first floorplan, gain (dB)       clustered, gain (dB)
