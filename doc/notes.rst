@@ -101,41 +101,49 @@ figures are ``signoff sim ... tones`` at ss, 1.0 GHz unless named.
   estimate, and 2.35 kohm gave 16.00 dB with 7.59 dB (LNA 54 %, TIA 17 %, mixer 9 %).
 - M11, undone: C_NP of 44 pF with R_C at 2.13 kohm on top of M10. 17.01 dB, but 8.56 dB of noise
   estimate and 4.8 degrees of TIA loop margin at tt.
+- M12, kept: R_C from 2.35 to 3.27 kohm. With 2.35 kohm, Z_L(LO+5) leaned inductive by +27 to +35
+  degrees at 0.7 GHz, because the susceptance of C_out that R_C also cancels grows with the LO. S11 at
+  code 8 read -7.2 to -8.1 dB at 0.7 GHz, and the trim at tt ran to code 15 with s11_700 at -6.98 dB,
+  a missed row (``signoff sim ... trim --corner tt``). Predicted from the R_C sweep at ss, 1.0 GHz
+  (+29, +19, +10 and +3 degrees for 2.35, 2.8, 3.27 and 3.7 kohm) that 3.27 kohm brings the lean at
+  tt, 0.7 GHz near +15 degrees. Measured +17.0 degrees and -9.66 dB at tt, 0.7 GHz (3.7 kohm gave
+  +10.0 degrees and -10.7 dB), at a cost of 0.74 dB of rejection at ss, 1.0 GHz (15.26 dB). The TIA
+  loop margin rose from 6.9 to 25.4 degrees at tt, and the noise estimate from 7.59 to 8.49 dB.
 
-The state after M10 (C_NP 33 pF, second pole 260 ohm and 11 pF, R_C 2.35 kohm and the 3.6 pF lead at the
-N-path nodes, switches W=150, driver of M8) reads as follows. Rejection, loads, gain, S11 and power are
-from the tones bench at code 8, and the blocker and compression from the function bench at 0.85 GHz.
+The state after M12 (C_NP 33 pF, second pole 260 ohm and 11 pF, R_C 3.27 kohm and the 3.6 pF lead at
+the N-path nodes, switches W=150, driver of M8) reads as follows. Rejection, loads, gain, S11 and power
+are from the tones bench at code 8, and the blocker and compression from the function bench at 0.85 GHz.
 
   ======  ===  =========  =========  ===========  =======  ========  =======
   corner  LO   rejection  Z_L(LO+5)  Z_L(LO+100)  gain     S11       power
   ======  ===  =========  =========  ===========  =======  ========  =======
-  ss      0.7  15.97 dB   151 ohm    19.4 ohm     35.4 dB  -8.1 dB   32.4 mW
-  ss      1.0  16.00 dB   166 ohm    19.8 ohm     34.7 dB  -18.5 dB  34.5 mW
-  tt      0.7  16.37 dB   152 ohm    18.6 ohm     34.3 dB  -7.2 dB   40.0 mW
-  tt      0.9  16.81 dB   151 ohm    18.9 ohm     33.9 dB  -12.0 dB  42.1 mW
-  tt      1.0  16.57 dB   161 ohm    19.6 ohm     33.6 dB  -16.2 dB  43.3 mW
-  ff      0.7  16.92 dB   192 ohm    19.5 ohm     31.9 dB  -7.7 dB   46.9 mW
-  ff      1.0  17.36 dB   220 ohm    18.7 ohm     31.2 dB  -16.7 dB  51.0 mW
+  ss      0.7  15.74 dB   162 ohm    19.3 ohm     35.8 dB  -10.8 dB  32.4 mW
+  ss      1.0  15.26 dB   174 ohm    19.8 ohm     35.1 dB  -23.1 dB  34.5 mW
+  tt      0.7  16.32 dB   166 ohm    18.5 ohm     34.8 dB  -9.7 dB   40.0 mW
+  tt      0.9  16.37 dB   160 ohm    18.9 ohm     34.4 dB  -16.6 dB  42.1 mW
+  tt      1.0  15.99 dB   155 ohm    19.6 ohm     34.1 dB  -23.4 dB  43.3 mW
+  ff      0.7  16.71 dB   200 ohm    19.5 ohm     32.5 dB  -10.2 dB  46.9 mW
+  ff      1.0  16.72 dB   201 ohm    18.7 ohm     31.8 dB  -25.2 dB  51.0 mW
   ======  ===  =========  =========  ===========  =======  ========  =======
 
   ======  ==================  ===========  =====================
   corner  blocker at the TIA  compression  pm_tia with / without
           input (-8 dBm)                   the 3.6 pF lead
   ======  ==================  ===========  =====================
-  tt      12.2 mV             0.14 dB      6.9 / -16.3 deg
-  ss      9.1 mV              0.19 dB      7.2 / -20.2 deg
-  ff      16.3 mV             0.31 dB      11.1 / -5.4 deg
+  tt      12.2 mV             0.16 dB      25.4 / -1.9 deg
+  ss      9.1 mV              0.35 dB      26.6 / -4.6 deg
+  ff      16.3 mV             0.35 dB      26.9 / 6.9 deg
   ======  ==================  ===========  =====================
 
-The noise estimate at tt, 0.85 GHz is 7.59 dB. Z_L(LO+5) leans inductive, by +27 to +35
-degrees at 0.7 GHz and +5 to +29 degrees at 1.0 GHz, because the susceptance of C_out that R_C also
-cancels grows with the LO. This is why S11 at code 8 reads -7 to -8 dB at 0.7 GHz. The trim has not been
-run on this state.
+The noise estimate at tt, 0.85 GHz is 8.49 dB (LNA 43 %, TIA 28 %, mixer 13 %). The trim at tt
+(``signoff sim ... trim --corner tt``) still runs to code 15, where Re(Zin) at 0.85 GHz is 48.8 ohm,
+and gives -9.42, -14.57 and -26.27 dB at 0.7, 0.85 and 1.0 GHz. The trim has not been run at ss or ff
+on this state, nor the noise estimate at other corners.
 
 The I-Q loop pays for the narrow N-path. With the N-path centred on +5 MHz the baseband nodes form a
 lightly damped complex resonance there, and with today's TIA the differential loop margin (stability
 bench) is far below 45 degrees. R_C and the lead trade margin against rejection as below (margin at tt,
-rejection at ss, 1.0 GHz; the first six rows are on the M9 network, the last three on M10).
+rejection at ss, 1.0 GHz; the first six rows are on the M9 network, the rest on M10 and M12).
 
   =================================================  ==========  =========
   network, R_C and lead                              pm_tia      rejection
@@ -149,16 +157,17 @@ rejection at ss, 1.0 GHz; the first six rows are on the M9 network, the last thr
   M10, 2.35 kohm, 3.6 pF at the N-path nodes         6.9 deg     16.00 dB
   M10, 2.35 kohm, no lead                            -16.3 deg   17.53 dB
   M10, 2.8 kohm, 3.6 pF at the N-path nodes          16.7 deg    15.64 dB
+  M12, 3.27 kohm, 3.6 pF at the N-path nodes         25.4 deg    15.26 dB
+  M12, 3.27 kohm, no lead                            -1.9 deg    16.50 dB
   =================================================  ==========  =========
 
-A lead of 5.4 pF at the TIA inputs on M9 gave 14.65 dB. The second pole sits inside the I-Q loop. From C2
-alone it lags about 6 degrees a pass at the crossover (5 to 8 MHz) with 130 ohm and 15 degrees with
-260 ohm, more with the TIA pair's capacitance, so a lead taken at the
-TIA inputs, past R2, buys more margin than one at the N-path nodes. No state here meets the 45 degree
-row with today's TIA. The margin comes from a bench with the LO frozen, where the Q nodes see no LNA
+A lead of 5.4 pF at the TIA inputs on M9 gave 14.65 dB. The second pole sits inside the I-Q loop. From
+C2 alone it lags about 6 degrees a pass at the crossover (5 to 8 MHz) with 130 ohm and 15 degrees with
+260 ohm, more with the TIA pair's capacitance, so a lead taken at the TIA inputs, past R2, buys more
+margin than one at the N-path nodes. No state here meets the 45 degree row with today's TIA. The margin comes from a bench with the LO frozen, where the Q nodes see no LNA
 conductance. With the LO running, the 500 ns tones runs show a normal output swing at every point run
-(42 to 47 mV with the lead, 29 to 31 mV without it), but none was run long enough to show whether the
-loop rings.
+(43 to 48 mV with the lead on M12, 29 to 31 mV without it on M9 and M10), but none was run long enough
+to show whether the loop rings.
 
 TIA
 ---

@@ -25,7 +25,7 @@ Input-Impedance Matching for Blocker Resilient Receivers" (Sections 4 to 7).
 | `lna_cmfb` | xschem | lvt NMOS error amplifier from the output common mode to the CG gate bias |
 | `bias` | xschem | 50 uA NMOS diode at `ibias`, PMOS diode, vmid = vdd/2 and vcmbb = 0.28 vdd from one res_high_po divider |
 | `lo_driver` | xschem | four skewed inverters from one LO phase to two switch gates, 7 ps dead time at ss and a 3 ps gap at ff (1.0 GHz) |
-| `mixer` | xschem | C_AC 40 pF a side, eight nfet_01v8_lvt switches (W=150, 8 ohm at tt), C_NP 33 pF per pair, second pole 260 ohm and 11 pF differential, R_C 2.35 kohm with a 3.6 pF lead across each, both into the N-path nodes |
+| `mixer` | xschem | C_AC 40 pF a side, eight nfet_01v8_lvt switches (W=150, 8 ohm at tt), C_NP 33 pF per pair, second pole 260 ohm and 11 pF differential, R_C 3.3 kohm with a 3.6 pF lead across each, both into the N-path nodes |
 | `tia` | xschem | two-stage fully differential op-amp with an lvt PMOS pair (7.7 mS a side), a flat open-loop gain (29.7 dB at 5 MHz at tt, 26.2 to 31.3 dB over the corners) and no Miller capacitor, its own CMFB and start-up sinks, R_F 16.7 kohm, C_F 35 fF |
 | `frontend` | SPICE | `spice/frontend.spice`, with estimated wire loads in `spice/wires.spice` |
 
