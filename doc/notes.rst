@@ -105,8 +105,8 @@ figures are ``signoff sim ... tones`` at ss, 1.0 GHz unless named.
   degrees at 0.7 GHz, because the susceptance of C_out that R_C also cancels grows with the LO. S11 at
   code 8 read -7.2 to -8.1 dB at 0.7 GHz, and the trim at tt ran to code 15 with s11_700 at -6.98 dB,
   a missed row (``signoff sim ... trim --corner tt``). Predicted from the R_C sweep at ss, 1.0 GHz
-  (+29, +19, +10 and +3 degrees for 2.35, 2.8, 3.27 and 3.7 kohm) that 3.27 kohm brings the lean at
-  tt, 0.7 GHz near +15 degrees. Measured +17.0 degrees and -9.66 dB at tt, 0.7 GHz (3.7 kohm gave
+  (+29, +19, +10 and +3 degrees for 2.35, 2.8, 3.27 and 3.7 kohm) that 3.27 kohm takes about 19
+  degrees off the lean, to near +16 degrees at tt, 0.7 GHz. Measured +17.0 degrees and -9.66 dB at tt, 0.7 GHz (3.7 kohm gave
   +10.0 degrees and -10.7 dB), at a cost of 0.74 dB of rejection at ss, 1.0 GHz (15.26 dB). The TIA
   loop margin rose from 6.9 to 25.4 degrees at tt, and the noise estimate from 7.59 to 8.49 dB.
 
