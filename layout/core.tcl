@@ -14,9 +14,9 @@ set drain_via_top +30      ;# drain contacts of the loads and cascodes
 # C1 BANK AND FIXED C1
 # These may change with the mixer. The schematic's bank caps are MF units of the same square,
 # so both change together.
-set bank_unit 4.86         ;# side of one unit MIM square, about 51 fF
+set bank_unit 6.96         ;# side of one unit MIM square, about 102 fF
 set bank_units {1 2 4 8}   ;# units a side for bits 0 to 3
-set c1_side 10             ;# fixed C1, one square
+set c1_side 13.1           ;# fixed C1, one square, about 0.35 pF
 set c2_side 30
 set coupling_side 30
 set decap_side 30
