@@ -5,8 +5,9 @@ The plan was read by reviewers who had no part in it, with only the requirements
 They worked concrete cases through it and kept only the faults that they could show. A second reading
 of the plan against the specification added three more cases (R1 to R3). Each entry names its failing
 case, how bad it is, the fix now in the design or the reason there is none, and the run or test that
-covers it. A figure here names the run that made it. All of them come from the schematic with
-estimated wire loads.
+covers it. A figure here names the run that made it. The first two tables come from the schematic with
+estimated wire loads. The review of the first cut (V1 to V12) was answered on the reworked design, with
+the LNA simulated from its extracted layout unless a figure says otherwise.
 
 First review
 ------------
@@ -49,11 +50,13 @@ First review
      - With a complex Z_L, Re(Zin) peaks inside the code range and the search runs to an end code.
      - S11 rows
      - The search has defined ends, compares only neighbours inside the range, and exits non-zero on a
-       failed step. With the first 30 nH choke about 3 pF of pin capacitance stayed unresonated, Re(Zin)
-       never reached 50 ohm at tt or ss, and the search ran to code 15. A 12 nH choke resonates it, Re(Zin)
-       rises over the codes, and the trim settles on codes 2, 4 and 1 at tt, ss and ff with S11 of -33.9,
-       -18.4 and -35.3 dB at 0.85 GHz (signoff run).
-     - trim bench at every corner; tcltest cases all-low, all-high, peak, failed step, garbled output
+       failed step. With the first 30 nH choke about 3 pF of pin capacitance stayed unresonated, and a
+       12 nH choke resonates it. After the TIA change of the first cut Re(Zin) stayed below 50 ohm at
+       every code and the trim ran to code 15 at every corner (V4). On the reworked design the bank of
+       51 fF bits over 0.35 pF crosses 50 ohm inside the range, and the trim settles on codes 8, 11 and 6
+       at tt, ss and ff with S11 of -35.6, -30.4 and -34.4 dB at 0.85 GHz (signoff sim, extracted core).
+     - trim bench at every corner; row trim_inside; tcltest cases all-low, all-high, peak, failed step,
+       garbled output
    * - F5
      - The C1 bank switches sat at the CG gate potential and stayed off.
      - trim function
@@ -130,3 +133,102 @@ Second reading
        sized against its gain in the front end.
      - row tia_flat_gain of the project's own configuration (phase within 20 degrees at 5 MHz, every
        corner); Z_L angle in the tones bench
+
+Review of the first cut
+-----------------------
+
+The first cut was run at every corner and read again against the plan, and the plan was then worked by
+hand from eqs. 9, 13, 16 and 20 of the reference. The faults below came out. Figures are from
+``signoff sim`` runs on the reworked design unless named; the README gives those of the last CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V1
+     - Rejection at the LNA output read 10.5 dB at ss, 1.0 GHz against 15 dB, with an N-path ratio of
+       128/29.8 ohm there.
+     - rejection row
+     - Z_L(LO+100) was floored by the LO driver's 25 ps dead time at ss, not by C_NP. A wider driver
+       (5.8 ps at ss, a 3 ps gap at ff), W=150 switches and R_C at the N-path nodes bring the N-path
+       ratio to 150/19.7 ohm (17.6 dB) at ss, 1.0 GHz. Rejection reaches 13.5 dB at ss and 15.5 dB at
+       ff, 0.7 GHz with the TIA loop margin held at 51 degrees or more. A narrower N-path gives up to
+       17 dB but takes pm_tia below 45 degrees (doc/notes.rst, M1 to M12 and J1 to J4). Open, listed.
+     - rejection row at every corner and band end; zl5_ohm and zl100_ohm of the tones bench
+   * - V2
+     - A -8 dBm blocker cost the desired output 0.92 dB at ff, leaving the main figure 0.08 dB of margin.
+     - main figure
+     - The 260 ohm second pole and the wider switches hold the blocker at the TIA input to 11.9 mV at
+       tt, and compression falls to 0.24 dB at tt (function bench). The model row is not built yet.
+     - function bench (compression_db, tia_blocker_mv); bcp row, pending with the model
+   * - V3
+     - The noise estimate read 7.16 to 8.24 dB against 7 dB.
+     - nf row
+     - Not fixed. The rework raises it to 9.44 dB at tt, 0.85 GHz on the schematic (9.77 dB extracted),
+       because the complex feedback that centres the N-path leaves a low impedance at the image for the
+       TIA's noise gain and the 260 ohm second pole adds noise ahead of it (see V11). Open, listed.
+     - nf row with its per-group shares
+   * - V4
+     - After the TIA change Re(Zin) stayed below 50 ohm at every code and the trim ran to code 15.
+     - trim function
+     - The bank was re-sized on the joined design (F4): codes 8, 11 and 6 at tt, ss and ff.
+     - row trim_inside (codes 1 to 14) at every corner; the code sweeps in doc/notes.rst
+   * - V5
+     - The TIA had no Miller capacitor, which the specification names.
+     - specification
+     - Each TIA is a two-stage Miller op-amp with 0.2 pF Miller capacitors and 3.5 kohm nulling
+       resistors, flat to -11.2 degrees at 5 MHz at tt. The I-Q loop still needs the 3.6 pF lead
+       across R_C (V12).
+     - rows tia_flat_gain and pm_tia at every corner
+   * - V6
+     - Z_L(LO+100) read 7.1 ohm at ff, 0.7 GHz against 17.7 ohm at 1.0 GHz.
+     - model input
+     - The load was read on the p side, and the 50 ps sample grid folds the 56th LO harmonic (a
+       common-mode product) onto 800 MHz. Read differentially on a 50 ps and a 20 ps grid, and with the
+       mixer block bench's own drive, it is 19.9, 19.9 and 18.9 ohm. The tones bench now reads the load
+       differentially.
+     - tcltest case with a common-mode product at LO+100 MHz; the runs in doc/notes.rst
+   * - V7
+     - The crossings had not run on the final design.
+     - corners
+     - Every block bench ran at ss cold, ff hot at 1.62 V, and both passive-against-transistor
+       crossings (make crossings), and the tones, stability and function benches at the three
+       crossings outside the corners. The TIA block bench's own loop-gain measure finds no unity
+       crossing at the two ff crossings. Listed.
+     - make crossings; doc/notes.rst, Crossings
+   * - V8
+     - The rejection budget counted the input attenuation twice.
+     - plan
+     - Rejection is budgeted as one ratio of the whole load, and the work went into the N-path (V1).
+     - rejection row; zl5_ohm and zl100_ohm
+   * - V9
+     - A wider CG would move the match out of the bank.
+     - trim
+     - The CG stays as it was. The bank was sized from a map of Re(Zin) against C1 drawn at ss first,
+       then in the joined front end (doc/notes.rst, B4 to B7).
+     - row trim_inside; code sweeps
+   * - V10
+     - gm1 does not reduce the blocker past the pins.
+     - main figure
+     - The blocker at the TIA input is held by Z_L(LO+100) and the second pole: 11.9 mV at tt at
+       -8 dBm against a 20 mV budget.
+     - function bench (tia_blocker_mv) at every corner
+   * - V11
+     - Noise had to be budgeted term by term.
+     - nf row
+     - The noise bench splits the LNA into CG, CS, cascode and load terms. On the schematic at tt,
+       0.85 GHz: TIA 36 %, mixer and baseband network 18 %, CS 18 %, loads 11 %, CG 4 % of the noise
+       factor. The extracted netlist numbers its devices, so there the LNA shows as one group.
+     - noise bench (share_*_pct); tcltest case of the split
+   * - V12
+     - A Miller pole near 14 MHz would leave the I-Q loop unstable.
+     - pm_tia
+     - The Miller pole sits at 33 MHz. A Miller branch adds only lag below its poles, so its zero cannot
+       supply the lead, and the 3.6 pF lead across R_C stays. R_C of 5.1 kohm gives 52, 53 and 51
+       degrees at tt, ss and ff, and 50 to 56 degrees at the crossings.
+     - pm_tia and tia_flat_gain at every corner

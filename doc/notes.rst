@@ -331,6 +331,7 @@ for the first floorplan).
   fixed C1 are variables at the top of the script. The schematic's bank caps are now MF units of the
   same square. The LNA block bench at tt did not move beyond the fourth digit (UGF 13.79 to 13.78 MHz,
   phase margin 68.83 to 68.85 degrees, noise figure 6.2514 to 6.2513 dB, currents and gm unchanged).
+  The bank was later re-sized to 6.96 um units (102 fF) over a 0.35 pF fixed C1 (B7 under Trim range).
 - Extraction: Magic's netlist keeps every finger (264 transistors against 22 in the schematic).
   ``layout/merge.tcl`` joins parallel fingers into one device with M fingers, with the junction areas
   and perimeters summed by net and shared out again, since Magic's own merge keeps the areas of a single
@@ -502,6 +503,69 @@ Failures met while drawing:
 - With partial drain contacts LVS failed on the CG units (25 fingers, an odd count). We did not find
   which stripes lost their contact, and the CG units keep contacts over the whole finger.
 
+Joining the rework
+------------------
+
+The reworked mixer (state M12), the Miller TIA (M6) and the clustered drawn LNA were joined and run with
+``signoff sim`` on the extracted core, the other blocks as schematics. Margins are from the stability
+bench and rejection from the tones bench at ss, 1.0 GHz and code 8, unless named.
+
+- J1, the blocks as handed over (R_C 3.27 kohm and the 3.6 pF lead at the N-path nodes): pm_tia 25.9
+  degrees at tt, rejection 14.69 dB, Z_L(LO+5) 159 ohm at +12 degrees. The drawn core and the new TIA
+  cost about 0.6 dB against the block-by-block figures (15.26 dB in M12).
+- J2, undone: the TIA's second stage 1.5 and 2 times wider with its load resistors scaled down, so that
+  the output pole moves from 33 to 50 and 66 MHz at the same gain. Predicted about 10 degrees less lag at
+  the 8.5 MHz crossover. Measured 27.5 and 27.4 degrees at tt (28.1 at ff), while pm_tia_cm fell from 75
+  to 58 and 46 degrees. The op-amp's output pole is not what lags at the crossover; the second pole
+  (260 ohm into 11 pF, 28 MHz) and the complex resonance are.
+- J3, undone: the lead moved to the TIA inputs, past the second pole. The margin rises as expected
+  (R_C 3.27 kohm: 58.0, 76.8 and 42.8 degrees at tt, ss and ff), but rejection falls to 13.25 dB and the
+  gain by 4 dB, because the lead no longer cancels C_out at the N-path node (Z_L(LO+5) at -22 degrees).
+
+  ==========================================  ===========  ===========  ==========
+  R_C, lead, second-pole resistor             pm_tia tt    pm_tia ff    rejection
+  ==========================================  ===========  ===========  ==========
+  3.27 k, 3.6 pF at the N-path nodes, 260     25.9 deg     26.9 deg     14.69 dB
+  3.27 k, 3.6 pF at the TIA inputs, 260       58.0 deg     42.8 deg     13.25 dB
+  3.7 k, 3.6 pF at the TIA inputs, 260        65.3 deg     49.2 deg     12.96 dB
+  2.8 k, 7.2 pF at the TIA inputs, 130        75.2 deg     63.3 deg     12.60 dB
+  2.8 k, 5.4 pF at the TIA inputs, 130                     48.8 deg     13.12 dB
+  4.7 k, 3.6 pF at the N-path nodes, 260      47.4 deg     46.5 deg     13.76 dB
+  5.1 k, 3.6 pF at the N-path nodes, 260      52.9 deg     51.5 deg     13.53 dB
+  ==========================================  ===========  ===========  ==========
+
+- J4, kept: R_C 5.1 kohm (L=88) with the lead at the N-path nodes. The paper analysis of the TIA notes
+  gives the negative conductance of the lagging gain as (A/R_C) sin(phi), so a 1.56 times larger R_C was
+  predicted to take about a third of it away, for 45 to 50 degrees at ff from the trend of the sweep.
+  Measured 52.9, 54.0 and 51.5 degrees at tt, ss and ff, and rejection of 13.53 and 14.50 dB at ss at
+  1.0 and 0.7 GHz, 14.49 and 15.24 dB at tt, and 15.49 dB at ff, 0.7 GHz. R_C of 4.7 kohm would give
+  0.23 dB more at ss with only 1.5 degrees to spare at ff, so 5.1 kohm was kept.
+
+- J5, undone: C_NP from 33 to 22 pF (noise bench at tt, 0.85 GHz, extracted core). Predicted a lower
+  noise gain for the op-amp at the image. The noise estimate fell from 9.77 to 8.13 dB (49 pF gave
+  11.02 dB), and a second-pole resistor of 130 or 87 ohm instead of 260 gave 8.93 and 8.67 dB. But with
+  22 pF rejection at ss, 1.0 GHz fell to 11.6 to 12.1 dB for R_C of 5.1 to 7 kohm (Z_L(LO+100) from 19.7
+  to 22.1 ohm), and R_C had to rise to 6 kohm to hold 48 degrees at ss. Blocker resilience is the
+  product's main figure, so C_NP stayed at 33 pF and both rows stay missed.
+
+The rejection row therefore stays missed on this network at ss and at tt, 1.0 GHz. The N-path ratio at
+ss, 1.0 GHz is 150/19.7 ohm (17.6 dB), and eq. 9 takes 4 dB off it through C_out (C1 C2/(C1 + C2) of 0.33 pF at
+code 8 before the bank change below and 0.53 pF after it, the device drains and the 55 to 60 fF of drawn
+wiring) and R_fb. Narrowing the N-path
+further raises the ratio but, as the tables show, costs the TIA loop margin, which is a row that was
+met and must hold.
+
+The noise estimate on this state reads 9.77 dB at tt, 0.85 GHz on the extracted core and 9.44 dB on the
+schematic (``signoff sim ... noise --schematic``), against 7.39 dB before the rework. The schematic run
+splits it term by term: TIA 36 %, mixer and baseband network 18 %, CS pair 18 %, loads 11 %, CG 4 %, and
+the source 11 %. The baseband side now carries 4.8 of the noise factor of 8.8, against 1.4 before. The
+complex feedback that centres the N-path on LO+5 MHz leaves the TIA input a low impedance at the image
+(LO-5 MHz), and with it a high noise gain, and the 260 ohm second-pole resistor adds its own noise ahead
+of the op-amp. R_C of 3.27 kohm with the new bank gave 9.10 dB, and 5.1 kohm with the old bank 9.13 dB, so
+J4 and the bank change below cost about 0.7 dB together. The extracted netlist numbers its devices, so
+the split by device group works on the schematic only, and the extracted run lists the whole LNA as
+share_lna_pct.
+
 Runs outside CI
 ---------------
 
@@ -633,21 +697,74 @@ rejection is missed either way.
 Crossings
 ---------
 
-The tones, function, stability and power-up benches ran once at ff with 1.62 V and 85 C, at ss with low
-R and C, and at ff with high R and C, before the Q3 and B changes (``signoff sim`` with those corners
-added, outside CI). Every block worked. Compression stayed at or below 0.42 dB and the gain at or above
-26.5 dB, rejection read 10.1 to 13.0 dB at 1.0 GHz, pm_tia 16 to 20 degrees (since raised by Q3), and both
-common-mode loops settled within 1.1 us. These crossings are not rows of the configuration.
+``make crossings`` runs every block bench (LNA, LO driver, mixer, TIA) at ss with 1.62 V and -20 C
+(high R and C), at ff with 1.62 V and 85 C (low R and C), and with the passives against the
+transistors (ss with low R and C at 1.62 V and -20 C, ff with high R and C at 1.98 V and 85 C), logs in
+``build/crossings``. It ran once on the final design. The tones (1.0 GHz), stability and function benches
+of the front end ran at the last three with those corners added to a copy of the configuration
+(``signoff sim``, extracted core), outside CI.
+
+- LO driver: no overlap at any crossing, conduction at least 23.5 %, dead time 4 to 7 ps except
+  15 ps at ff with 1.62 V.
+- LNA: CM loop margin 74 to 77 degrees, settling 1.3 to 2.2 us, CG current 5.4 to 6.1 mA.
+- TIA: open-loop gain at 5 MHz 17.4 dB at ff with 1.62 V (26 to 29 dB at the others). Its block
+  bench's own loop-gain measure finds no unity crossing at the two ff crossings, where that fixture's
+  loop gain is -6.3 and -0.1 dB at DC, so the bench gives no margin there. Listed in
+  ``signoff/pending``.
+- Front end:
+
+  ==============================  =======  =========  ===========  ========  ===========
+  crossing                        gain     rejection  zin_blocker  pm_tia    compression
+  ==============================  =======  =========  ===========  ========  ===========
+  ff, 1.62 V, 85 C, low R and C   24.2 dB  12.1 dB    23.0 ohm     56.2 deg  0.12 dB
+  ss, 1.62 V, -20 C, low R and C  31.6 dB  12.8 dB    20.9 ohm     50.1 deg
+  ff, 1.98 V, 85 C, high R and C  31.0 dB  14.4 dB    20.7 ohm     55.2 deg
+  ==============================  =======  =========  ===========  ========  ===========
+
+  Every block works at every crossing. The gain at ff with 1.62 V falls with the TIA's gain but stays
+  12 dB above its row, and rejection is missed there as it is at the corners. These crossings are not
+  rows of the configuration.
 
 Trim range
 ----------
 
-After Q3 the N-path load at LO+5 MHz fell to about 130 ohm, and Re(Zin) at 0.85 GHz stays below 50 ohm
-at every code. The trim runs to code 15 at every corner, where S11 is still -16.9 to -18.9 dB, so the S11
-rows are met, but there is no code left above the match. One attempt (T1, on the B2 state) raised the fixed C1 from 0.2
-to 0.3 pF: the crossing moved only to about code 13 at tt, because at this load one LSB moves Re(Zin) by
-about 1 ohm, and rejection fell by 0.1 dB. Undone. A stronger lever on Re(Zin), such as gm1 or the load
-drive of B3, is needed.
+After Q3 the N-path load at LO+5 MHz fell to about 130 ohm, Re(Zin) at 0.85 GHz stayed below 50 ohm at
+every code, and the trim ran to code 15 at every corner. One attempt (T1, on the B2 state) raised the
+fixed C1 from 0.2 to 0.3 pF and moved the crossing only to about code 13 at tt. The bank was then
+re-sized on the joined design (J4), from eq. 12 and a map of Re(Zin) against C1 drawn at ss first.
+
+- B4, map: the LNA with its CM loop and the board, a fixed C1 swept with the bank off, and the N-path
+  replaced by 40 pF in series with R_L (a block deck outside the project, ngspice, 0.85 GHz). Re(Zin)
+  rises with C1 at every corner, without a peak up to 0.8 pF.
+
+  =======  ===========  ===========  ===========  ===========
+  C1       ss, 130 ohm  ss, 170 ohm  ss, 220 ohm  tt, 170 ohm
+  =======  ===========  ===========  ===========  ===========
+  0.2 pF   29.9 ohm     33.7 ohm     38.2 ohm     34.8 ohm
+  0.4 pF   38.0 ohm     44.5 ohm     52.2 ohm     45.6 ohm
+  0.6 pF   45.5 ohm     54.6 ohm     65.7 ohm     55.9 ohm
+  0.8 pF   52.4 ohm     64.2 ohm     78.9 ohm     65.6 ohm
+  =======  ===========  ===========  ===========  ===========
+
+  Eq. 12 with the measured gm1 (53.8 mS and 11.7 mS of body gm at ss), gm2 (12.8 mS), ro_CG (1.06
+  kohm), Cgs of 0.29 pF and the itemised C_out of 0.52 pF predicts beta of 0.18 and 0.24 at 0.4 and
+  0.6 pF, and a Re(Zin) that flattens at 40 to 44 ohm. The map rises through 50 ohm instead, so the
+  hand model's C_out is too large for this load, and the bank was sized from simulation.
+- B5, the joined design at codes 0 and 15 (tones bench, 0.85 GHz): 33.5 to 44.2 ohm at tt, 31.7 to
+  42.0 ohm at ss and 36.3 to 47.3 ohm at ff, 0.7 ohm a code. No crossing. From the slope, 0.4 pF more
+  fixed C1 was predicted to put the tt crossing at code 8.
+- B6, undone: a fixed C1 of 0.6 pF. 49.4, 51.6 and 53.6 ohm at codes 4, 8 and 12 at tt, 48.6 ohm at
+  code 8 at ss, and 51.2 ohm at code 0 at ff. The slope fell to 0.5 ohm a code against a spread of 6 ohm
+  between ss and ff, so ff would trim to code 0.
+- B7, kept: bits of 51 fF (unit squares of 6.96 um, 102 fF, 1, 2, 4 and 8 a side) over a fixed C1 of
+  0.35 pF. Predicted crossings near code 7.5 at tt, 10 to 11 at ss and 3 at ff. Measured 38.9, 49.96
+  and 57.1 ohm at codes 0, 8 and 15 at tt, 47.0 and 53.5 ohm at codes 8 and 15 at ss, and 42.1 ohm at
+  code 0 at ff. At code 15, beta gm2 |Z_L| is about 0.35 x 12.8 mS x 128 ohm = 0.57. The trim bench then
+  chose codes 8, 11 and 6 at tt, ss and ff (``signoff sim ... trim``, 13.3, 10.5 and 12.9 minutes of
+  wall time with four other runs on the machine), with S11 after trim of -15.6, -35.6 and -19.5 dB at
+  tt, -17.8, -30.4 and -16.6 dB at ss and -15.9, -34.4 and -21.6 dB at ff, at 0.7, 0.85 and 1.0 GHz.
+  More C1 loads the output, so rejection falls with the code (15.08 dB at code 0 and 13.67 dB at
+  code 15 at tt, 0.85 GHz).
 
 Rows still missed
 -----------------

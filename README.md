@@ -21,11 +21,11 @@ Input-Impedance Matching for Blocker Resilient Receivers" (Sections 4 to 7).
 
 | Cell | Kind | Contents |
 |---|---|---|
-| `lna` | xschem, drawn in Magic | CG pair (nfet_01v8 W=250 L=0.25, 5.9 mA), cascoded CS pair, lvt PMOS loads (W=400 L=0.5) with 39 ohm source resistors, C2 1.8 pF, C1 fixed 0.2 pF and 4-bit bank (25 to 200 fF bits, switches between series MIM pairs), CM sense |
+| `lna` | xschem, drawn in Magic | CG pair (nfet_01v8 W=250 L=0.25, 5.9 mA), cascoded CS pair, lvt PMOS loads (W=400 L=0.5) with 39 ohm source resistors, C2 1.8 pF, C1 fixed 0.35 pF and 4-bit bank (51 to 408 fF bits of 102 fF MIM units, switches between series MIM pairs), CM sense |
 | `lna_cmfb` | xschem | lvt NMOS error amplifier from the output common mode to the CG gate bias |
 | `bias` | xschem | 50 uA NMOS diode at `ibias`, PMOS diode, vmid = vdd/2 and vcmbb = 0.28 vdd from one res_high_po divider |
 | `lo_driver` | xschem | four skewed inverters from one LO phase to two switch gates, 7 ps dead time at ss and a 3 ps gap at ff (1.0 GHz) |
-| `mixer` | xschem | C_AC 40 pF a side, eight nfet_01v8_lvt switches (W=150, 8 ohm at tt), C_NP 33 pF per pair, second pole 260 ohm and 11 pF differential, R_C 3.3 kohm with a 3.6 pF lead across each, both into the N-path nodes |
+| `mixer` | xschem | C_AC 40 pF a side, eight nfet_01v8_lvt switches (W=150, 8 ohm at tt), C_NP 33 pF per pair, second pole 260 ohm and 11 pF differential, R_C 5.1 kohm with a 3.6 pF lead across each, both into the N-path nodes |
 | `tia` | xschem | two-stage fully differential Miller op-amp with an lvt PMOS pair (7.7 mS a side), 0.2 pF Miller capacitors with 3.5 kohm nulling resistors, a flat open-loop gain (28.3 dB and -11.2 deg at 5 MHz at tt, 24.5 to 30.1 dB over the corners with the 2 pF board load), its own CMFB and start-up sinks, R_F 16.7 kohm, C_F 35 fF |
 | `frontend` | SPICE | `spice/frontend.spice`, with estimated wire loads in `spice/wires.spice` outside the drawn LNA |
 
@@ -79,9 +79,8 @@ notes in `doc/notes.rst` give the causes, and `doc/design_review.rst` the review
 
 The LNA and its C1 bank are drawn by `layout/core.tcl` in Magic, with the CG and CS pairs as ABBA rows
 between dummies in the middle and each side's load, bank and gate feeds in a mirrored cluster beside
-them (`doc/lna_layout.png`). The bank is built from columns of 4.86 um MIM units. Every bench of
-`signoff/frontend.toml` simulates its extraction with merged fingers (`make core`). The table above
-predates the drawn core. `signoff run signoff/core.toml` ends in SIGNOFF PASS: zero DRC errors in the
+them (`doc/lna_layout.png`). The bank is built from columns of 6.96 um MIM units. Every bench of
+`signoff/frontend.toml` simulates its extraction with merged fingers (`make core`).  `signoff run signoff/core.toml` ends in SIGNOFF PASS: zero DRC errors in the
 kit's KLayout deck and in Magic's full rules, an LVS match, and the gain row met on the extracted LNA.
 
 | Row | Limit | tt | ss | ff |
