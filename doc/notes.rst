@@ -277,6 +277,10 @@ Benches and measurement code
 - The power-up bench first ran with the LO switching, which took 900,000 time points for 9 us. The board
   model can now hold the LO (phase 0 high, the others low) with no breakpoints.
 
+- The first crossings test wrote an empty ``build/xschem/lna.spice`` for its deck to include. In a clean
+  clone the unit tests run first, so make took that file as an up-to-date netlist, and the first CI run
+  of the drawn core failed LVS on an empty schematic. The test now keeps its file in its own folder.
+
 Board
 -----
 
