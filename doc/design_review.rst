@@ -156,20 +156,23 @@ hand from eqs. 9, 13, 16 and 20 of the reference. The faults below came out. Fig
      - rejection row
      - Z_L(LO+100) was floored by the LO driver's 25 ps dead time at ss, not by C_NP. A wider driver
        (5.8 ps at ss, a 3 ps gap at ff), W=150 switches and R_C at the N-path nodes bring the N-path
-       ratio to 150/19.7 ohm (17.6 dB) at ss, 1.0 GHz. Rejection reaches 13.5 dB at ss and 15.5 dB at
-       ff, 0.7 GHz with the TIA loop margin held at 51 degrees or more. A narrower N-path gives up to
-       17 dB but takes pm_tia below 45 degrees (doc/notes.rst, M1 to M12 and J1 to J4). Open, listed.
+       ratio to 141/19.5 ohm (17.2 dB) at ss, 1.0 GHz. With the TIA loop margin held at 51 degrees or
+       more, rejection reads 12.8 dB at ss, 1.0 GHz and at most 14.5 dB (ff, 0.7 GHz) in the last CI
+       run. A narrower N-path gives up to 17 dB but takes pm_tia below 45 degrees (doc/notes.rst, M1
+       to M12 and J1 to J5). Open, listed.
      - rejection row at every corner and band end; zl5_ohm and zl100_ohm of the tones bench
    * - V2
      - A -8 dBm blocker cost the desired output 0.92 dB at ff, leaving the main figure 0.08 dB of margin.
      - main figure
-     - The 260 ohm second pole and the wider switches hold the blocker at the TIA input to 11.9 mV at
-       tt, and compression falls to 0.24 dB at tt (function bench). The model row is not built yet.
+     - The 260 ohm second pole and the wider switches hold the blocker at the TIA input to 11.9, 8.8
+       and 15.9 mV at tt, ss and ff, and compression falls to 0.24, 0.35 and 0.24 dB (function bench,
+       last CI run). The model row is not built yet.
      - function bench (compression_db, tia_blocker_mv); bcp row, pending with the model
    * - V3
      - The noise estimate read 7.16 to 8.24 dB against 7 dB.
      - nf row
-     - Not fixed. The rework raises it to 9.44 dB at tt, 0.85 GHz on the schematic (9.77 dB extracted),
+     - Not fixed. The rework raises it to 9.50 to 10.71 dB in the last CI run (9.44 dB at tt, 0.85 GHz
+       on the schematic),
        because the complex feedback that centres the N-path leaves a low impedance at the image for the
        TIA's noise gain and the 260 ohm second pole adds noise ahead of it (see V11). Open, listed.
      - nf row with its per-group shares

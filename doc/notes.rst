@@ -773,12 +773,15 @@ re-sized on the joined design (J4), from eq. 12 and a map of Re(Zin) against C1 
 Rows still missed
 -----------------
 
-The first cut was not polished. Each row below stands in ``signoff/pending`` with its figure. Figures
-are from ``signoff run signoff/frontend.toml`` at tt, ss and ff on the schematic.
+Each row below stands in ``signoff/pending`` with its figure. Figures are from the last clean-clone run
+of ``.ci/run`` (``signoff run signoff/frontend.toml`` at tt, ss and ff, LNA extracted, the other blocks
+as schematics).
 
-- Rejection: see the attempts above. The LNA output (375 ohm in parallel with 0.85 pF a side at 1 GHz
-  before A3) loads the N-path, and at ss the N-path load itself has a ratio near 6.
-- Noise figure estimate: the TIA op-amp noise appears at the output multiplied by its open-loop gain,
-  while the signal reaches the TIA input with only about 10 dB of LNA gain. After N1 the TIAs still carry
-  two thirds of the estimate.
-
+- Rejection: 12.80 dB at ss, 1.0 GHz, 13.74 dB at ss, 0.7 GHz, 13.69 and 14.35 dB at tt, 14.14 and
+  14.53 dB at ff. The N-path ratio at ss, 1.0 GHz is 141/19.5 ohm (17.2 dB), and eq. 9 takes 4.4 dB off
+  it through C_out and R_fb. The bank of B7 cost 0.7 dB there (13.53 dB in J4), since its larger C1
+  loads the output. The attempts on this rework are M1 to M12, J1 to J5 and B6 to B7, and those on the
+  first cut A1 to A3 and Q3.
+- Noise figure estimate: 9.50 to 10.71 dB, worst at ff, 1.0 GHz. The attempts on this rework are M10,
+  M11, J5 and the R_C runs of J4, and those on the first cut N1, N2 and B1 to B3. The baseband side
+  carries more than half of the noise factor (see Joining the rework).

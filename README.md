@@ -40,37 +40,41 @@ Input-Impedance Matching for Blocker Resilient Receivers" (Sections 4 to 7).
 
 ## Results
 
-From `signoff run signoff/frontend.toml` in a run of `.ci/run` on a clean clone (`make test`), on the
-schematic with estimated wire loads, at tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C) and ff (1.98 V,
-85 C, low R and C). The worst corner is shown. The noise figure is a DSB estimate from .noise with one
-switch phase frozen and the 25 % folding applied.
+From `signoff run signoff/frontend.toml` in the last run of `.ci/run` on a clean clone (`make test`), at
+tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C) and ff (1.98 V, 85 C, low R and C). The LNA is
+simulated from its extracted layout with merged fingers, and the other blocks from their schematics
+with estimated wire loads. The worst corner is shown. The noise figure is a DSB estimate from .noise
+with one switch phase frozen and the 25 % folding applied.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| gain (5 MHz IF, mid code) | >= 12 dB | 31.9 dB | ff, 1.0 GHz | met |
-| S11 at 0.7 GHz after trim | <= -8 dB | -11.2 dB | ff | met |
-| S11 at 0.85 GHz after trim | <= -8 dB | -16.9 dB | tt | met |
-| S11 at 1.0 GHz after trim | <= -8 dB | -20.9 dB | ss | met |
-| \|Zin\| at LO+100 MHz | <= 35 ohm | 22.6 ohm | ff, 0.7 GHz | met |
-| rejection at the LNA output | >= 15 dB | 10.5 dB | ss, 1.0 GHz | missed, pending |
-| noise figure (estimate) | <= 7 dB | 8.2 dB | ff, 0.7 GHz | missed, pending |
+| gain (5 MHz IF, mid code) | >= 12 dB | 29.7 dB | ff, 1.0 GHz | met |
+| S11 at 0.7 GHz after trim | <= -8 dB | -15.6 dB | tt | met |
+| S11 at 0.85 GHz after trim | <= -8 dB | -30.4 dB | ss | met |
+| S11 at 1.0 GHz after trim | <= -8 dB | -16.6 dB | ss | met |
+| \|Zin\| at LO+100 MHz | <= 35 ohm | 21.2 ohm | ff, 0.7 GHz | met |
+| rejection at the LNA output | >= 15 dB | 12.8 dB | ss, 1.0 GHz | missed, pending |
+| noise figure (estimate) | <= 7 dB | 10.7 dB | ff, 1.0 GHz | missed, pending |
 | blocker 1 dB compression (model) | >= -8 dBm | | | model not built, pending |
-| power at 0.9 GHz | <= 50 mW | 39.4 mW | tt | met |
-| gain with a -8 dBm blocker | >= 11 dB | 31.0 dB | ff | met |
-| compression by a -8 dBm blocker | <= 1 dB | 0.54 dB | tt | met |
+| power at 0.9 GHz | <= 50 mW | 42.2 mW | tt | met |
+| gain with a -8 dBm blocker | >= 11 dB | 29.8 dB | ff | met |
+| compression by a -8 dBm blocker | <= 1 dB | 0.24 dB | tt | met |
 | model agreement | <= 1 dB | | | model not built, pending |
-| TIA differential phase margin | >= 45 deg | 48.6 deg | ff | met |
-| TIA common-mode phase margin | >= 45 deg | 69.8 deg | ss | met |
-| LNA common-mode phase margin | >= 45 deg | 76.7 deg | ff | met |
-| gain over 8 mismatch samples | >= 12 dB | 34.0 dB | tt | met |
-| offset, sigma of 8 samples | reported | 4.4 mV | tt | stretch |
-| I/Q gain mismatch, sigma of 8 samples | reported | 0.055 dB | tt | stretch |
-| power-up settling (own row) | <= 5 us | 1.14 us | ss | met |
-| TIA start from vdd (own row) | <= 100 mV | 12.1 mV | ff | met |
-| TIA gain phase at 5 MHz (own row) | within 20 deg | -11.3 deg | ss | met |
+| TIA differential phase margin | >= 45 deg | 50.8 deg | ff | met |
+| TIA common-mode phase margin | >= 45 deg | 74.1 deg | ss | met |
+| LNA common-mode phase margin | >= 45 deg | 75.2 deg | ff | met |
+| gain over 8 mismatch samples | >= 12 dB | 32.1 dB | tt | met |
+| offset, sigma of 8 samples | reported | 10.4 mV | tt | stretch |
+| I/Q gain mismatch, sigma of 8 samples | reported | 0.073 dB | tt | stretch |
+| power-up settling (own row) | <= 5 us | 1.51 us | ss | met |
+| TIA start from vdd (own row) | <= 100 mV | 27.8 mV | ff | met |
+| TIA gain phase at 5 MHz (own row) | within 20 deg | -12.0 deg | ss | met |
+| trimmed code off the end codes (own row) | 1 to 14 | 11 | ss | met (8, 11 and 6 at tt, ss and ff) |
 
-The planted fault (`tests/faults/lead_polarity.patch`) is caught by the TIA loop margin. The verdict of
-that run is SIGNOFF OPEN: every failure is on the pending list, and nothing is signed off.
+The function bench also reads 0.24, 0.35 and 0.24 dB of compression at tt, ss and ff, with 11.9, 8.8
+and 15.9 mV of 100 MHz blocker at the TIA input. The planted fault (`tests/faults/lead_polarity.patch`)
+is caught by the TIA loop margin. The verdict of that run is SIGNOFF OPEN: every failure is on the
+pending list, and nothing is signed off.
 
 `signoff/pending` lists every row that is missed or not built yet, with its figure and reason. The design
 notes in `doc/notes.rst` give the causes, and `doc/design_review.rst` the review findings.
@@ -80,15 +84,17 @@ notes in `doc/notes.rst` give the causes, and `doc/design_review.rst` the review
 The LNA and its C1 bank are drawn by `layout/core.tcl` in Magic, with the CG and CS pairs as ABBA rows
 between dummies in the middle and each side's load, bank and gate feeds in a mirrored cluster beside
 them (`doc/lna_layout.png`). The bank is built from columns of 6.96 um MIM units. Every bench of
-`signoff/frontend.toml` simulates its extraction with merged fingers (`make core`).  `signoff run signoff/core.toml` ends in SIGNOFF PASS: zero DRC errors in the
-kit's KLayout deck and in Magic's full rules, an LVS match, and the gain row met on the extracted LNA.
+`signoff/frontend.toml` simulates its extraction with merged fingers (`make core`). In the last CI run
+`signoff run signoff/core.toml` ended in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in
+Magic's full rules, an LVS match, and the gain row met on the extracted LNA.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| gain at 0.85 GHz, extracted LNA | >= 12 dB | 34.0 dB | 34.5 dB | 32.0 dB |
+| gain at 0.85 GHz, extracted LNA | >= 12 dB | 32.3 dB | 33.1 dB | 30.1 dB |
 
-The extraction puts 55 to 60 fF of wiring on each LNA output, 44 fF on each CG gate and 22 to 23 fF on
-each input, on top of the devices' own 147, 159 and 123 fF (MIM plate edges and finger coupling).
+The extraction of the final bank (`make core`) puts 56 and 62 fF of wiring on outp and outn, 46 fF on
+each CG gate and 24 fF on each input, on top of the devices' own 191, 204 and 123 fF (MIM plate edges and
+finger coupling).
 
 The core's planted fault (`tests/faults/cs_gates_swapped.patch`) is caught by LVS. `doc/notes.rst` (Layout)
 gives the floorplan, the extraction and the figures beside the schematic's.
@@ -126,9 +132,11 @@ and prints no code when any run fails.
 
 ## Run times
 
-One whole-front-end transient of 500 ns (tones bench at 0.7 GHz) takes 125 CPU-s at tt and 123 CPU-s at
-ss with the stock ngspice 45 that CI runs, measured with `/usr/bin/time` on the decks of the CI run.
-With the extracted LNA, one `signoff sim signoff/frontend.toml tones --at flo=0.85e9 --samples 0` takes
+On the first cut, one whole-front-end transient of 500 ns (tones bench at 0.7 GHz) took 125 CPU-s at tt
+and 123 CPU-s at ss with the stock ngspice 45 that CI runs, measured with `/usr/bin/time` on the decks of
+a CI run. With the first drawn LNA, before the baseband rework was joined, one `signoff sim signoff/frontend.toml tones --at flo=0.85e9 --samples 0` takes
 132 CPU-s at tt and 115 CPU-s at ss, against 103 and 88 CPU-s with `--schematic` (signoff's own work
-included). ngspice alone takes 101 and 91 CPU-s on those decks, against 90 and 81 CPU-s. `signoff run signoff/core.toml` takes 4.4 minutes of wall time with two jobs. That
-run of `.ci/run` took 18.8 minutes of wall time and 130 CPU-min on 8 cores.
+included). ngspice alone takes 101 and 91 CPU-s on those decks, against 90 and 81 CPU-s. `signoff run signoff/core.toml` takes 4.4 minutes of wall time with two jobs. The
+last clean-clone run of `.ci/run` took 21.9 minutes of wall time on 8 cores (1316 s), core and fault runs
+included. One trim run (five tones runs in sequence) took 13.3 minutes at tt in `signoff sim` beside
+four other runs, so the trim bench has 30 minutes.
