@@ -763,7 +763,7 @@ re-sized on the joined design (J4), from eq. 12 and a map of Re(Zin) against C1 
 - B7, kept: bits of 51 fF (unit squares of 6.96 um, 102 fF, 1, 2, 4 and 8 a side) over a fixed C1 of
   0.35 pF. Predicted crossings near code 7.5 at tt, 10 to 11 at ss and 3 at ff. Measured 38.9, 49.96
   and 57.1 ohm at codes 0, 8 and 15 at tt, 47.0 and 53.5 ohm at codes 8 and 15 at ss, and 42.1 ohm at
-  code 0 at ff. At code 15, beta gm2 |Z_L| is about 0.35 x 12.8 mS x 128 ohm = 0.57. The trim bench then
+  code 0 at ff. At code 15, beta gm2 times the magnitude of Z_L is about 0.35 x 12.8 mS x 128 ohm = 0.57. The trim bench then
   chose codes 8, 11 and 6 at tt, ss and ff (``signoff sim ... trim``, 13.3, 10.5 and 12.9 minutes of
   wall time with four other runs on the machine), with S11 after trim of -15.6, -35.6 and -19.5 dB at
   tt, -17.8, -30.4 and -16.6 dB at ss and -15.9, -34.4 and -21.6 dB at ff, at 0.7, 0.85 and 1.0 GHz.
