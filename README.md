@@ -137,6 +137,6 @@ and 123 CPU-s at ss with the stock ngspice 45 that CI runs, measured with `/usr/
 a CI run. With the first drawn LNA, before the baseband rework was joined, one `signoff sim signoff/frontend.toml tones --at flo=0.85e9 --samples 0` takes
 132 CPU-s at tt and 115 CPU-s at ss, against 103 and 88 CPU-s with `--schematic` (signoff's own work
 included). ngspice alone takes 101 and 91 CPU-s on those decks, against 90 and 81 CPU-s. `signoff run signoff/core.toml` takes 4.4 minutes of wall time with two jobs. The
-last clean-clone run of `.ci/run` took 21.9 minutes of wall time on 8 cores (1316 s), core and fault runs
+last clean-clone run of `.ci/run` took 21.2 minutes of wall time on 8 cores (1271 s), core and fault runs
 included. One trim run (five tones runs in sequence) took 13.3 minutes at tt in `signoff sim` beside
 four other runs, so the trim bench has 30 minutes.
