@@ -21,7 +21,7 @@ CROSSINGS := ss_cold ff_hot_low ss_low_rc ff_high_rc
 BLOCK_BENCHES := lna_block lo_block mixer_block tia_block
 CROSSING_LOGS := $(foreach point,$(CROSSINGS),$(foreach bench,$(BLOCK_BENCHES),build/crossings/$(point)/$(bench).log))
 
-.PHONY: test unit signoff sim trim core layout-png crossings clean
+.PHONY: test unit signoff sim trim model core layout-png crossings clean
 test: unit netlist core signoff
 
 unit:
@@ -56,6 +56,13 @@ sim: netlist $(if $(filter extracted,$(VIEW)),core)
 trim: netlist
 	signoff sim signoff/frontend.toml trim --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) --out build/trim/$(CORNER)
 	cat build/trim/$(CORNER)/spec/trim/*/trim.record
+
+# BASEBAND MODEL
+# Block runs, two transistor runs with a blocker, the fit and the model in Icarus at one corner; the
+# fitted parameters stay in build/model/CORNER/frontend_bb.params.
+model: netlist core
+	signoff sim signoff/frontend.toml model --corner $(CORNER) --samples 0 --out build/model/$(CORNER)
+	cp build/model/$(CORNER)/spec/model/$(CORNER)/frontend_bb.params build/model/$(CORNER)/frontend_bb.params
 
 # Outside CI: every block bench at every crossing (make -j4 crossings), logs in build/crossings
 crossings: $(CROSSING_LOGS)

@@ -107,6 +107,48 @@ proc noise::bench::load_parameters {load flo} {
     return [list loadr $resistance loadl [expr {max($reactance / $omega, 1e-15)}] loadc 1]
 }
 
+# ESTIMATE
+# load: the N-path load per side at LO+5 MHz {re im}; gain: LNA output to I output at the IF.
+# Returns the noise factor and each group's share of the folded density, by harmonic.
+proc noise::bench::estimate {folder flo load gain} {
+    # RF side at the odd harmonics, baseband side at the IF
+    set control {}
+    foreach n $noise::harmonics {
+        lappend control "noise v(lnap,lnan) vemf lin 1 [expr {$n * $flo}] [expr {$n * $flo}] 1" "print all > harmonic$n.txt"
+    }
+    decks::compose bench/noise_rf.sp [file join $folder rf] "noise: RF side at $flo Hz" \
+        [list flo $flo code 8 {*}[noise::bench::load_parameters $load $flo]] $control
+    decks::compose bench/noise_bb.sp [file join $folder baseband] "noise: baseband side at $flo Hz" [list flo $flo code 8] \
+        [list "noise v(bbip,bbin) vemf lin 1 5e6 5e6 1" "print all > baseband.txt"]
+    decks::run [list [file join $folder rf] [file join $folder baseband]]
+
+    set total {}
+    set groups {}
+    foreach n $noise::harmonics {
+        lassign [noise::bench::densities [file join $folder rf harmonic$n.txt]] density devices
+        dict set total $n $density
+        if {$n == 1} {
+            set source [expr {[dict get $devices rsrcp] + [dict get $devices rsrcn]}]
+        }
+        dict for {group value} [noise::bench::by_group $devices] {
+            dict set groups $group $n $value
+        }
+    }
+    lassign [noise::bench::densities [file join $folder baseband baseband.txt]] - devices
+    set added 0.0
+    dict for {group value} [noise::bench::by_group $devices] {
+        if {$group in {mixer tia lo}} {
+            set added [expr {$added + $value}]
+            dict set groups $group 1 [expr {[noise::bench::get $groups $group 1] + [noise::referred $value $gain]}]
+            foreach n {3 5 7} {
+                dict set groups $group $n [noise::bench::get $groups $group $n]
+            }
+        }
+    }
+    set factor [noise::factor $total $source [noise::referred $added $gain]]
+    return [list $factor $groups $source]
+}
+
 # MAIN
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {
@@ -123,41 +165,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         decks::run [list [file join $folder tones]]
         lassign [noise::bench::load [file join $folder tones] $flo] load gain
 
-        # RF side at the odd harmonics, baseband side at the IF
-        set control {}
-        foreach n $noise::harmonics {
-            lappend control "noise v(lnap,lnan) vemf lin 1 [expr {$n * $flo}] [expr {$n * $flo}] 1" "print all > harmonic$n.txt"
-        }
-        decks::compose bench/noise_rf.sp [file join $folder rf] "noise: RF side at $flo Hz" \
-            [list flo $flo code 8 {*}[noise::bench::load_parameters $load $flo]] $control
-        decks::compose bench/noise_bb.sp [file join $folder baseband] "noise: baseband side at $flo Hz" [list flo $flo code 8] \
-            [list "noise v(bbip,bbin) vemf lin 1 5e6 5e6 1" "print all > baseband.txt"]
-        decks::run [list [file join $folder rf] [file join $folder baseband]]
-
-        set total {}
-        set groups {}
-        foreach n $noise::harmonics {
-            lassign [noise::bench::densities [file join $folder rf harmonic$n.txt]] density devices
-            dict set total $n $density
-            if {$n == 1} {
-                set source [expr {[dict get $devices rsrcp] + [dict get $devices rsrcn]}]
-            }
-            dict for {group value} [noise::bench::by_group $devices] {
-                dict set groups $group $n $value
-            }
-        }
-        lassign [noise::bench::densities [file join $folder baseband baseband.txt]] - devices
-        set added 0.0
-        dict for {group value} [noise::bench::by_group $devices] {
-            if {$group in {mixer tia lo}} {
-                set added [expr {$added + $value}]
-                dict set groups $group 1 [expr {[noise::bench::get $groups $group 1] + [noise::referred $value $gain]}]
-                foreach n {3 5 7} {
-                    dict set groups $group $n [noise::bench::get $groups $group $n]
-                }
-            }
-        }
-        set factor [noise::factor $total $source [noise::referred $added $gain]]
+        lassign [noise::bench::estimate $folder $flo $load $gain] factor groups source
     } message]} {
         puts stderr $message
         exit 1
