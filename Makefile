@@ -57,6 +57,22 @@ trim: netlist
 	signoff sim signoff/frontend.toml trim --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) --out build/trim/$(CORNER)
 	cat build/trim/$(CORNER)/spec/trim/*/trim.record
 
+# BASEBAND MODEL
+MODEL_SOURCES := model/measure.sv model/frontend_bb.sv model/frontend_bb_run.sv
+MODEL_CASES := $(sort $(wildcard tests/cases/model_case_*.params))
+
+build/model/frontend_bb_run.vvp: $(MODEL_SOURCES)
+	@mkdir -p build/model
+	iverilog -g2012 -o $@ $^
+
+build/model/frontend_bb_tb.vvp: $(MODEL_SOURCES) model/frontend_bb_tb.sv
+	@mkdir -p build/model
+	iverilog -g2012 -o $@ $^
+
+.PHONY: model-check
+model-check: build/model/frontend_bb_tb.vvp
+	@for params in $(MODEL_CASES); do echo "== $$params"; vvp -n $< +params=$$params || exit 1; done
+
 # Outside CI: every block bench at every crossing (make -j4 crossings), logs in build/crossings
 crossings: $(CROSSING_LOGS)
 
