@@ -228,47 +228,63 @@ module frontend_bb_run #(
 
   // Output noise density near f_if against the source noise through G_emf(f_if); needs measure_gain first.
   // The density of the complex envelope is the mean |phasor|^2 times the window length, and a one-sided
-  // passband density S appears in it as 2 S.
+  // passband density S appears in it as 2 S. Each bin is referred to f_if through the baseband pole,
+  // |K(f)|^2 / |K(f_if)|^2 = |1 - exp(-(p + j w_if) T)|^2 / |1 - exp(-(p + j w) T)|^2, so that the roll-off
+  // across the bins does not bias the figure.
   task automatic measure_nf(output real nf_db);
     real output_density = 0.0;
     real source_density;
+    real referral [NOISE_BINS];
+    complex_t reference = csub(cplx(1.0, 0.0), cexp(cscale(cadd(model.pole, cplx(0.0, 2.0 * PI * f_if)), -T)));
+    complex_t bin_term;
+    for (int bin = 0; bin < NOISE_BINS; bin++) begin
+      bin_frequency[bin] = f_if + (bin - NOISE_BINS / 2) / window_time;
+      bin_term = csub(cplx(1.0, 0.0), cexp(cscale(cadd(model.pole, cplx(0.0, 2.0 * PI * bin_frequency[bin])), -T)));
+      referral[bin] = cabs2(bin_term) / cabs2(reference);
+    end
     start(0.0, 0.0, 0.0, 1'b1);
     bin_count = NOISE_BINS;
-    for (int bin = 0; bin < NOISE_BINS; bin++) bin_frequency[bin] = f_if + (bin - NOISE_BINS / 2) / window_time;
     correlate(NOISE_WINDOWS);
-    for (int bin = 0; bin < NOISE_BINS; bin++) output_density += out_power[bin] * window_time / NOISE_BINS;
+    for (int bin = 0; bin < NOISE_BINS; bin++)
+      output_density += out_power[bin] * referral[bin] * window_time / NOISE_BINS;
     source_density = gain_emf * gain_emf * 2.0 * 4.0 * BOLTZMANN * T0 * (2.0 * R_S);
     nf_db = 10.0 * $log10(1.0 + output_density / source_density);
   endtask
 
   // PRINT
+  task automatic print_figure(string name, real value);
+    if (!finite(value)) $fatal(1, "%s is not finite", name);
+    $display("%s = %.4f", name, value);
+  endtask
+
   initial if (standalone) begin : figures
     real gain_db, gain_emf_db, bcp_dbm, iip3_dbm, drop_db, nf_db;
     int status;
     setup();
     measure_gain(gain_db, gain_emf_db);
-    $display("gain_db = %.4f", gain_db);
-    $display("gain_emf_db = %.4f", gain_emf_db);
+    print_figure("gain_db", gain_db);
+    print_figure("gain_emf_db", gain_emf_db);
 
     measure_bcp(status, bcp_dbm);
     if (status == BCP_NONE)
       $fatal(1, "no 1 dB compression of the desired tone up to %+.0f dBm, bcp_dbm is undecided", SCAN_END_DBM);
     if (status == BCP_BELOW_SCAN)
       $fatal(1, "desired tone already 1 dB down at %+.0f dBm, bcp_dbm is below the scan", SCAN_START_DBM);
-    $display("bcp_dbm = %.4f", bcp_dbm);
+    print_figure("bcp_dbm", bcp_dbm);
 
     measure_iip3(iip3_dbm);
-    $display("oob_iip3_dbm = %.4f", iip3_dbm);
+    print_figure("oob_iip3_dbm", iip3_dbm);
 
     if ($test$plusargs("curve"))
       for (int blocker_dbm = -40; blocker_dbm <= 5; blocker_dbm++) begin
         measure_drop(blocker_dbm, drop_db);
+        if (!finite(drop_db)) $fatal(1, "compression at %0d dBm is not finite", blocker_dbm);
         $display("curve = %0d %.4f", blocker_dbm, drop_db);
       end
 
     if ($test$plusargs("noise")) begin
       measure_nf(nf_db);
-      $display("nf_db = %.4f", nf_db);
+      print_figure("nf_db", nf_db);
     end
     $finish(0);
   end

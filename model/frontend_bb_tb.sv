@@ -83,6 +83,10 @@ module frontend_bb_tb;
     end
 
     run.setup();
+    @(negedge run.clk);
+    check_true("valid low and outputs zero in reset", run.valid === 1'b0 && run.out_i == 0.0 && run.out_q == 0.0 &&
+               run.pin_i == 0.0 && run.pin_q == 0.0 && run.lna_i == 0.0 && run.lna_q == 0.0);
+
     run.measure_gain(gain_db, gain_emf_db);
     check("gain_db", gain_db);
     check("gain_emf_db", gain_emf_db);

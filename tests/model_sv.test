@@ -114,6 +114,12 @@ test run-3 {an expanding model has no compression point and fails} -body {
         [regexp -line {^bcp_dbm =} $output]
 } -result {1 1 0}
 
+test run-4 {a figure that overflows fails} -body {
+    set path [variant overflow_gain {^k5_emf = .*$} {k5_emf = 1e307}]
+    lassign [simulate $run_image +params=$path] status output
+    list [expr {$status != 0}] [string match {*gain_db is not finite*} $output] [regexp -line {^gain_db =} $output]
+} -result {1 1 0}
+
 # PARAMETER FILE FAULTS
 test file-1 {a missing file fails} -body {
     lassign [simulate $run_image +params=[file join $folder absent.params]] status output
