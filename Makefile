@@ -58,7 +58,22 @@ trim: netlist
 	cat build/trim/$(CORNER)/spec/trim/*/trim.record
 
 # BASEBAND MODEL
-# Block runs, two transistor runs with a blocker, the fit and the model in Icarus at one corner; the
+MODEL_SOURCES := model/measure.sv model/frontend_bb.sv model/frontend_bb_run.sv
+MODEL_CASES := $(sort $(wildcard tests/cases/model_case_*.params))
+
+build/model/frontend_bb_run.vvp: $(MODEL_SOURCES)
+	@mkdir -p build/model
+	iverilog -g2012 -o $@ $^
+
+build/model/frontend_bb_tb.vvp: $(MODEL_SOURCES) model/frontend_bb_tb.sv
+	@mkdir -p build/model
+	iverilog -g2012 -o $@ $^
+
+.PHONY: model-check
+model-check: build/model/frontend_bb_tb.vvp
+	@for params in $(MODEL_CASES); do echo "== $$params"; vvp -n $< +params=$$params || exit 1; done
+
+# Block runs, three transistor runs with and without a blocker, the fit and the model in Icarus at one corner; the
 # fitted parameters stay in build/model/CORNER/frontend_bb.params.
 model: netlist core
 	signoff sim signoff/frontend.toml model --corner $(CORNER) --samples 0 --out build/model/$(CORNER)
