@@ -21,9 +21,10 @@ module frontend_bb #(
   localparam int TONES = 3;                       // 0 desired, 1 and 2 blockers
   localparam real T = 1.0 / fs;
 
-  // Fundamental of a 25 % duty-cycle sampler. Our copy of eq. 10 prints pi/(2 sqrt 2), the inverse of this
-  // ratio. The block simulation of the mixer measures it and shows which one the transistors follow.
-  localparam real M = 2.0 * 1.41421356237309505 / PI;
+  // Eq. 10 as printed. With a low R_SW the RF node carries the staircase of the four baseband voltages,
+  // whose fundamental is 2 sqrt 2/pi of them; a sampler driven from a low impedance gives the inverse.
+  // The mixer block run reads 1.05 at tt, nearer this end.
+  localparam real M = PI / (2.0 * 1.41421356237309505);
 
   // PARAMETERS
   real f_lo, f_if, f_b1, f_b2;

@@ -88,8 +88,8 @@ test run-1 {figures of the flat case, nothing but figures and notes} -body {
         }
     }
     list $status $stray \
-        [expr {abs([figure $output gain_db] - 28.207) < 0.01}] \
-        [expr {abs([figure $output gain_emf_db] - 25.109) < 0.01}] \
+        [expr {abs([figure $output gain_db] - 30.031) < 0.01}] \
+        [expr {abs([figure $output gain_emf_db] - 26.934) < 0.01}] \
         [expr {abs([figure $output bcp_dbm] + 5.0) < 0.05}] \
         [expr {abs([figure $output oob_iip3_dbm] - 7.646) < 0.1}]
 } -result {0 {} 1 1 1 1}
