@@ -203,7 +203,10 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     puts [format "transistor_gain_i_db = %.4f" [lindex $gains 0]]
     puts [format "transistor_gain_q_db = %.4f" [lindex $gains 1]]
     foreach {level drop} $drops {
+        set emf [model::emf $level]
         puts [format "transistor_drop_%sdbm_db = %.4f" [string map {- m} $level] $drop]
+        puts [format "fitted_drop_%sdbm_db = %.4f" [string map {- m} $level] \
+            [expr {-20 * log10(1 + [dict get $fit k3_emf] * $emf ** 2 + [dict get $fit k5_emf] * $emf ** 4)}]]
     }
     puts [format "model_nf_db = %.3f" $nf]
     foreach name {gm1 ro_CG gm2 ro_CS C_in C_out beta dropped_C12 dropped_C21} {
@@ -216,6 +219,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
     puts [format "fourier_if = %.4f" [dict get $mixer if fourier]]
     puts [format "a_tia_if = %.3f" [model::magnitude [dict get $mixer if A_TIA]]]
+    puts "note: compression fitted with [expr {[dict get $fit form] eq "both" ? "k3 and k5 through both levels" : "k3 alone through -8 dBm, since k5 came out positive"}]"
     puts [format "k3_emf = %.5g" [dict get $fit k3_emf]]
     puts [format "k5_emf = %.5g" [dict get $fit k5_emf]]
 }

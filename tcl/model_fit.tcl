@@ -160,12 +160,14 @@ proc model::baseband {rf current node output switch} {
 
 # COMPRESSION FIT
 # The desired output at a constant source EMF falls by drop (dB) under a blocker of EMF peak E; the
-# model's gain factor is 1 + k3 E^2 + k5 E^4, fitted through both levels.
+# model's gain factor is 1 + k3 E^2 + k5 E^4, fitted through both levels. A positive k5 would turn the
+# curve back up above the fitted levels, which no compressing stage does, so the cubic term alone is
+# then fitted to the higher level and the lower one is left as a residual.
 proc model::compression {levels} {
     if {[llength $levels] != 2} {
         error "model: the compression fit takes two blocker levels, not [llength $levels]"
     }
-    lassign $levels first second
+    lassign [lsort -real -index 0 $levels] first second
     lassign $first e1 d1
     lassign $second e2 d2
     foreach value [list $e1 $d1 $e2 $d2] {
@@ -179,7 +181,12 @@ proc model::compression {levels} {
     set p1 [expr {$e1 * $e1}]
     set p2 [expr {$e2 * $e2}]
     set d [expr {$p1 * $p2 * ($p2 - $p1)}]
-    return [dict create k3_emf [expr {($r1 * $p2 * $p2 - $r2 * $p1 * $p1) / $d}] k5_emf [expr {($p1 * $r2 - $p2 * $r1) / $d}]]
+    set k3 [expr {($r1 * $p2 * $p2 - $r2 * $p1 * $p1) / $d}]
+    set k5 [expr {($p1 * $r2 - $p2 * $r1) / $d}]
+    if {$k5 <= 0} {
+        return [dict create k3_emf $k3 k5_emf $k5 form both]
+    }
+    return [dict create k3_emf [expr {$r2 / $p2}] k5_emf 0.0 form cubic]
 }
 
 # Drop of the desired output between a run without blocker and one with, at a constant source EMF and

@@ -78,15 +78,15 @@ test emf-1 {0 dBm and -8 dBm from 100 ohm} {
 test compression-1 {known k3 and k5 come back} {
     set e1 [model::emf -20]
     set e2 [model::emf -8]
-    set fit [model::compression [list [list $e1 [drop -0.5 0.1 $e1]] [list $e2 [drop -0.5 0.1 $e2]]]]
-    list [near [dict get $fit k3_emf] -0.5 1e-6] [near [dict get $fit k5_emf] 0.1 1e-5]
-} {1 1}
+    set fit [model::compression [list [list $e1 [drop -0.5 -0.1 $e1]] [list $e2 [drop -0.5 -0.1 $e2]]]]
+    list [near [dict get $fit k3_emf] -0.5 1e-6] [near [dict get $fit k5_emf] -0.1 1e-5] [dict get $fit form]
+} {1 1 both}
 
 test compression-2 {the order of the levels does not matter} {
     set e1 [model::emf -20]
     set e2 [model::emf -8]
-    set fit [model::compression [list [list $e2 [drop -0.5 0.1 $e2]] [list $e1 [drop -0.5 0.1 $e1]]]]
-    list [near [dict get $fit k3_emf] -0.5 1e-6] [near [dict get $fit k5_emf] 0.1 1e-5]
+    set fit [model::compression [list [list $e2 [drop -0.5 -0.1 $e2]] [list $e1 [drop -0.5 -0.1 $e1]]]]
+    list [near [dict get $fit k3_emf] -0.5 1e-6] [near [dict get $fit k5_emf] -0.1 1e-5]
 } {1 1}
 
 test compression-3 {an expansion reads as a positive k3} {
@@ -95,6 +95,14 @@ test compression-3 {an expansion reads as a positive k3} {
     set fit [model::compression [list [list $e1 [drop 0.2 0 $e1]] [list $e2 [drop 0.2 0 $e2]]]]
     near [dict get $fit k3_emf] 0.2 1e-6
 } 1
+
+test compression-7 {a large drop at the lower level keeps the cubic term alone, from the higher level} {
+    set e1 [model::emf -20]
+    set e2 [model::emf -8]
+    set fit [model::compression [list [list $e2 0.335] [list $e1 0.133]]]
+    list [format %.4f [dict get $fit k3_emf]] [dict get $fit k5_emf] [dict get $fit form] \
+        [format %.3f [drop [dict get $fit k3_emf] 0 $e2]]
+} {-0.2984 0.0 cubic 0.335}
 
 test compression-4 {a garbled drop fails} -body {
     model::compression {{0.1 0.01} {0.35 nan}}
