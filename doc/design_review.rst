@@ -27,9 +27,10 @@ First review
        out of their swing.
      - model agreement, tones bench
      - Gain is read at the TIA outputs. The tones run at -55 dBm and print the peak swing beside the
-       gain (20 mV at tt, 0.85 GHz, against 33 dB of gain). The model takes the TIA gain from a block
-       run once it exists.
-     - tones bench (gain_db, swing_mv); model_agreement row, pending with the model
+       gain (20 mV at tt, 0.85 GHz, against 33 dB of gain). The model takes A_TIA, the gain from the
+       N-path node to the output, from the mixer block run, and is compared with transistors at the pin:
+       0.27, 0.58 and 0.08 dB apart at tt, ss and ff (``signoff sim ... model``, LNA extracted).
+     - tones bench (gain_db, swing_mv); model_agreement row at every corner; the crossed Q feedback fault
    * - F2
      - The -8 dBm blocker reached the TIA input pair at about 0.15 V, costing 2 to 6 dB of desired gain.
      - function_tt, bcp
@@ -114,7 +115,8 @@ Second reading
      - function_tt, bcp
      - The function bench takes compression as the drop of the baseband output at a constant source EMF,
        and prints the pin-referred figure beside it (0.54 dB and 0.70 dB at tt). The gain rows keep the
-       pin reference. The model, not built yet, is to be fitted to the EMF-referred drop.
+       pin reference. The model is fitted to the EMF-referred drop, read against a run without blocker
+       in the same window.
      - function bench; tcltest case where the two figures differ (2.50 dB against 0.56 dB)
    * - R2
      - The TIA could latch with its inputs and outputs at vdd, with the PMOS input pair off.
@@ -166,8 +168,9 @@ hand from eqs. 9, 13, 16 and 20 of the reference. The faults below came out. Fig
      - main figure
      - The 260 ohm second pole and the wider switches hold the blocker at the TIA input to 11.9, 8.8
        and 15.9 mV at tt, ss and ff, and compression falls to 0.24, 0.35 and 0.24 dB (function bench,
-       last CI run). The model row is not built yet.
-     - function bench (compression_db, tia_blocker_mv); bcp row, pending with the model
+       last CI run). The model puts the 1 dB point at -2.1, -3.4 and -2.2 dBm at tt, ss and ff
+       (``signoff sim ... model``).
+     - function bench (compression_db, tia_blocker_mv); bcp row on the model at every corner
    * - V3
      - The noise estimate read 7.16 to 8.24 dB against 7 dB.
      - nf row
@@ -194,8 +197,9 @@ hand from eqs. 9, 13, 16 and 20 of the reference. The faults below came out. Fig
      - The load was read on the p side, and the 50 ps sample grid folds the 56th LO harmonic (a
        common-mode product) onto 800 MHz. Read differentially on a 50 ps and a 20 ps grid, and with the
        mixer block bench's own drive, it is 19.9, 19.9 and 18.9 ohm. The tones bench now reads the load
-       differentially.
-     - tcltest case with a common-mode product at LO+100 MHz; the runs in doc/notes.rst
+       differentially, and so does the model's mixer block run (18.1, 19.2 and 18.9 ohm at tt, ss and
+       ff for Z_NP alone, 0.85 GHz).
+     - tcltest case with a common-mode product at LO+100 MHz; the runs in doc/notes.rst; the model bench
    * - V7
      - The crossings had not run on the final design.
      - corners

@@ -770,6 +770,75 @@ re-sized on the joined design (J4), from eq. 12 and a map of Re(Zin) against C1 
   More C1 loads the output, so rejection falls with the code (15.08 dB at code 0 and 13.67 dB at
   code 15 at tt, 0.85 GHz).
 
+Baseband model
+--------------
+
+The model (``model/frontend_bb.sv``) follows Section 5 of the reference. Each tone offset gets Z_L from
+eqs. 7 and 11, Z_IN from eq. 12 with the choke beside it, the LNA gain of eqs. 4 and 5 referred to the
+pin, and the mixer of eq. 10. The gain A_TIA runs from the N-path node to the output. One odd
+nonlinearity at the LNA output carries the compression, and one complex pole carries the baseband
+roll-off. The model bench (``tcl/model_bench.tcl``) takes every parameter at the corner:
+
+- LNA two-port (``bench/model_lna.sp``): two AC drives give the differential-mode admittances at LO+5,
+  +100 and +195 MHz and the CG gate over the output, mapped onto gm1, ro_CG, gm2, ro_CS, C_in, C_out
+  and beta (``model::two_port``).
+- Mixer block (``bench/model_mixer.sp``): mixer, LO drivers and TIAs behind a Norton LNA with the
+  measured output admittance. Z_NP is read differentially over the sensed current (V6), and A_TIA from
+  the N-path node to the output. R_SW is 1/gds of a conducting switch at the operating point.
+- Noise: the noise bench's two .noise runs with this Z_NP and conversion gain.
+- Compression: three runs of ``bench/function.sp`` (no blocker, -20 dBm and -8 dBm), read in the same
+  window (700 to 900 ns).
+
+Figures of ``signoff sim signoff/frontend.toml model`` at 0.85 GHz, LNA extracted:
+
+=============================  =========  =========  =========
+figure                         tt         ss         ff
+=============================  =========  =========  =========
+gm1 / gm2 (mS)                 58.7/10.1  60.4/9.6   55.5/9.8
+C_in / C_out (pF)              0.67/1.07  0.69/1.15  0.64/0.97
+beta                           0.256      0.261      0.252
+R_SW (ohm)                     6.4        7.7        5.8
+\|Z_NP\| at +5 / +100 MHz       127/18.1   129/19.2   137/18.9
+model gain (dB)                32.52      33.68      30.16
+transistor gain (dB)           32.25      33.11      30.08
+gain_error_db                  0.27       0.58       0.08
+drop at -20 / -8 dBm (dB)      0.018/0.24 0.133/0.33 0.030/0.25
+bcp_dbm                        -2.06      -3.41      -2.17
+oob_iip3_dbm                   18.3       16.3       18.4
+=============================  =========  =========  =========
+
+The ss column comes from the same runs with the fit and the model run again by hand, after the fit
+change below.
+
+- ro_CG comes out negative (-1136 ohm at tt). The CG body effect adds to y11 but not to y12, and the
+  paper's model has no gmb, so gm1 takes gmb/(1 - beta) and ro_CG the rest. Eqs. 4 and 12 depend on
+  gm1 + 1/ro_CG and beta gm1 + 1/ro_CG only, so they stay exact.
+- Eq. 10 prints pi/(2 sqrt 2) for the mixer. The sampler's 2 sqrt 2/pi put the model 1.55 dB under the
+  transistors at tt (30.70 against 32.25 dB). The mixer block reads the ratio of the N-path voltage to
+  the RF voltage, over Z_BBtot/Z_NP, as 1.046 at tt, 1.023 at ss and 1.053 at ff, nearer the printed
+  factor (1.111), because R_SW is small and the RF node carries the staircase of the baseband voltages.
+  The model keeps eq. 10 as printed, which reads 0.3 to 0.6 dB high.
+- The first transistor drops came from the before and after windows of one function run, as in the
+  function bench. At ss a -20 dBm blocker then read 0.129 dB. A run without blocker, read in the same
+  window, gave 0.133 dB for I but 0.058 dB for Q. The blocker's switch-on rings the complex baseband
+  pole (1.7 - 6.5j MHz at ss) close to the IF, and the 500 to 700 ns window reads the I output 1.9 dB
+  high. A raised-cosine ramp of the blocker over 300 ns read 0.06 and 0.08 dB at -20 dBm, and 0.19 and
+  0.48 dB at -8 dBm for I and Q (400 to 600 ns), so the drop at ss keeps moving after the blocker
+  arrives. The bench keeps the step and the 700 to 900 ns window, so that it reads what the function
+  bench reads.
+- A fit of k3 and k5 through both levels at ss gave k5 = +13.5/V^4, whose curve turns back up at
+  -10 dBm after a 0.66 dB dip, and the model run stopped with no 1 dB point. A compressing stage does
+  not turn back up, so a positive k5 now leaves k3 alone, fitted at -8 dBm, and the -20 dBm point stays
+  as a residual (0.015 dB fitted against 0.018 dB measured at tt, 0.021 against 0.133 dB at ss). All
+  three corners took this branch.
+- The planted fault ``tests/faults/q_feedback_crossed.patch`` crosses the Q feedback pair at the top
+  level. The model's mixer block wires its own cells, so the model keeps 32.52 dB while the transistors
+  read 35.24 and 36.05 dB (I and Q) at tt, and gain_error_db reads 3.53 dB (``signoff sim`` on a
+  patched copy). The noise estimate of that copy falls to 7.56 dB, since the image no longer sees the
+  low impedance of the centred N-path (see the noise row below).
+- One model bench run takes about 9 minutes of wall time at tt: 3 minutes for the mixer block and 8 for
+  the three function runs side by side, then 10 s of Icarus.
+
 Rows still missed
 -----------------
 
