@@ -1,4 +1,7 @@
 CORNER ?= tt
+FLO ?= 0.85e9
+DOC ?= doc
+PYTHON ?= /usr/bin/python3
 VDD ?= 1.8
 TEMP ?= 27
 VIEW ?= extracted
@@ -21,8 +24,9 @@ CROSSINGS := ss_cold ff_hot_low ss_low_rc ff_high_rc
 BLOCK_BENCHES := lna_block lo_block mixer_block tia_block
 CROSSING_LOGS := $(foreach point,$(CROSSINGS),$(foreach bench,$(BLOCK_BENCHES),build/crossings/$(point)/$(bench).log))
 
-.PHONY: test unit signoff sim trim core layout-png crossings clean
+.PHONY: test unit signoff sim trim core layout-png crossings clean datasheet plots zin-sweep s11-codes compression-transistor compression-model
 test: unit netlist core signoff
+	$(MAKE) datasheet DOC=build/doc
 
 unit:
 	tclsh tests/all.tcl
@@ -50,8 +54,12 @@ core: netlist
 layout-png: core
 	klayout -zz -r layout/png.py
 
+# signoff sim exits 1 on a missed row as well as on a failed run, and 2 when it cannot start. A failed
+# run leaves its rows without figures in the table, which is what tcl/sim_rows.tcl fails on.
 sim: netlist $(if $(filter extracted,$(VIEW)),core)
-	signoff sim signoff/frontend.toml tones --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) --samples 0 $(if $(filter schematic,$(VIEW)),--schematic)
+	@rm -f build/sim/spec/table.md
+	signoff sim signoff/frontend.toml tones --corner $(CORNER) --at flo=$(FLO) --at vdd=$(VDD) --at temp=$(TEMP) --samples 0 $(if $(filter schematic,$(VIEW)),--schematic) --out build/sim; \
+	status=$$?; [ $$status -le 1 ] || exit $$status; tclsh tcl/sim_rows.tcl build/sim/spec/table.md
 
 trim: netlist
 	signoff sim signoff/frontend.toml trim --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) --out build/trim/$(CORNER)
@@ -62,6 +70,43 @@ crossings: $(CROSSING_LOGS)
 
 build/crossings/%.log: $(NETLISTS)
 	tclsh tcl/crossings.tcl $(patsubst %/,%,$(dir $*)) $(notdir $*)
+
+# DATASHEET
+# Drawn from the committed records in doc/data and the tables of the last signoff run.
+plots:
+	$(PYTHON) doc/plots.py doc/data $(DOC)
+
+datasheet: plots
+	tclsh tcl/datasheet.tcl $(DOC)
+
+# RECORDED SWEEPS
+# Outside CI. Each runs its bench through signoff sim, so that the corner's models and the extracted LNA
+# are used, and keeps the figures in doc/data for make datasheet to draw. signoff sim also exits 1 when
+# a row misses, so its status is ignored here and tcl/sweep.tcl fails on any run without its figure.
+CODES := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
+BLOCKERS := -30,-20,-14,-10,-8,-6,-4,-2
+
+s11-codes: netlist core
+	@mkdir -p build/sweeps
+	-signoff sim signoff/frontend.toml tones --corner tt,ss --at flo=0.85e9 --at code=$(CODES) --samples 0 -j 4 --out build/sweeps/s11_codes > build/sweeps/s11_codes.log 2>&1
+	tclsh tcl/sweep.tcl s11-codes build/sweeps/s11_codes doc/data/s11_codes.csv
+
+zin-sweep: netlist core
+	@mkdir -p build/sweeps
+	-signoff sim signoff/frontend.toml zin_offset --corner tt --at flo=0.85e9 --at code=8 --samples 0 --out build/sweeps/zin_offset > build/sweeps/zin_offset.log 2>&1
+	tclsh tcl/sweep.tcl zin-sweep build/sweeps/zin_offset doc/data/zin_offset_tt.csv
+
+compression-transistor: netlist core
+	@mkdir -p build/sweeps
+	-signoff sim signoff/frontend.toml function --corner tt --at flo=0.85e9 --at pblocker=$(BLOCKERS) --samples 0 -j 4 --out build/sweeps/compression > build/sweeps/compression.log 2>&1
+	tclsh tcl/sweep.tcl compression-transistor build/sweeps/compression doc/data/compression_transistor_tt.csv
+
+# The parameter file comes from make model CORNER=tt.
+compression-model:
+	@mkdir -p build/sweeps
+	iverilog -g2012 -o build/sweeps/frontend_bb_run model/frontend_bb.sv model/frontend_bb_run.sv
+	vvp -n build/sweeps/frontend_bb_run +params=build/model/tt/frontend_bb.params +curve > build/sweeps/compression_model.log
+	tclsh tcl/sweep.tcl compression-model build/sweeps/compression_model.log doc/data/compression_model_tt.csv
 
 clean:
 	rm -rf build

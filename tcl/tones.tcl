@@ -203,6 +203,18 @@ proc tones::port {table frequency from to} {
     return [list $impedance [db [magnitude $reflection]]]
 }
 
+# SINGLE-ENDED INPUT IMPEDANCE
+# One pin's voltage over the current through its own 50 ohm half of the source, side p or n.
+proc tones::single_ended {table side frequency from to} {
+    if {$side ni {p n}} {
+        error "tones: no side $side"
+    }
+    set time [column $table time]
+    set voltage [phasor $time [column $table v(rf$side)] $frequency $from $to]
+    set source [phasor $time [column $table v(src$side)] $frequency $from $to]
+    return [divide $voltage [scale [subtract $source $voltage] [expr {1.0 / 50}]]]
+}
+
 # LNA LOAD AND CONVERSION GAIN
 # The load per side is the differential LNA output voltage over the differential current sensed into
 # the mixer. A single side would also take in common-mode products: at a 0.7 GHz LO the 56th LO

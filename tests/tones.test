@@ -174,5 +174,39 @@ test post-3 {larger |Zin| side, n side smaller} {
     list [format %.2f [dict get $result(1) zin_blocker_n_ohm]] [format %.2f [dict get $result(1) zin_blocker_ohm]]
 } {16.67 33.33}
 
+# SINGLE-ENDED INPUT IMPEDANCE
+# Side p sees 30 + j20 ohm and side n 80 - j10 ohm at 105 MHz, driven through 50 ohm each.
+proc source_side {impedance} {
+    lassign $impedance re im
+    set current {1e-3 0.5e-3}
+    lassign [tones::divide [list [expr {$re * 1e-3 - $im * 0.5e-3}] [expr {$re * 0.5e-3 + $im * 1e-3}]] {1.0 0.0}] vre vim
+    return [list $vre $vim [expr {$vre + 50e-3}] [expr {$vim + 25e-3}]]
+}
+set impedance_table [dict create time $times]
+foreach {side impedance} {p {30.0 20.0} n {80.0 -10.0}} {
+    lassign [source_side $impedance] vre vim sre sim
+    foreach name [list v(rf$side) v(src$side)] re [list $vre $sre] im [list $vim $sim] {
+        set wave {}
+        foreach time $times {
+            set angle [expr {2 * $pi * 105e6 * $time}]
+            lappend wave [expr {$re * cos($angle) - $im * sin($angle)}]
+        }
+        dict set impedance_table $name $wave
+    }
+}
+
+test single-ended-1 {each side's own impedance, in both orders} {
+    set impedances {}
+    foreach side {p n} {
+        lassign [tones::single_ended $impedance_table $side 105e6 300e-9 500e-9] re im
+        lappend impedances [format %.2f $re] [format %.2f $im]
+    }
+    set impedances
+} {30.00 20.00 80.00 -10.00}
+
+test single-ended-2 {an unknown side fails} -body {
+    tones::single_ended $impedance_table q 105e6 300e-9 500e-9
+} -returnCodes error -result {tones: no side q}
+
 unset env(SIGNOFF_DIR)
 cleanupTests

@@ -1,0 +1,5 @@
+* The cells of bench tones
+* lna, extracted by the project
+* lna
+.subckt lna rfp rfn
+.ends lna
