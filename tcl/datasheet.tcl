@@ -202,10 +202,13 @@ proc datasheet::source {runs configuration bench netlist} {
 # WHERE
 # signoff names the corner and the changed conditions, as in "ff flo=1000000000.0".
 proc datasheet::where {text} {
+    regsub -all {sample (\d+)} $text {sample_\1} text
     set words [regexp -all -inline {\S+} $text]
     set result [list [lindex $words 0]]
     foreach word [lrange $words 1 end] {
-        if {[regexp {^flo=([-+0-9.eE]+)$} $word -> value] && [string is double -strict $value]} {
+        if {[regexp {^sample_(\d+)$} $word -> sample]} {
+            lappend result "sample $sample"
+        } elseif {[regexp {^flo=([-+0-9.eE]+)$} $word -> value] && [string is double -strict $value]} {
             lappend result "[format %g [expr {$value / 1e9}]] GHz"
         } elseif {[regexp {^(\w+)=([-+0-9.eE]+)$} $word -> name value] && [string is double -strict $value]} {
             lappend result "$name [format %g $value]"
