@@ -101,8 +101,8 @@ compression-transistor: netlist core
 	-signoff sim signoff/frontend.toml function --corner tt --at flo=0.85e9 --at pblocker=$(BLOCKERS) --samples 0 -j 4 --out build/sweeps/compression > build/sweeps/compression.log 2>&1
 	tclsh tcl/sweep.tcl compression-transistor build/sweeps/compression doc/data/compression_transistor_tt.csv
 
-# The parameter file comes from make model CORNER=tt.
 compression-model:
+	@test -f build/model/tt/frontend_bb.params || { echo "compression-model: no build/model/tt/frontend_bb.params, run make model CORNER=tt first"; exit 1; }
 	@mkdir -p build/sweeps
 	iverilog -g2012 -o build/sweeps/frontend_bb_run model/frontend_bb.sv model/frontend_bb_run.sv
 	vvp -n build/sweeps/frontend_bb_run +params=build/model/tt/frontend_bb.params +curve > build/sweeps/compression_model.log

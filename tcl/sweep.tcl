@@ -58,7 +58,7 @@ proc sweep::collect {folder bench parameter names} {
             error "sweep: the run [file tail $run] does not set $parameter"
         }
         set figures [figures $run]
-        set row [list [dict get $conditions corner] [dict get $conditions $parameter]]
+        set row [list [dict get $conditions corner] [format %g [dict get $conditions $parameter]]]
         foreach name $names {
             if {![dict exists $figures $name]} {
                 error "sweep: the run [file tail $run] printed no $name, see its logs in $run"

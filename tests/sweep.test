@@ -33,7 +33,7 @@ test figures-2 {a run without its log fails} -body {
 
 test collect-1 {rows by corner, then by the swept value as a number} {
     sweep::collect [file join $cases s11] tones code {s11_db re_zin_ohm}
-} {{ss 2.0 -12.25 30.5} {tt 0.0 -17.636 38.888} {tt 10.0 -25.5 47.1}}
+} {{ss 2 -12.25 30.5} {tt 0 -17.636 38.888} {tt 10 -25.5 47.1}}
 
 test collect-2 {a run that printed no figure fails} -body {
     sweep::collect [file join $cases s11] tones code {s11_db swing_mv}
