@@ -281,6 +281,54 @@ Benches and measurement code
   clone the unit tests run first, so make took that file as an up-to-date netlist, and the first CI run
   of the drawn core failed LVS on an empty schematic. The test now keeps its file in its own folder.
 
+Datasheet and recorded sweeps
+-----------------------------
+
+``make datasheet`` draws the plots from the records in ``doc/data`` (``doc/plots.py``) and writes
+``doc/datasheet.md`` from the tables of the last ``signoff run`` (``tcl/datasheet.tcl``). CI runs it as
+``make datasheet DOC=build/doc``, so it proves the generator on its own run and leaves ``doc/`` alone.
+The records come from ``make s11-codes``, ``make compression-transistor``, ``make zin-sweep`` and
+``make compression-model``, which run outside CI.
+
+- ``values.csv`` marks every front-end row ``schematic``, because a configuration of kind models calls a
+  row so as soon as one block of its bench has no layout, even with the LNA extracted. The generator
+  reads the LNA's header in the bench's ``cells.spice`` (``lna, extracted by the project``) instead.
+- ``table.md`` names a row by its description, not by its name. The two files are joined by order, and
+  every join is checked on the least and greatest figures.
+- ``report.json`` carries no date, so the datasheet gives the time at which that file was written.
+- ``signoff sim`` exits 1 on a missed row as well as on a failed run. ``make sim`` now runs one tones run
+  (``FLO``, default 0.85 GHz), lists the rows with their status, and fails only when a row has no
+  figure, which is what a failed run leaves, or when ``signoff sim`` cannot start.
+- A post script's output goes to ``post.log`` in each run's folder, not to ``run.log``. The first record
+  script read ``run.log`` alone and found no ``s11_db`` in the first runs of the S11 sweep. It reads both
+  now, and a test case has the figures split between them.
+- The Zin sweep needs the corner's models and the extracted LNA, which only ``signoff sim`` supplies, and
+  that takes benches from a configuration. The ``zin_offset`` bench therefore stands in
+  ``signoff/frontend.toml`` with no row, since ``signoff run`` leaves out a bench that no row reads. Its
+  nineteen tones share the -55 dBm of the tones bench. Offsets above the LO are odd multiples of 5 MHz
+  and those below are even ones, so that no tone lies on another's image about the LO, where the N-path
+  reflects it.
+
+Recorded sweeps: predictions and figures
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each prediction was written before its run. All runs are ``signoff sim`` on ``signoff/frontend.toml``
+with the extracted LNA and the other blocks as schematics, at a 0.85 GHz LO.
+
+- S11 against code (tones bench, tt and ss, codes 0 to 15, ``make s11-codes``). From Re(Zin) of B7
+  (38.9, 49.96 and 57.1 ohm at codes 0, 8 and 15 at tt), the tt minimum was expected at code 8 near
+  -30 dB and about -23 dB at code 15, and the ss minimum near code 11, where the trim bench stops.
+  Measured: -17.6 dB at code 0, -35.6 dB at code 8 and -23.6 dB at code 15 at tt, and -16.2 dB at code 0,
+  -30.9 dB at code 10 (-30.4 dB at code 11) and -25.2 dB at code 15 at ss. Every code holds S11 below
+  -16 dB at both corners at this LO. The sweep was not run at 0.7 or 1.0 GHz, nor at ff.
+- Compression by a blocker at LO+100 MHz (function bench, tt, ``make compression-transistor``). With the
+  0.24 dB read at -8 dBm taken as third order, the drop should scale with the blocker power, 0.24 dB x
+  10^((P + 8)/10): 0.015, 0.06, 0.15, 0.38, 0.60 and 0.96 dB at -20, -14, -10, -6, -4 and -2 dBm.
+  Measured: 0.014, 0.048, 0.135, 0.382, 0.584 and 1.061 dB, with 0.237 dB at -8 dBm. The drop grows
+  faster than third order only at the top, and the 1 dB point on transistors lies near -2.2 dBm. The
+  blocker at the pins rises from 8.2 to 219 mV (differential) over the sweep, and at the TIA input from
+  0.95 to 23 mV, which shows that the level set by ``--at pblocker`` reaches the deck.
+
 Board
 -----
 

@@ -82,8 +82,16 @@ proc sweep::lna_view {log} {
     if {![regexp -line {^Not a sign-off\. (.*)$} $text -> tail]} {
         error "sweep: $log has no closing line of signoff sim"
     }
-    if {[regexp {^Schematic of (.*);} $tail -> plain] && "lna" in [split [string map {" " ""} $plain] ,]} {
+    if {![regexp {^Schematic of ([^;]*);} $tail -> plain]} {
+        return "extracted LNA, other blocks from their schematics"
+    }
+    # signoff shortens a long list to five names and "and N more".
+    set names [split [regsub -all {,? and } $plain ,] ,]
+    if {"lna" in [lmap name $names {string trim $name}]} {
         return "schematic LNA"
+    }
+    if {[regexp {and \d+ more} $plain]} {
+        error "sweep: $log does not say whether the LNA was extracted"
     }
     return "extracted LNA, other blocks from their schematics"
 }

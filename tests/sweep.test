@@ -58,6 +58,20 @@ test view-1 {extracted LNA, and the LNA among the schematics} {
     list [sweep::lna_view [file join $cases s11.log]] [sweep::lna_view [file join $cases schematic.log]]
 } {{extracted LNA, other blocks from their schematics} {schematic LNA}}
 
+test view-3 {a shortened list that hides the LNA fails, one that shows it is read} -body {
+    set shown [file join [temporaryDirectory] shown.log]
+    set hidden [file join [temporaryDirectory] hidden.log]
+    foreach {path line} [list $shown "Not a sign-off. Schematic of bias, lna, lna_cmfb, lo_driver, mixer and 1 more; runs in x" \
+            $hidden "Not a sign-off. Schematic of a, b, c, d, e and 2 more; runs in x"] {
+        set handle [open $path w]
+        puts $handle $line
+        close $handle
+    }
+    list [sweep::lna_view $shown] [catch {sweep::lna_view $hidden} message] $message
+} -cleanup {
+    file delete $shown $hidden
+} -match glob -result {{schematic LNA} 1 {*does not say whether the LNA was extracted}}
+
 test view-2 {a log with no closing line fails} -body {
     sweep::lna_view [file join $cases curve.log]
 } -returnCodes error -match glob -result {*no closing line of signoff sim}
