@@ -14,14 +14,14 @@ xdut rfp rfn lo0 lo90 lo180 lo270 trim0 trim1 trim2 trim3 ibias bbip bbin bbqp b
 * TONES
 * Nineteen equal tones share the -55 dBm of the tones bench. Offsets above the LO are odd multiples of
 * 5 MHz and those below are even ones, so no tone sits on another's image about the LO, where the
-* N-path would add its own reflection. The lowest tone is at -290 MHz, not -300 MHz, because twice
-* LO-300 MHz taken from twice the LO falls on LO-250 MHz in common mode and moved each side's reading
-* there by 1.5 ohm.
+* N-path would add its own reflection. At a 0.85 GHz LO no tone lies on a multiple of 200 MHz, because
+* the common-mode LO harmonics at multiples of 4 LO alias there on the 50 ps grid. The 164th harmonic
+* landed on LO-250 MHz and moved each side's reading there by 1.5 ohm.
 .param ptotal=-55 ntones=19
 .param tonepeak={sqrt(800*pwr(10,(ptotal-10*log10(ntones)-30)/10))}
 .csparam flo={flo}
-vm290 emf t1 sin(0 {tonepeak} {flo-290e6})
-vm250 t1 t2 sin(0 {tonepeak} {flo-250e6})
+vm300 emf t1 sin(0 {tonepeak} {flo-300e6})
+vm240 t1 t2 sin(0 {tonepeak} {flo-240e6})
 vm200 t2 t3 sin(0 {tonepeak} {flo-200e6})
 vm150 t3 t4 sin(0 {tonepeak} {flo-150e6})
 vm100 t4 t5 sin(0 {tonepeak} {flo-100e6})

@@ -328,6 +328,20 @@ with the extracted LNA and the other blocks as schematics, at a 0.85 GHz LO.
   faster than third order only at the top, and the 1 dB point on transistors lies near -2.2 dBm. The
   blocker at the pins rises from 8.2 to 219 mV (differential) over the sweep, and at the TIA input from
   0.95 to 23 mV, which shows that the level set by ``--at pblocker`` reaches the deck.
+- Single-ended |Zin| against offset (zin_offset bench, tt, code 8, ``make zin-sweep``). Expected: about
+  50 ohm at LO+5 MHz (Re(Zin) 49.96 ohm at code 8 in the S11 sweep), 20.4 ohm at LO+100 MHz (the tones
+  bench's zin_blocker there), and about 1/gm1, 20 ohm with gm1 of 49 mS, further out. The first run
+  gave 50.1 ohm at LO+5 MHz, 35.3 ohm at LO+15 MHz, 27.4 ohm at LO-10 MHz, 20.4 ohm at LO+105 MHz and
+  18.9 to 20.3 ohm at the far offsets, on both sides within 0.2 ohm, except at LO-250 MHz, where rfp read
+  17.7 ohm and rfn 20.7 ohm. The differential reading there was 19.18 ohm, in line with its neighbours,
+  and the pins carried 3.3 uV of common mode at exactly 600 MHz against about 0.1 uV at the other tones.
+  Moving the lowest tone from -300 to -290 MHz did not change it (second run, 17.7 and 20.7 ohm), nor did
+  removing the -250 MHz tone (3.3 uV), while a 25 ps output grid cut it to 1.0 uV. It is therefore an
+  alias on the 50 ps grid: the common-mode LO harmonics lie at multiples of 4 LO, which alias onto
+  multiples of 200 MHz at a 0.85 GHz LO, and the 164th harmonic lands on 600 MHz. The third run, which
+  is the record, moves that tone to -240 MHz and puts the lowest back at -300 MHz. It reads 19.30 and
+  19.18 ohm at LO-240 MHz, and the other offsets within 0.01 ohm of the first run. The match is narrow:
+  |Zin| is 50.1 ohm at LO+5 MHz but 27.4 ohm at LO-10 MHz and 35.3 ohm at LO+15 MHz.
 
 Board
 -----

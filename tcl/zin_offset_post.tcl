@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] tones.tcl]
 set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
 set table [tones::read_table [file join $folder zin_offset.dat]]
 set flo [tones::read_parameter [file join $folder zin_offset.par] flo]
-set offsets {-290 -250 -200 -150 -100 -60 -40 -20 -10 5 15 25 45 65 105 155 205 255 305}
+set offsets {-300 -240 -200 -150 -100 -60 -40 -20 -10 5 15 25 45 65 105 155 205 255 305}
 
 foreach offset $offsets {
     set label [expr {$offset < 0 ? "m[expr {-$offset}]" : "p$offset"}]
