@@ -96,7 +96,9 @@ def compression(data, output):
     axes.plot([row["blocker_dbm"] for row in transistor], [row["compression_db"] for row in transistor],
               "o-", markersize=3, label="transistors")
     axes.plot([row["blocker_dbm"] for row in model], [row["compression_db"] for row in model], "-", label="model")
-    axes.axhline(1, color="tab:red", linewidth=0.8, linestyle="--", label="limit at -8 dBm")
+    axes.set_ylim(-0.1, 3)
+    axes.axhline(1, color="0.4", linewidth=0.8, linestyle=":")
+    axes.axvline(-8, color="tab:red", linewidth=0.8, linestyle="--", label="1 dB point limit, -8 dBm")
     axes.set_xlabel("blocker at LO+100 MHz (dBm)")
     axes.set_ylabel("drop of the desired gain (dB)")
     axes.legend(fontsize=8)

@@ -99,6 +99,23 @@ finger coupling).
 The core's planted fault (`tests/faults/cs_gates_swapped.patch`) is caught by LVS. `doc/notes.rst` (Layout)
 gives the floorplan, the extraction and the figures beside the schematic's.
 
+## Baseband model
+
+`model/frontend_bb.sv` is a complex-envelope model of the front end after Section 5 of the reference:
+the input impedance of eq. 12 with the choke, the LNA gain of eqs. 4 and 5 referred to the pin, the
+N-path load of eqs. 7 and 11, the mixer of eq. 10, and the gain from the N-path node to the output. One
+odd nonlinearity at the LNA output gives the compression, and one complex pole gives the baseband
+roll-off. Desired and blocker envelopes go in, and I and Q come out. The model bench
+(`tcl/model_bench.tcl`) takes every parameter from block runs at the corner (the LNA two-port, the
+mixer, LO drivers and TIAs behind a Norton LNA, and the noise bench's two .noise runs), fits the
+compression to transistor runs of the whole front end at -20 and -8 dBm against one without blocker, and
+compares the model's gain with theirs at the pin. `model/frontend_bb_run.sv` measures the gain, the
+1 dB blocker compression point and the out-of-band IIP3 (tones at LO+100 and LO+195 MHz). The
+parameters, the fit and its failures are in `doc/notes.rst` (Baseband model).
+
+The planted fault `tests/faults/q_feedback_crossed.patch` crosses the Q feedback pair at the top level,
+where the model's block runs do not see it, and model_agreement catches it.
+
 ## Use
 
 | Command | What it does |
@@ -107,7 +124,11 @@ gives the floorplan, the extraction and the figures beside the schematic's.
 | `make unit` | the tcltest files in `tests/` |
 | `make netlist` | xschem netlists of the leaf cells into `build/xschem` |
 | `make core` | draws the LNA in Magic (`layout/core.tcl`), checks Magic's DRC, extracts the GDS, merges the fingers, lists the wiring capacitance of the RF nets (`layout/wirecap.tcl`) and runs LVS through `signoff extract` |
-| `make sim CORNER=ss VDD=1.62 TEMP=-20 VIEW=extracted` | the whole front end in ngspice (tones bench) at any corner, supply and temperature, with the extracted LNA or (`VIEW=schematic`) every block as a schematic |
+| `make sim CORNER=ss VDD=1.62 TEMP=-20 FLO=1e9 VIEW=extracted` | the whole front end in ngspice (tones bench) at any corner, supply, temperature and LO, with the extracted LNA or (`VIEW=schematic`) every block as a schematic; it lists each row as met or missed, exits 0 when only rows miss and fails when a run fails |
+| `make model CORNER=ss` | the baseband model bench at one corner: block runs, three transistor runs with and without a blocker, the fit, then the model in Icarus; the fitted parameters stay in `build/model/CORNER/frontend_bb.params` |
+| `make model-check` | the model's self-checking bench on the known-answer cases in `tests/cases/model_case_*.params` (also run by `make unit`) |
+| `make datasheet` | `doc/datasheet.md` and its plots from the last `signoff run` and the records in `doc/data` (`DOC=build/doc` writes elsewhere, as CI does) |
+| `make s11-codes`, `make zin-sweep`, `make compression-transistor`, `make compression-model` | the recorded sweeps behind the plots, outside CI (32, 1, 8 tones or function runs, and one model run) |
 | `make layout-png` | `doc/lna_layout.png`, the metal and MIM layers of the drawn LNA |
 | `make trim CORNER=ss` | the production trim procedure, keeping its record in `build/trim/CORNER` |
 
@@ -128,7 +149,9 @@ and prints no code when any run fails.
 | Magic | the drawn core from the kit's device generators, its DRC and extraction |
 | netgen | LVS of the drawn core, through `signoff` |
 | KLayout | the layout picture, and the kit's DRC deck through `signoff` |
-| Icarus Verilog | the baseband model (not built yet) |
+| Icarus Verilog 13 | the real-number SystemVerilog baseband model, its measurement top and its self-checking bench |
+| Python 3 with Debian's python3-matplotlib | the datasheet plots (`doc/plots.py`) |
+| tcllib | the JSON reader of the datasheet generator |
 
 ## Run times
 
