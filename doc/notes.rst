@@ -870,7 +870,10 @@ oob_iip3_dbm                   18.3       16.3       18.4
 =============================  =========  =========  =========
 
 The ss column comes from the same runs with the fit and the model run again by hand, after the fit
-change below.
+change below. The clean-clone CI run of the same sources repeated tt to four digits, but read 0.066 and
+0.414 dB at -20 and -8 dBm at ss (bcp -4.32 dBm, IIP3 15.4 dBm) and 0.026 and 0.259 dB at ff (bcp
+-2.32 dBm). We have not found why ss and ff moved between the two builds. The drop at ss is the least
+certain figure of the model (see below).
 
 - ro_CG comes out negative (-1136 ohm at tt). The CG body effect adds to y11 but not to y12, and the
   paper's model has no gmb, so gm1 takes gmb/(1 - beta) and ro_CG the rest. Eqs. 4 and 12 depend on

@@ -202,6 +202,8 @@ proc datasheet::source {runs configuration bench netlist} {
 # WHERE
 # signoff names the corner and the changed conditions, as in "ff flo=1000000000.0".
 proc datasheet::where {text} {
+    set statistic ""
+    regexp {^([^,]*), (.+)$} $text -> text statistic
     regsub -all {sample (\d+)} $text {sample_\1} text
     set words [regexp -all -inline {\S+} $text]
     set result [list [lindex $words 0]]
@@ -215,6 +217,9 @@ proc datasheet::where {text} {
         } else {
             lappend result $word
         }
+    }
+    if {$statistic ne ""} {
+        lappend result $statistic
     }
     return [join $result ", "]
 }

@@ -1,5 +1,7 @@
 # Parameters of the baseband model from block runs, and its compression fit from transistor runs.
 
+source [file join [file dirname [file normalize [info script]]] tones.tcl]
+
 namespace eval model {
     variable pi 3.14159265358979
 }
@@ -46,27 +48,12 @@ proc model::read_ac {path} {
     if {![file readable $path]} {
         error "model: no AC table $path"
     }
-    set handle [open $path r]
-    set lines [split [string trim [read $handle]] "\n"]
-    close $handle
-    if {[llength $lines] < 2} {
-        error "model: $path holds no rows"
-    }
-    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    lassign [tones::read_rows $path 1] names rows
     if {[lindex $names 0] ne "frequency" || [llength $names] % 2 != 1} {
         error "model: $path is not a frequency column and pairs of vector columns"
     }
     set table {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != [llength $names]} {
-            error "model: $path line $number has [llength $words] fields, not [llength $names]"
-        }
-        foreach word $words {
-            number $word "$path line $number"
-        }
+    foreach words $rows {
         dict lappend table frequency [lindex $words 0]
         foreach {name other} [lrange $names 1 end] {re im} [lrange $words 1 end] {
             if {$name ne $other} {

@@ -137,7 +137,7 @@ test read_ac-1 {complex columns and the frequency} {
 
 test read_ac-2 {a nan fails} -body {
     model::read_ac [file join $root tests cases model_ac_garbled.dat]
-} -returnCodes error -match glob -result {*not a number*}
+} -returnCodes error -match glob -result {*holds 'nan'*}
 
 test read_ac-3 {a missing table fails} -body {
     model::read_ac [file join $root tests cases no_such.dat]

@@ -44,7 +44,9 @@ From `signoff run signoff/frontend.toml` in the last run of `.ci/run` on a clean
 tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C) and ff (1.98 V, 85 C, low R and C). The LNA is
 simulated from its extracted layout with merged fingers, and the other blocks from their schematics
 with estimated wire loads. The worst corner is shown. The noise figure is a DSB estimate from .noise
-with one switch phase frozen and the 25 % folding applied.
+with one switch phase frozen and the 25 % folding applied. The compression point and the IIP3 come
+from the baseband model, fitted at each corner in the same run. `doc/datasheet.md` (`make datasheet`)
+gives every row with its description and source, and the plots.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -55,11 +57,12 @@ with one switch phase frozen and the 25 % folding applied.
 | \|Zin\| at LO+100 MHz | <= 35 ohm | 21.2 ohm | ff, 0.7 GHz | met |
 | rejection at the LNA output | >= 15 dB | 12.8 dB | ss, 1.0 GHz | missed, pending |
 | noise figure (estimate) | <= 7 dB | 10.7 dB | ff, 1.0 GHz | missed, pending |
-| blocker 1 dB compression (model) | >= -8 dBm | | | model not built, pending |
+| blocker 1 dB compression (model) | >= -8 dBm | -4.3 dBm | ss | met (-2.1 dBm at tt, -2.3 dBm at ff) |
 | power at 0.9 GHz | <= 50 mW | 42.2 mW | tt | met |
 | gain with a -8 dBm blocker | >= 11 dB | 29.8 dB | ff | met |
 | compression by a -8 dBm blocker | <= 1 dB | 0.24 dB | tt | met |
-| model agreement | <= 1 dB | | | model not built, pending |
+| model agreement | <= 1 dB | 0.58 dB | ss | met (0.27 dB at tt, 0.08 dB at ff) |
+| out-of-band IIP3 (model) | >= +5 dBm | +15.4 dBm | ss | stretch, met |
 | TIA differential phase margin | >= 45 deg | 50.8 deg | ff | met |
 | TIA common-mode phase margin | >= 45 deg | 74.1 deg | ss | met |
 | LNA common-mode phase margin | >= 45 deg | 75.2 deg | ff | met |
@@ -72,8 +75,8 @@ with one switch phase frozen and the 25 % folding applied.
 | trimmed code off the end codes (own row) | 1 to 14 | 11 | ss | met (8, 11 and 6 at tt, ss and ff) |
 
 The function bench also reads 0.24, 0.35 and 0.24 dB of compression at tt, ss and ff, with 11.9, 8.8
-and 15.9 mV of 100 MHz blocker at the TIA input. The planted fault (`tests/faults/lead_polarity.patch`)
-is caught by the TIA loop margin. The verdict of that run is SIGNOFF OPEN: every failure is on the
+and 15.9 mV of 100 MHz blocker at the TIA input. The planted faults are caught: `tests/faults/lead_polarity.patch`
+by the TIA loop margin, and `tests/faults/q_feedback_crossed.patch` by model_agreement. The verdict of that run is SIGNOFF OPEN: every failure is on the
 pending list, and nothing is signed off.
 
 `signoff/pending` lists every row that is missed or not built yet, with its figure and reason. The design
@@ -160,6 +163,9 @@ and 123 CPU-s at ss with the stock ngspice 45 that CI runs, measured with `/usr/
 a CI run. With the first drawn LNA, before the baseband rework was joined, one `signoff sim signoff/frontend.toml tones --at flo=0.85e9 --samples 0` takes
 132 CPU-s at tt and 115 CPU-s at ss, against 103 and 88 CPU-s with `--schematic` (signoff's own work
 included). ngspice alone takes 101 and 91 CPU-s on those decks, against 90 and 81 CPU-s. `signoff run signoff/core.toml` takes 4.4 minutes of wall time with two jobs. The
-last clean-clone run of `.ci/run` took 21.2 minutes of wall time on 8 cores (1271 s), core and fault runs
-included. One trim run (five tones runs in sequence) took 13.3 minutes at tt in `signoff sim` beside
+last clean-clone run of `.ci/run` took 48.4 minutes of wall time on 8 cores (2904 s), core and fault runs
+included, over the 30 minutes that CI aims at. The spec check of `signoff/frontend.toml` took 29.7
+minutes and its two faults 13.5 minutes. The model bench is the longest part: at each corner it runs
+three whole-front-end transients of 900 ns beside the mixer block run, and its fault runs it again at
+every corner. One model bench run takes about 9 minutes at tt on an idle machine. One trim run (five tones runs in sequence) took 13.3 minutes at tt in `signoff sim` beside
 four other runs, so the trim bench has 30 minutes.
