@@ -218,7 +218,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts [format "z_np_%s_ohm = %.3f" $name [expr {hypot($re, $im)}]]
     }
     puts [format "fourier_if = %.4f" [dict get $mixer if fourier]]
-    puts [format "a_tia_if = %.3f" [model::magnitude [dict get $mixer if A_TIA]]]
+    puts [format "a_tia_if = %.3f" [tones::magnitude [dict get $mixer if A_TIA]]]
     puts "note: compression fitted with [expr {[dict get $fit form] eq "both" ? "k3 and k5 through both levels" : "k3 alone through -8 dBm, since k5 came out positive"}]"
     puts [format "k3_emf = %.5g" [dict get $fit k3_emf]]
     puts [format "k5_emf = %.5g" [dict get $fit k5_emf]]

@@ -6,32 +6,12 @@ namespace eval model {
     variable pi 3.14159265358979
 }
 
-# COMPLEX ARITHMETIC
+# COMPLEX PRODUCT
+# Sums, quotients and magnitudes come from tones.tcl.
 proc model::mul {a b} {
     lassign $a ar ai
     lassign $b br bi
     return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
-}
-
-proc model::sub {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    return [list [expr {$ar - $br}] [expr {$ai - $bi}]]
-}
-
-proc model::div {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    set denominator [expr {$br * $br + $bi * $bi}]
-    if {$denominator == 0} {
-        error "model: division by a zero phasor"
-    }
-    return [list [expr {($ar * $br + $ai * $bi) / $denominator}] [expr {($ai * $br - $ar * $bi) / $denominator}]]
-}
-
-proc model::magnitude {z} {
-    lassign $z re im
-    return [expr {hypot($re, $im)}]
 }
 
 proc model::number {value what} {
@@ -93,15 +73,15 @@ proc model::two_port {first second frequency} {
             }
         }
     }
-    set d [sub [mul [dict get $first v1] [dict get $second v2]] [mul [dict get $second v1] [dict get $first v2]]]
-    if {[magnitude $d] == 0} {
+    set d [tones::subtract [mul [dict get $first v1] [dict get $second v2]] [mul [dict get $second v1] [dict get $first v2]]]
+    if {[tones::magnitude $d] == 0} {
         error "model: the two drives are not independent"
     }
     foreach {name current} {y11 i1 y21 i2} {
-        set $name [div [sub [mul [dict get $first $current] [dict get $second v2]] [mul [dict get $second $current] [dict get $first v2]]] $d]
+        set $name [tones::divide [tones::subtract [mul [dict get $first $current] [dict get $second v2]] [mul [dict get $second $current] [dict get $first v2]]] $d]
     }
     foreach {name current} {y12 i1 y22 i2 beta g} {
-        set $name [div [sub [mul [dict get $first v1] [dict get $second $current]] [mul [dict get $second v1] [dict get $first $current]]] $d]
+        set $name [tones::divide [tones::subtract [mul [dict get $first v1] [dict get $second $current]] [mul [dict get $second v1] [dict get $first $current]]] $d]
     }
     set omega [expr {2 * $pi * $frequency}]
     set a [lindex $y11 0]
@@ -137,12 +117,12 @@ proc model::baseband {rf current node output switch} {
     if {$switch <= 0} {
         error "model: switch resistance $switch ohm"
     }
-    set znp [div $rf $current]
-    set zbb [sub $znp [list $switch 0.0]]
-    set atia [div $output $node]
+    set znp [tones::divide $rf $current]
+    set zbb [tones::subtract $znp [list $switch 0.0]]
+    set atia [tones::divide $output $node]
     # measured N-path node over RF voltage, against the divider of eq. 10
-    set fourier [expr {[magnitude $node] / [magnitude $rf] / [magnitude [div $zbb $znp]]}]
-    return [dict create Z_NP $znp Z_BBtot $zbb A_TIA $atia conversion [expr {[magnitude $output] / [magnitude $rf]}] fourier $fourier]
+    set fourier [expr {[tones::magnitude $node] / [tones::magnitude $rf] / [tones::magnitude [tones::divide $zbb $znp]]}]
+    return [dict create Z_NP $znp Z_BBtot $zbb A_TIA $atia conversion [expr {[tones::magnitude $output] / [tones::magnitude $rf]}] fourier $fourier]
 }
 
 # COMPRESSION FIT

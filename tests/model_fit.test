@@ -19,9 +19,9 @@ proc synthetic {{cs_sign 1}} {
     set y22 [list [expr {$beta * $gm1 + $go + $gcs}] [expr {$w * 1e-12}]]
     set drives {}
     foreach {v1 v2} {{1.0 0.0} {0.0 0.0} {0.3 0.1} {1.0 0.0}} {
-        set i1 [model::sub [model::mul $y11 $v1] [model::mul {-1 0} [model::mul $y12 $v2]]]
-        set i2 [model::sub [model::mul $y21 $v1] [model::mul {-1 0} [model::mul $y22 $v2]]]
-        set g [model::sub [model::mul {0.1 0} $v1] [model::mul {-1 0} [model::mul [list $beta 0] $v2]]]
+        set i1 [tones::subtract [model::mul $y11 $v1] [model::mul {-1 0} [model::mul $y12 $v2]]]
+        set i2 [tones::subtract [model::mul $y21 $v1] [model::mul {-1 0} [model::mul $y22 $v2]]]
+        set g [tones::subtract [model::mul {0.1 0} $v1] [model::mul {-1 0} [model::mul [list $beta 0] $v2]]]
         lappend drives [dict create v1 $v1 v2 $v2 i1 $i1 i2 $i2 g $g]
     }
     return $drives
@@ -53,9 +53,9 @@ test two_port-4 {a drive without its gate voltage fails} -body {
 test baseband-1 {Z_NP, Z_BBtot, A_TIA and the Fourier factor of a known case} {
     set rf {0.03 0.0}
     set znp {150.0 20.0}
-    set current [model::div $rf $znp]
+    set current [tones::divide $rf $znp]
     set zbb {142.0 20.0}
-    set node [model::mul [model::mul $rf [model::div $zbb $znp]] {0.9003 0}]
+    set node [model::mul [model::mul $rf [tones::divide $zbb $znp]] {0.9003 0}]
     set output [model::mul $node {-20.0 5.0}]
     set p [model::baseband $rf $current $node $output 8.0]
     list [format %.3f [lindex [dict get $p Z_BBtot] 0]] [format %.3f [lindex [dict get $p Z_BBtot] 1]] \
