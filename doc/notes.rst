@@ -870,10 +870,12 @@ oob_iip3_dbm                   18.3       16.3       18.4
 =============================  =========  =========  =========
 
 The ss column comes from the same runs with the fit and the model run again by hand, after the fit
-change below. The clean-clone CI run of the same sources repeated tt to four digits, but read 0.066 and
-0.414 dB at -20 and -8 dBm at ss (bcp -4.32 dBm, IIP3 15.4 dBm) and 0.026 and 0.259 dB at ff (bcp
--2.32 dBm). We have not found why ss and ff moved between the two builds. The drop at ss is the least
-certain figure of the model (see below).
+change below. Two clean-clone CI runs of the same sources read, at ss, 0.066 and 0.414 dB at -20 and -8 dBm (bcp
+-4.32 dBm, IIP3 15.4 dBm) and then 0.061 and 0.266 dB (bcp -2.43 dBm, IIP3 17.3 dBm). At tt they gave
+bcp -2.06 and -2.01 dBm, and at ff -2.32 and -2.39 dBm. Each build extracts the core afresh, and the
+capacitor lines of ``lna_merged.spice`` come out in another order, which moves the other figures of the
+run in their fourth digit. The drop at ss moves far more than that, so it is the least certain figure
+of the model (see below). The last CI run is the one in the README and the datasheet.
 
 - ro_CG comes out negative (-1136 ohm at tt). The CG body effect adds to y11 but not to y12, and the
   paper's model has no gmb, so gm1 takes gmb/(1 - beta) and ro_CG the rest. Eqs. 4 and 12 depend on
@@ -901,6 +903,13 @@ certain figure of the model (see below).
   read 35.24 and 36.05 dB (I and Q) at tt, and gain_error_db reads 3.53 dB (``signoff sim`` on a
   patched copy). The noise estimate of that copy falls to 7.56 dB, since the image no longer sees the
   low impedance of the centred N-path (see the noise row below).
+- Icarus Verilog 13 took some workarounds. It has no unpacked structs, no queues in classes and no
+  output arguments on functions, so a complex number is kept as the bit patterns of two reals
+  (``model/measure.sv``). It reads ``"\r"`` as a plain ``r``, which ate the first letter of ``ro_CG``
+  when a line was trimmed, so the parameter reader compares character codes. Arrays inside an automatic
+  function kept their values between calls and gave a false "repeated name", so the reader clears them.
+  A function call costs about ten times an inline expression, so the per-sample path is plain real
+  arithmetic (67 s down to 6 s for one run of the measurement top).
 - One model bench run takes about 9 minutes of wall time at tt: 3 minutes for the mixer block and 8 for
   the three function runs side by side, then 10 s of Icarus.
 
