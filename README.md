@@ -74,8 +74,10 @@ gives every row with its description and source, and the plots.
 | TIA gain phase at 5 MHz (own row) | within 20 deg | -12.0 deg | ss | met |
 | trimmed code off the end codes (own row) | 1 to 14 | 11 | ss | met (8, 11 and 6 at tt, ss and ff) |
 
-The function bench also reads 0.24, 0.35 and 0.24 dB of compression at tt, ss and ff, with 11.9, 8.8
-and 15.9 mV of 100 MHz blocker at the TIA input. The planted faults are caught: `tests/faults/lead_polarity.patch`
+The function bench also reads 0.24, 0.26 and 0.25 dB of compression at tt, ss and ff, with 11.9, 8.8
+and 15.9 mV of 100 MHz blocker at the TIA input. The ss figure moves between builds of the same
+sources (0.35 dB in an earlier CI run), since the blocker's switch-on rings the baseband near the IF
+(`doc/notes.rst`, Baseband model). The planted faults are caught: `tests/faults/lead_polarity.patch`
 by the TIA loop margin, and `tests/faults/q_feedback_crossed.patch` by model_agreement. The verdict of that run is SIGNOFF OPEN: every failure is on the
 pending list, and nothing is signed off.
 
