@@ -198,7 +198,7 @@ hand from eqs. 9, 13, 16 and 20 of the reference. The faults below came out. Fig
        common-mode product) onto 800 MHz. Read differentially on a 50 ps and a 20 ps grid, and with the
        mixer block bench's own drive, it is 19.9, 19.9 and 18.9 ohm. The tones bench now reads the load
        differentially, and so does the model's mixer block run (18.1, 19.2 and 18.9 ohm at tt, ss and
-       ff for Z_NP alone, 0.85 GHz).
+       ff for Z_NP alone, 0.85 GHz, last CI run).
      - tcltest case with a common-mode product at LO+100 MHz; the runs in doc/notes.rst; the model bench
    * - V7
      - The crossings had not run on the final design.
