@@ -28,10 +28,7 @@ puts [format "iq_mismatch_db = %.4f" [tones::db [expr {$out_i / $out_q}]]]
 
 # INPUT IMPEDANCE AT THE BLOCKER
 foreach side {p n} {
-    set voltage [tones::phasor $time [wave v(rf$side)] $blocker $from $to]
-    set source [tones::phasor $time [wave v(src$side)] $blocker $from $to]
-    set current [tones::scale [tones::subtract $source $voltage] [expr {1.0 / 50}]]
-    set zin($side) [tones::magnitude [tones::divide $voltage $current]]
+    set zin($side) [tones::magnitude [tones::single_ended $table $side $blocker $from $to]]
 }
 puts [format "zin_blocker_p_ohm = %.3f" $zin(p)]
 puts [format "zin_blocker_n_ohm = %.3f" $zin(n)]
