@@ -167,9 +167,9 @@ hand from eqs. 9, 13, 16 and 20 of the reference. The faults below came out. Fig
      - A -8 dBm blocker cost the desired output 0.92 dB at ff, leaving the main figure 0.08 dB of margin.
      - main figure
      - The 260 ohm second pole and the wider switches hold the blocker at the TIA input to 11.9, 8.8
-       and 15.9 mV at tt, ss and ff, and compression falls to 0.24, 0.26 and 0.25 dB (function bench,
-       last CI run, with 0.35 dB at ss in the one before). The model puts the 1 dB point at -2.0, -2.4
-       and -2.4 dBm at tt, ss and ff in the last CI run (-4.3 dBm at ss in the one before).
+       and 15.9 mV at tt, ss and ff, and compression falls to 0.24, 0.39 and 0.24 dB (function bench,
+       last CI run; 0.35 and 0.26 dB at ss in the two before). The model puts the 1 dB point at -2.0,
+       -4.1 and -2.3 dBm at tt, ss and ff in the last CI run (-4.3 and -2.4 dBm at ss in the two before).
      - function bench (compression_db, tia_blocker_mv); bcp row on the model at every corner
    * - V3
      - The noise estimate read 7.16 to 8.24 dB against 7 dB.

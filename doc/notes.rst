@@ -870,9 +870,10 @@ oob_iip3_dbm                   18.3       16.3       18.4
 =============================  =========  =========  =========
 
 The ss column comes from the same runs with the fit and the model run again by hand, after the fit
-change below. Two clean-clone CI runs of the same sources read, at ss, 0.066 and 0.414 dB at -20 and -8 dBm (bcp
--4.32 dBm, IIP3 15.4 dBm) and then 0.061 and 0.266 dB (bcp -2.43 dBm, IIP3 17.3 dBm). At tt they gave
-bcp -2.06 and -2.01 dBm, and at ff -2.32 and -2.39 dBm. Each build extracts the core afresh, and the
+change below. Three clean-clone CI runs of the same model sources gave bcp -4.32, -2.43 and -4.12 dBm at ss (the
+first two read 0.066 and 0.414 dB, then 0.061 and 0.266 dB at -20 and -8 dBm), -2.06, -2.01 and
+-2.03 dBm at tt, and -2.32, -2.39 and -2.26 dBm at ff. model_agreement stayed within 0.57 to 0.58 dB
+at ss. Each build extracts the core afresh, and the
 capacitor lines of ``lna_merged.spice`` come out in another order, which moves the other figures of the
 run in their fourth digit. The drop at ss moves far more than that, so it is the least certain figure
 of the model (see below). The last CI run is the one in the README and the datasheet.

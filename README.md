@@ -57,12 +57,12 @@ gives every row with its description and source, and the plots.
 | \|Zin\| at LO+100 MHz | <= 35 ohm | 21.2 ohm | ff, 0.7 GHz | met |
 | rejection at the LNA output | >= 15 dB | 12.8 dB | ss, 1.0 GHz | missed, pending |
 | noise figure (estimate) | <= 7 dB | 10.7 dB | ff, 1.0 GHz | missed, pending |
-| blocker 1 dB compression (model) | >= -8 dBm | -2.4 dBm | ss | met (-2.0 dBm at tt, -2.4 dBm at ff) |
+| blocker 1 dB compression (model) | >= -8 dBm | -4.1 dBm | ss | met (-2.0 dBm at tt, -2.3 dBm at ff) |
 | power at 0.9 GHz | <= 50 mW | 42.2 mW | tt | met |
 | gain with a -8 dBm blocker | >= 11 dB | 29.8 dB | ff | met |
 | compression by a -8 dBm blocker | <= 1 dB | 0.24 dB | tt | met |
 | model agreement | <= 1 dB | 0.58 dB | ss | met (0.27 dB at tt, 0.08 dB at ff) |
-| out-of-band IIP3 (model) | >= +5 dBm | +17.3 dBm | ss | stretch, met |
+| out-of-band IIP3 (model) | >= +5 dBm | +15.6 dBm | ss | stretch, met |
 | TIA differential phase margin | >= 45 deg | 50.8 deg | ff | met |
 | TIA common-mode phase margin | >= 45 deg | 74.1 deg | ss | met |
 | LNA common-mode phase margin | >= 45 deg | 75.2 deg | ff | met |
@@ -74,9 +74,9 @@ gives every row with its description and source, and the plots.
 | TIA gain phase at 5 MHz (own row) | within 20 deg | -12.0 deg | ss | met |
 | trimmed code off the end codes (own row) | 1 to 14 | 11 | ss | met (8, 11 and 6 at tt, ss and ff) |
 
-The function bench also reads 0.24, 0.26 and 0.25 dB of compression at tt, ss and ff, with 11.9, 8.8
+The function bench also reads 0.24, 0.39 and 0.24 dB of compression at tt, ss and ff, with 11.9, 8.8
 and 15.9 mV of 100 MHz blocker at the TIA input. The ss figure moves between builds of the same
-sources (0.35 dB in an earlier CI run), since the blocker's switch-on rings the baseband near the IF
+sources (0.35 and 0.26 dB in the two CI runs before), since the blocker's switch-on rings the baseband near the IF
 (`doc/notes.rst`, Baseband model). The planted faults are caught: `tests/faults/lead_polarity.patch`
 by the TIA loop margin, and `tests/faults/q_feedback_crossed.patch` by model_agreement. The verdict of that run is SIGNOFF OPEN: every failure is on the
 pending list, and nothing is signed off.
@@ -165,9 +165,9 @@ and 123 CPU-s at ss with the stock ngspice 45 that CI runs, measured with `/usr/
 a CI run. With the first drawn LNA, before the baseband rework was joined, one `signoff sim signoff/frontend.toml tones --at flo=0.85e9 --samples 0` takes
 132 CPU-s at tt and 115 CPU-s at ss, against 103 and 88 CPU-s with `--schematic` (signoff's own work
 included). ngspice alone takes 101 and 91 CPU-s on those decks, against 90 and 81 CPU-s. `signoff run signoff/core.toml` takes 4.4 minutes of wall time with two jobs. The
-last clean-clone run of `.ci/run` took 45.5 minutes of wall time on 8 cores (2730 s), core and fault runs
-included, over the 30 minutes that CI aims at. The spec check of `signoff/frontend.toml` took 31.5
-minutes and its two faults 8.9 minutes. The model bench is the longest part: at each corner it runs
+last clean-clone run of `.ci/run` took 44.6 minutes of wall time on 8 cores (2675 s), core and fault runs
+included, over the 30 minutes that CI aims at. The spec check of `signoff/frontend.toml` took 31.1
+minutes and its two faults 8.0 minutes. The model bench is the longest part: at each corner it runs
 three whole-front-end transients of 900 ns beside the mixer block run, and its fault runs it again at
 every corner. One model bench run takes about 9 minutes at tt on an idle machine. One trim run (five tones runs in sequence) took 13.3 minutes at tt in `signoff sim` beside
 four other runs, so the trim bench has 30 minutes.
