@@ -10,6 +10,19 @@ namespace eval datasheet {
         compression.png "Drop of the desired gain against the level of a blocker at LO+100 MHz, on transistors and on the model, at tt"
     }
     variable header {| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |}
+
+    # Decimal places of a printed figure, then of a figure under 1 in magnitude. A sigma of 0.07 dB
+    # would read 0.1 dB at the places of the larger dB figures, so small dB figures keep two.
+    variable places {
+        dB   {1 2}
+        dBm  {1 1}
+        mV   {1 1}
+        mW   {1 1}
+        ohm  {1 1}
+        deg  {1 1}
+        us   {2 2}
+        code {0 0}
+    }
 }
 
 proc datasheet::read_text {path} {
@@ -224,6 +237,34 @@ proc datasheet::where {text} {
     return [join $result ", "]
 }
 
+# FIGURES
+# A unit that is not in the table of places prints three significant figures. The status is never
+# judged again from the rounded figure, because signoff gave its verdict on the whole one.
+proc datasheet::figure {value unit} {
+    variable places
+    if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+        error "datasheet: the figure '$value' is no number"
+    }
+    if {[dict exists $places $unit]} {
+        lassign [dict get $places $unit] large small
+        set text [format %.*f [expr {abs($value) < 1 ? $small : $large}] $value]
+    } elseif {$value == 0} {
+        set text 0
+    } else {
+        set digits [expr {2 - int(floor(log10(abs($value))))}]
+        if {$digits >= 0} {
+            set text [format %.*f $digits $value]
+        } else {
+            set step [expr {10.0 ** -$digits}]
+            set text [format %.0f [expr {round($value / $step) * $step}]]
+        }
+    }
+    if {![regexp {[1-9]} $text]} {
+        set text [string trimleft $text -]
+    }
+    return $text
+}
+
 proc datasheet::status {row reason} {
     set verdict [dict get $row verdict]
     if {$reason ne ""} {
@@ -274,7 +315,7 @@ proc datasheet::write {output runs config layout} {
             }
             set source [source $runs $configuration [dict get $benches $row_name] [dict get $row netlist]]
             set about [string map {| \\|} [dict get $row about]]
-            lappend lines "| `$row_name` | $about | [dict get $row limit] | [dict get $row worst] | [dict get $row unit] |\
+            lappend lines "| `$row_name` | $about | [dict get $row limit] | [figure [dict get $row worst] [dict get $row unit]] | [dict get $row unit] |\
                 [where [dict get $row where]] | $source | [status $row $reason] |"
         }
         lappend sections $configuration $lines
@@ -311,6 +352,7 @@ proc datasheet::write {output runs config layout} {
     lappend text "" "## Figures" ""
     lappend text "Every row holds at each corner: tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C) and ff (1.98 V,"
     lappend text "85 C, low R and C), unless the row names fewer. Worst is the figure of the corner named under Where."
+    lappend text "It is rounded to the resolution of its unit, and the status is the verdict signoff gave on the whole figure."
     lappend text "The source is the extracted core (the LNA alone, from its layout), the front end with the extracted"
     lappend text "LNA and the other blocks from their schematics, a front end of schematics only, or the baseband model."
     lappend text "A row on the pending list is unmet whatever its figure, and its reason is given below."

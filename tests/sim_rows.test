@@ -6,11 +6,7 @@ source [file join $root tcl sim_rows.tcl]
 set table [file join $root tests cases datasheet known runs frontend spec table.md]
 
 proc write_table {name lines} {
-    set path [file join [temporaryDirectory] $name]
-    set handle [open $path w]
-    puts $handle [join $lines \n]
-    close $handle
-    return $path
+    return [makeFile [join $lines \n] $name]
 }
 
 set header {{| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |} {|---|---|---|---|---|---|---|---|}}
@@ -48,4 +44,6 @@ test report-5 {the script exits 1 on a failed run and 0 on missed rows} {
     list $failed $missed
 } {1 0}
 
+removeFile failed.md
+removeFile missed.md
 cleanupTests

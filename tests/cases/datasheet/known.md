@@ -27,6 +27,7 @@ Receivers" (Sections 4 to 7).
 
 Every row holds at each corner: tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C) and ff (1.98 V,
 85 C, low R and C), unless the row names fewer. Worst is the figure of the corner named under Where.
+It is rounded to the resolution of its unit, and the status is the verdict signoff gave on the whole figure.
 The source is the extracted core (the LNA alone, from its layout), the front end with the extracted
 LNA and the other blocks from their schematics, a front end of schematics only, or the baseband model.
 A row on the pending list is unmet whatever its figure, and its reason is given below.
@@ -38,14 +39,14 @@ A row on the pending list is unmet whatever its figure, and its reason is given 
 | `gain` | RF-to-baseband voltage gain at a 5 MHz IF, mid trim code | at least 12 | 29.7 | dB | ff, 1 GHz | extracted LNA | met |
 | `rejection` | LNA output tone over an equal \| input tone | at least 15 | 15.2 | dB | ss, 1 GHz | extracted LNA | unmet, pending |
 | `bcp` | Blocker 1 dB compression point, on the model | at least -8 | -6.5 | dBm | ss | model | met |
-| `tia_flat_gain` | Phase of the TIA open-loop gain at 5 MHz | at least -20, at most 20 | -11.177 | deg | tt | schematic | met |
+| `tia_flat_gain` | Phase of the TIA open-loop gain at 5 MHz | at least -20, at most 20 | -11.2 | deg | tt | schematic | met |
 | `offset` | Untrimmed baseband DC offset, sigma | no limit | 10.4 | mV | tt, 0.85 GHz | extracted LNA | measured (stretch) |
 
 ### signoff/core.toml
 
 | Row | Description | Limit | Worst | Unit | Where | Source | Status |
 |---|---|---|---|---|---|---|---|
-| `gain` | RF-to-baseband voltage gain, extracted LNA | at least 12 | 30.1 | dB | ff, 0.85 GHz | extracted core | met |
+| `gain` | RF-to-baseband voltage gain, extracted LNA | at least 12 | 30.0 | dB | ff, 0.85 GHz | extracted core | met |
 
 ### Pending rows
 
