@@ -7,7 +7,22 @@ source [file join $here noise.tcl]
 
 namespace eval noise::bench {
     variable pi 3.14159265358979
-    # device groups by instance path, first match wins
+    # LNA roles by device kind, gate net and channel nets, with % for either side (p or n)
+    variable rules {
+        lna_cg      nfet gc% {out% rf%}
+        lna_cs      nfet cs% {cd% vss}
+        lna_cascode nfet {}  {cd% out%}
+        lna_load    pfet {}  {out% src%}
+        lna_load    res  {}  {src% vdd}
+    }
+    # device kinds by model name, with their number of nets
+    variable kinds {
+        nfet {__nfet_}        4
+        pfet {__pfet_}        4
+        res  {__res_x?high_po} 3
+        cap  {__cap_mim_}     2
+    }
+    # device groups by instance path where the LNA roles do not place a device, first match wins
     variable groups {
         source      {^rsrc[pn]$}
         choke       {^rchoke[pn]$}
@@ -67,8 +82,164 @@ proc noise::bench::get {table args} {
     return 0.0
 }
 
-proc noise::bench::group_of {device} {
+# LNA ROLES FROM THE NETLIST
+# Returns each instance of the cell with its role, or lna where no role fits. Numbered extracted
+# devices are placed by what they connect to, so drain and source may come in either order.
+proc noise::bench::roles {path {cell lna}} {
+    set result {}
+    foreach card [cards $path $cell] {
+        lassign [device $path {*}$card] name kind nets
+        if {[dict exists $result $name]} {
+            error "noise: $path has two instances $name in $cell"
+        }
+        dict set result $name [role $kind $nets]
+    }
+    return $result
+}
+
+# Cards of one subcircuit as {line text}, with continuation lines joined.
+proc noise::bench::cards {path cell} {
+    if {![file readable $path]} {
+        error "noise: no netlist $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+
+    set cards {}
+    set count 0
+    set inside 0
+    set target none
+    set number 0
+    foreach line [split $text "\n"] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+"} {
+            if {$target eq "card"} {
+                lset cards end 1 "[lindex $cards end 1] [string range $line 1 end]"
+            }
+            continue
+        }
+        set target none
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq [string tolower $cell]} {
+            if {$inside} {
+                error "noise: line $number of $path opens $cell inside $cell"
+            }
+            incr count
+            set inside 1
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {[lindex $words 0] eq ".ends"} {
+            set inside 0
+            continue
+        }
+        lappend cards [list $number $line]
+        set target card
+    }
+    if {$count == 0} {
+        error "noise: $path holds no subcircuit $cell"
+    }
+    if {$count > 1} {
+        error "noise: $path holds the subcircuit $cell $count times"
+    }
+    if {$inside} {
+        error "noise: the subcircuit $cell in $path has no .ends"
+    }
+    return $cards
+}
+
+# One card as {name kind nets}. The kind is empty for a model that no role uses.
+proc noise::bench::device {path number text} {
+    variable kinds
+    set line [string tolower $text]
+    regsub {\s+[$;](\s.*)?$} $line {} line
+    if {[regexp -all {'} $line] % 2 || [regexp -all {\{} $line] != [regexp -all {\}} $line]} {
+        error "noise: line $number of $path has an open quote or brace: $text"
+    }
+    regsub -all {'[^']*'} $line {''} line
+    regsub -all {\{[^{}]*\}} $line {{}} line
+    regsub -all {\s*=\s*} $line {=} line
+    set positional {}
+    foreach word [regexp -all -inline {\S+} $line] {
+        if {[string first = $word] >= 0} {
+            break
+        }
+        if {$word ne "params:"} {
+            lappend positional $word
+        }
+    }
+    set name [lindex $positional 0]
+    if {![regexp {^[a-z]} $name]} {
+        error "noise: line $number of $path is not a device: $text"
+    }
+
+    # subcircuit calls end in their model, MOS cards carry one after four nets
+    switch -- [string index $name 0] {
+        x {
+            set nets [lrange $positional 1 end-1]
+            set model [lindex $positional end]
+        }
+        m {
+            set nets [lrange $positional 1 4]
+            set model [lindex $positional 5]
+        }
+        default {
+            set nets [lrange $positional 1 2]
+            set model ""
+        }
+    }
+    if {[llength $positional] < 3 || ($model eq "" && [string index $name 0] in {x m})} {
+        error "noise: line $number of $path is not a device: $text"
+    }
+
+    foreach {kind pattern count} $kinds {
+        if {[regexp $pattern $model]} {
+            if {[llength $nets] != $count} {
+                error "noise: line $number of $path gives $model [llength $nets] nets, not $count: $text"
+            }
+            return [list $name $kind $nets]
+        }
+    }
+    return [list $name "" $nets]
+}
+
+proc noise::bench::role {kind nets} {
+    variable rules
+    if {$kind in {nfet pfet}} {
+        set gate [lindex $nets 1]
+        set channel [lsort [list [lindex $nets 0] [lindex $nets 2]]]
+    } else {
+        set gate ""
+        set channel [lsort [lrange $nets 0 1]]
+    }
+    foreach {role wanted gate_net channel_nets} $rules {
+        if {$kind ne $wanted} {
+            continue
+        }
+        foreach side {p n} {
+            if {($gate_net eq "" || $gate eq [string map [list % $side] $gate_net])
+                && $channel eq [lsort [string map [list % $side] $channel_nets]]} {
+                return $role
+            }
+        }
+    }
+    return lna
+}
+
+# GROUPS
+# A device inside the LNA takes its role from the netlist map, any other one its group by path.
+proc noise::bench::group_of {device {roles {}}} {
     variable groups
+    if {[regexp {\mxlna\.([^.]+)} $device -> instance] && [dict exists $roles $instance]} {
+        return [dict get $roles $instance]
+    }
     foreach {group pattern} $groups {
         if {[regexp $pattern $device]} {
             return $group
@@ -77,10 +248,11 @@ proc noise::bench::group_of {device} {
     return other
 }
 
-proc noise::bench::by_group {devices} {
+proc noise::bench::by_group {devices {roles {}}} {
     set result {}
     dict for {device value} $devices {
-        dict set result [group_of $device] [expr {[get $result [group_of $device]] + $value}]
+        set group [group_of $device $roles]
+        dict set result $group [expr {[get $result $group] + $value}]
     }
     return $result
 }
@@ -110,7 +282,8 @@ proc noise::bench::load_parameters {load flo} {
 # ESTIMATE
 # load: the N-path load per side at LO+5 MHz {re im}; gain: LNA output to I output at the IF.
 # Returns the noise factor and each group's share of the folded density, by harmonic.
-proc noise::bench::estimate {folder flo load gain} {
+# roles: the LNA map from noise::bench::roles.
+proc noise::bench::estimate {folder flo load gain {roles {}}} {
     # RF side at the odd harmonics, baseband side at the IF
     set control {}
     foreach n $noise::harmonics {
@@ -122,21 +295,27 @@ proc noise::bench::estimate {folder flo load gain} {
         [list "noise v(bbip,bbin) vemf lin 1 5e6 5e6 1" "print all > baseband.txt"]
     decks::run [list [file join $folder rf] [file join $folder baseband]]
 
+    # every group is printed, an empty one at zero
     set total {}
     set groups {}
+    foreach group [dict keys $noise::bench::groups] {
+        foreach n $noise::harmonics {
+            dict set groups $group $n 0.0
+        }
+    }
     foreach n $noise::harmonics {
         lassign [noise::bench::densities [file join $folder rf harmonic$n.txt]] density devices
         dict set total $n $density
         if {$n == 1} {
             set source [expr {[dict get $devices rsrcp] + [dict get $devices rsrcn]}]
         }
-        dict for {group value} [noise::bench::by_group $devices] {
+        dict for {group value} [noise::bench::by_group $devices $roles] {
             dict set groups $group $n $value
         }
     }
     lassign [noise::bench::densities [file join $folder baseband baseband.txt]] - devices
     set added 0.0
-    dict for {group value} [noise::bench::by_group $devices] {
+    dict for {group value} [noise::bench::by_group $devices $roles] {
         if {$group in {mixer tia lo}} {
             set added [expr {$added + $value}]
             dict set groups $group 1 [expr {[noise::bench::get $groups $group 1] + [noise::referred $value $gain]}]
@@ -152,20 +331,21 @@ proc noise::bench::estimate {folder flo load gain} {
 # MAIN
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {
-        foreach name {SIGNOFF_DIR SIGNOFF_FLO} {
+        foreach name {SIGNOFF_DIR SIGNOFF_FLO SIGNOFF_NETLIST} {
             if {![info exists env($name)]} {
                 error "noise: $name is not set"
             }
         }
         set flo $env(SIGNOFF_FLO)
         set folder $env(SIGNOFF_DIR)
+        set roles [noise::bench::roles $env(SIGNOFF_NETLIST)]
 
         # N-path load and conversion gain at the mid code
         decks::compose bench/tones.sp [file join $folder tones] "noise: load at $flo Hz" [list code 8 flo $flo]
         decks::run [list [file join $folder tones]]
         lassign [noise::bench::load [file join $folder tones] $flo] load gain
 
-        lassign [noise::bench::estimate $folder $flo $load $gain] factor groups source
+        lassign [noise::bench::estimate $folder $flo $load $gain $roles] factor groups source
     } message]} {
         puts stderr $message
         exit 1

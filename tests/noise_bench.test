@@ -27,6 +27,58 @@ test groups-2 {the LNA split term by term} {
     lmap group {lna_cg lna_cs lna_cascode lna_load lna cmfb} {dict get $groups $group}
 } {3.0 4.0 8.0 48.0 192.0 256.0}
 
+# LNA ROLES FROM A NUMBERED NETLIST
+set cases [file join $root tests cases]
+
+test roles-1 {the CG pair is found from its nets, drain and source either way} {
+    set roles [noise::bench::roles [file join $cases noise_lna.spice]]
+    lmap name {x40 x96} {dict get $roles $name}
+} {lna_cg lna_cg}
+
+test roles-2 {the CS pair, cascode and loads are found from their nets} {
+    set roles [noise::bench::roles [file join $cases noise_lna.spice]]
+    lmap name {x173 x214 x313 x323 xm3n x148 x155} {dict get $roles $name}
+} {lna_cs lna_cs lna_cascode lna_load lna_load lna_load lna_load}
+
+test roles-3 {devices with other connections stay in lna, other cells are not read} {
+    set roles [noise::bench::roles [file join $cases noise_lna.spice]]
+    list {*}[lmap name {x41 x11 x152 c304} {dict get $roles $name}] [dict exists $roles x1] [dict size $roles]
+} {lna lna lna lna 0 14}
+
+# 1, 4, 16, ... 4^10 e-18 V^2/Hz from x40, x96, x173, ..., x41, so each sum names its devices
+test roles-4 {the print is split by the map, two devices of one role summed} {
+    set roles [noise::bench::roles [file join $cases noise_lna.spice]]
+    lassign [noise::bench::densities [file join $cases noise_lna_print.txt]] total devices
+    set groups [noise::bench::by_group $devices $roles]
+    lmap group {lna_cg lna_cs lna_cascode lna_load lna cmfb} {format %.4g [dict get $groups $group]}
+} {5e-18 8e-17 2.56e-16 3.492e-13 1.049e-12 4.194e-12}
+
+test roles-5 {without the map the numbered devices fall in lna} {
+    lassign [noise::bench::densities [file join $cases noise_lna_print.txt]] total devices
+    set groups [noise::bench::by_group $devices]
+    list [format %.4g [dict get $groups lna]] [dict exists $groups lna_cg]
+} {1.394e-12 0}
+
+test roles-6 {a missing netlist fails} -body {
+    noise::bench::roles [file join $cases absent.spice]
+} -returnCodes error -match glob -result {noise: no netlist *absent.spice}
+
+test roles-7 {a transistor with three nets fails} -body {
+    noise::bench::roles [file join $cases noise_lna_garbled.spice]
+} -returnCodes error -match glob -result {noise: line 4 of *gives sky130_fd_pr__nfet_01v8 3 nets, not 4*}
+
+test roles-8 {an open quote fails} -body {
+    noise::bench::roles [file join $cases noise_lna_quote.spice]
+} -returnCodes error -match glob -result {noise: line 3 of *open quote*}
+
+test roles-9 {a netlist cut off before .ends fails} -body {
+    noise::bench::roles [file join $cases noise_lna_truncated.spice]
+} -returnCodes error -match glob -result {*lna in *noise_lna_truncated.spice has no .ends}
+
+test roles-10 {a file without the cell fails} -body {
+    noise::bench::roles [file join $cases noise_print.txt]
+} -returnCodes error -match glob -result {*noise_print.txt holds no subcircuit lna}
+
 set folder [makeDirectory noise_cases]
 proc write {path text} {
     set handle [open $path w]
