@@ -176,8 +176,9 @@ hand from eqs. 9, 13, 16 and 20 of the reference. The faults below came out. Fig
      - nf row
      - Not fixed. The rework raises it to 9.50 to 10.71 dB in the last CI run (9.44 dB at tt, 0.85 GHz
        on the schematic),
-       because the complex feedback that centres the N-path leaves a low impedance at the image for the
-       TIA's noise gain and the 260 ohm second pole adds noise ahead of it (see V11). Open, listed.
+       mostly through the blocker filter ahead of the TIA (the second-pole capacitor's noise gain and
+       the series resistor) and the TIA's own first-stage loads, not through the complex feedback (see
+       W6). Open, listed.
      - nf row with its per-group shares
    * - V4
      - After the TIA change Re(Zin) stayed below 50 ohm at every code and the trim ran to code 15.

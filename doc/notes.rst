@@ -624,13 +624,14 @@ met and must hold.
 The noise estimate on this state reads 9.77 dB at tt, 0.85 GHz on the extracted core and 9.44 dB on the
 schematic (``signoff sim ... noise --schematic``), against 7.39 dB before the rework. The schematic run
 splits it term by term: TIA 36 %, mixer and baseband network 18 %, CS pair 18 %, loads 11 %, CG 4 %, and
-the source 11 %. The baseband side now carries 4.8 of the noise factor of 8.8, against 1.4 before. The
-complex feedback that centres the N-path on LO+5 MHz leaves the TIA input a low impedance at the image
-(LO-5 MHz), and with it a high noise gain, and the 260 ohm second-pole resistor adds its own noise ahead
-of the op-amp. R_C of 3.27 kohm with the new bank gave 9.10 dB, and 5.1 kohm with the old bank 9.13 dB, so
-J4 and the bank change below cost about 0.7 dB together. The extracted netlist numbers its devices, so
-the split by device group works on the schematic only, and the extracted run lists the whole LNA as
-share_lna_pct.
+the source 11 %. The baseband side now carries 4.8 of the noise factor of 8.8, against 1.4 before.
+This was first put down to the complex feedback leaving the TIA input a low impedance at the image.
+Single-change probes at tt, 1.0 GHz and the budget below show otherwise: removing R_C and its lead takes
+only 0.4 dB off the noise, while the second-pole capacitor (1.7 dB) and the 260 ohm series resistor
+(1.4 dB) carry most of the rise, together with the TIA's own first-stage loads. R_C of 3.27 kohm with
+the new bank gave 9.10 dB, and 5.1 kohm with the old bank 9.13 dB, so J4 and the bank change below cost
+about 0.7 dB together. The split by device group now works on the extracted core too, since the noise
+bench maps each LNA device to its role from its nets.
 
 Runs outside CI
 ---------------
@@ -902,8 +903,8 @@ of the model (see below). The last CI run is the one in the README and the datas
 - The planted fault ``tests/faults/q_feedback_crossed.patch`` crosses the Q feedback pair at the top
   level. The model's mixer block wires its own cells, so the model keeps 32.52 dB while the transistors
   read 35.24 and 36.05 dB (I and Q) at tt, and gain_error_db reads 3.53 dB (``signoff sim`` on a
-  patched copy). The noise estimate of that copy falls to 7.56 dB, since the image no longer sees the
-  low impedance of the centred N-path (see the noise row below).
+  patched copy). The noise estimate of that copy falls to 7.56 dB. Its conversion gain is about 3 dB
+  higher, so the baseband's noise is referred to the input through more gain (see the budget below).
 - Icarus Verilog 13 took some workarounds. It has no unpacked structs, no queues in classes and no
   output arguments on functions, so a complex number is kept as the bit patterns of two reals
   (``model/measure.sv``). It reads ``"\r"`` as a plain ``r``, which ate the first letter of ``ro_CG``

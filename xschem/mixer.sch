@@ -80,8 +80,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 250 0 0 0 {name=C4 model=cap_mim_m3_1 W=30 L=3
 C {lab_pin.sym} 250 -30 0 0 {name=l39 sig_type=std_logic lab=bb_qp}
 C {lab_pin.sym} 250 30 0 0 {name=l40 sig_type=std_logic lab=bb_qn}
 
-T {second pole, 260 ohm and 11 pF differential} 400 -240 0 0 0.2 0.2 {}
-T {blocker at the TIA pair, isolates C_NP from the TIA input} 400 -270 0 0 0.2 0.2 {}
+T {second pole, 260 ohm and 5.4 pF differential} 400 -240 0 0 0.2 0.2 {}
+T {Holds the blocker at the TIA pair. More capacitance steals signal current from the TIA at 5 MHz and raises the op-amp noise gain.} 400 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 -150 0 0 {name=R1 W=5.73 L=3.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 -180 0 0 {name=l41 sig_type=std_logic lab=bb_ip}
 C {lab_pin.sym} 400 -120 0 0 {name=l42 sig_type=std_logic lab=tip}
@@ -98,28 +98,28 @@ C {sky130_fd_pr/res_high_po.sym} 480 0 0 0 {name=R4 W=5.73 L=3.3 model=res_high_
 C {lab_pin.sym} 480 -30 0 0 {name=l50 sig_type=std_logic lab=bb_qn}
 C {lab_pin.sym} 480 30 0 0 {name=l51 sig_type=std_logic lab=tqn}
 C {lab_pin.sym} 460 0 0 0 {name=l52 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 580 -150 0 0 {name=C5 model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 580 -150 0 0 {name=C5 model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
 C {lab_pin.sym} 580 -180 0 0 {name=l53 sig_type=std_logic lab=tip}
 C {lab_pin.sym} 580 -120 0 0 {name=l54 sig_type=std_logic lab=tin}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 580 0 0 0 {name=C6 model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 580 0 0 0 {name=C6 model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
 C {lab_pin.sym} 580 -30 0 0 {name=l55 sig_type=std_logic lab=tqp}
 C {lab_pin.sym} 580 30 0 0 {name=l56 sig_type=std_logic lab=tqn}
 
-T {complex feedback, I to Q inverted, 5.1 kohm} 700 -240 0 0 0.2 0.2 {}
-T {Into the N-path nodes, ahead of the second pole, so that it cancels C_NP and C_out at LO+5 MHz. Less R_C leans Z_L inductive at 0.7 GHz and takes the TIA loop margin below 45 degrees at ff.} 700 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 700 -150 0 0 {name=R5 W=5.73 L=88 model=res_high_po spiceprefix=X mult=1}
+T {complex feedback, I to Q inverted, 5.0 kohm} 700 -240 0 0 0.2 0.2 {}
+T {Into the N-path nodes, ahead of the second pole, so that it cancels C_NP and C_out at LO+5 MHz. Scaled with the TIA gain at 5 MHz. Less R_C leans Z_L inductive at 0.7 GHz and takes the TIA loop margin below 45 degrees at ss.} 700 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 700 -150 0 0 {name=R5 W=5.73 L=86 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 700 -180 0 0 {name=l57 sig_type=std_logic lab=bip}
 C {lab_pin.sym} 700 -120 0 0 {name=l58 sig_type=std_logic lab=bb_qn}
 C {lab_pin.sym} 680 -150 0 0 {name=l59 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 780 -150 0 0 {name=R6 W=5.73 L=88 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 780 -150 0 0 {name=R6 W=5.73 L=86 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 780 -180 0 0 {name=l60 sig_type=std_logic lab=bin}
 C {lab_pin.sym} 780 -120 0 0 {name=l61 sig_type=std_logic lab=bb_qp}
 C {lab_pin.sym} 760 -150 0 0 {name=l62 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 700 0 0 0 {name=R7 W=5.73 L=88 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 0 0 0 {name=R7 W=5.73 L=86 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 700 -30 0 0 {name=l63 sig_type=std_logic lab=bqp}
 C {lab_pin.sym} 700 30 0 0 {name=l64 sig_type=std_logic lab=bb_ip}
 C {lab_pin.sym} 680 0 0 0 {name=l65 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 780 0 0 0 {name=R8 W=5.73 L=88 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 780 0 0 0 {name=R8 W=5.73 L=86 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 780 -30 0 0 {name=l66 sig_type=std_logic lab=bqn}
 C {lab_pin.sym} 780 30 0 0 {name=l67 sig_type=std_logic lab=bb_in}
 C {lab_pin.sym} 760 0 0 0 {name=l68 sig_type=std_logic lab=vss}

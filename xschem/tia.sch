@@ -84,28 +84,29 @@ T {W ratio 36/47 sets stage gain} -600 -75 0 0 0.2 0.2 {}
 T {Stage 1 carries more of the gain, so the output node can be lower and faster.} -600 -50 0 0 0.2 0.2 {}
 
 T {OUTPUT STAGE} 300 -760 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -460 0 0 {name=MLP L=0.5 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -460 0 0 {name=MLP L=0.5 W=75 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -490 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 280 -460 0 0 {name=l38 lab=cmi}
 C {lab_pin.sym} 320 -430 0 1 {name=l39 lab=outp}
 C {lab_pin.sym} 320 -460 0 1 {name=l40 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -460 0 0 {name=MLN L=0.5 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -460 0 0 {name=MLN L=0.5 W=75 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -490 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 580 -460 0 0 {name=l42 lab=cmi}
 C {lab_pin.sym} 620 -430 0 1 {name=l43 lab=outn}
 C {lab_pin.sym} 620 -460 0 1 {name=l44 lab=vdd}
-T {loads set by the CMFB, 5x its diode} 300 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -160 0 0 {name=M2P L=1 W=34 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {loads set by the CMFB, 6.25x its diode, sized with the second stage} 300 -400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -160 0 0 {name=M2P L=1 W=43 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 -190 0 1 {name=l45 lab=outp}
 C {lab_pin.sym} 280 -160 0 0 {name=l46 lab=x1n}
 C {lab_pin.sym} 320 -130 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 320 -160 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -160 0 0 {name=M2N L=1 W=34 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -160 0 0 {name=M2N L=1 W=43 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -190 0 1 {name=l49 lab=outn}
 C {lab_pin.sym} 580 -160 0 0 {name=l50 lab=x1p}
 C {lab_pin.sym} 620 -130 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 620 -160 0 1 {name=l52 lab=vss}
-T {mirror of stage 1, 245 uA} 300 -100 0 0 0.2 0.2 {}
+T {mirror of stage 1, 310 uA} 300 -100 0 0 0.2 0.2 {}
+T {Wide for gain at 5 MHz. A lower TIA input impedance leaves C_NP less of the signal current.} 300 -75 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=MSP L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 70 0 1 {name=l53 lab=outp}
 C {lab_pin.sym} 280 100 0 0 {name=l54 lab=nbias}
@@ -190,7 +191,7 @@ T {C_F about 35 fF, trims only above 100 MHz} -900 655 0 0 0.2 0.2 {}
 
 T {MILLER COMPENSATION} 900 400 0 0 0.3 0.3 {}
 T {C_c 0.2 pF, R_z 3.5 kohm} 1000 770 0 0 0.2 0.2 {}
-T {R_z above 1/gm2 (0.52 kohm) puts the zero in the left half plane, near 260 MHz.} 1000 795 0 0 0.2 0.2 {}
+T {R_z above 1/gm2 puts the zero in the left half plane.} 1000 795 0 0 0.2 0.2 {}
 T {C_c is kept small because every fF of it lags the I-Q loop near 10 MHz.} 1000 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 560 0 0 {name=RZP W=1.41 L=13 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 530 0 1 {name=l113 lab=outp}
