@@ -240,3 +240,70 @@ hand from eqs. 9, 13, 16 and 20 of the reference. The faults below came out. Fig
        supply the lead, and the 3.6 pF lead across R_C stays. R_C of 5.1 kohm gives 52, 53 and 51
        degrees at tt, ss and ff, and 50 to 56 degrees at the crossings.
      - pm_tia and tia_flat_gain at every corner
+
+Review of the rework
+--------------------
+
+The corners-and-core work and the model were read from a clean-clone CI run, its netlists, the tones
+post logs at every corner, the mismatch samples, the noise procedure, the layout picture and the design
+notes. W1 to W6 came out of that reading. They were answered on one written budget for noise and
+rejection (doc/notes.rst, Noise and rejection budget), with the attempts K1 to K12 recorded there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - W1
+     - The rework traded noise for rejection: 9.5 to 10.7 dB of noise against 7.2 to 8.2 dB before, for
+       12.8 dB of rejection at ss, 1.0 GHz instead of 10.5 dB.
+     - nf, rejection
+     - One budget for both rows, written before any change. It shows that 7 dB of noise needs the
+       baseband's part of the noise factor at 1.2 against 7.7, and the rejection row a lean of about
+       +30 degrees of Z_NP at LO+5 MHz at ss, which the I-Q loop margin bounds. K12 keeps 2.1 dB less
+       noise for 0.4 dB less rejection at ss (single runs at tt and ss, 1.0 GHz). Both rows stay open
+       with their best figures.
+     - nf and rejection rows at every corner; the budget tables
+   * - W2
+     - The I-Q loop margin caps the narrowing of the N-path.
+     - rejection
+     - Worked in the budget. A TIA with more gain at 5 MHz (K5 to K10) needs R_C scaled with it, and at
+       ss its margin rises only slowly with R_C (40 to 44 degrees for 6.0 to 7.6 kohm in K8 and K9). K12
+       keeps 48.9 degrees at ss. Not fixed.
+     - pm_tia and rejection at every corner
+   * - W3
+     - The LNA's gain into the N-path node is small (Z_L(LO+5) 121 to 157 ohm, R_OLNA about 640 ohm a
+       side).
+     - noise, rejection
+     - The budget puts the LNA terms at 2.7 to 2.9 of the noise factor whatever Z_L, since each depends on
+       the transconductances alone, and eq. 16 gives R_OLNA of 308 to 328 ohm at 1.0 GHz. The in-band
+       load contends with the noise through the TIA's input impedance (K5, K8). Not changed.
+     - tones bench (zl5_ohm, zl100_ohm); nf row
+   * - W4
+     - The offset sigma more than doubled unexamined (4.4 to 10.4 mV).
+     - reported row
+     - Found with paired mismatch runs. The TIAs' own input offset through the DC gain of the coupled I-Q
+       loop reproduces the row (10.34 against 10.40 mV). The rework raised that gain from 8.8 to 12.4
+       and the op-amp's offset from 0.59 to 0.65 mV sigma, which predicts 8.0 mV; the rest is the draw.
+       The merged LNA devices share one draw with a single finger's sigma, which C_AC keeps off the
+       baseband. Written in the notes and in the datasheet's offset row.
+     - offset row; doc/notes.rst, Baseband offset
+   * - W5
+     - The noise split was schematic only.
+     - budget
+     - The noise bench maps each LNA device to its role from its nets, so the split holds on the
+       extracted core: CG 1.9 %, CS 13.4 %, loads 8.1 % at tt, 1.0 GHz before the changes of K1 to K12,
+       against 2.5, 15.4 and 9.4 % on the schematic.
+     - noise bench (share_lna_*_pct); tcltest cases roles-1 to roles-10
+   * - W6
+     - The noise was attributed to the complex feedback's low impedance at the image.
+     - the nf row's levers
+     - Corrected in the notes and the pending list. The budget splits the baseband by device: the
+       series resistor, the TIA's first-stage loads and its input pair carry 2.4, 2.7 and 1.8 of the
+       noise factor of 11.6 at tt, 1.0 GHz, and R_C 0.17. Halving the second-pole capacitor (K1) took
+       1.0 dB off.
+     - noise bench; the budget tables

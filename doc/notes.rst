@@ -915,6 +915,213 @@ of the model (see below). The last CI run is the one in the README and the datas
 - One model bench run takes about 9 minutes of wall time at tt: 3 minutes for the mixer block and 8 for
   the three function runs side by side, then 10 s of Icarus.
 
+Baseband offset
+---------------
+
+The untrimmed offset sigma over the eight samples at tt, 0.85 GHz rose from 4.4 mV on the first cut to
+10.4 mV after the rework. The cause was found with the tones bench's mismatch runs (``signoff sim
+signoff/frontend.toml tones --corner tt --at flo=0.85e9 --samples 8``) and with the same decks rerun in
+ngspice with one block's mismatch switched off (``.param MC_MM_SWITCH=0`` inside that subcircuit, which
+leaves every other draw as it was), on the design before K1.
+
+==================================  ===============================================  =======  =======
+run                                 offset_mv of samples 1 to 8                      sigma I  sigma Q
+==================================  ===============================================  =======  =======
+LNA extracted (as in CI)            -15.1 -3.0 -5.8 3.5 4.7 13.9 -2.7 -17.7           10.40    9.44
+every block schematic               -4.9 -11.7 10.2 -3.0 3.4 -7.6 -9.8 -1.6            7.21     7.87
+LNA mismatch off                    -15.1 -3.0 -5.8 3.5 4.7 13.9 -2.7 -17.7           10.41    9.42
+TIA mismatch alone                  -14.8 -2.3 -6.2 3.1 5.3 14.3 -1.3 -16.9           10.34    9.20
+==================================  ===============================================  =======  =======
+
+The TIAs alone reproduce the row. A 1 mV source in series with one TIA's input (nominal run) gives
+9.7 mV at its own output and 7.7 mV at the other TIA's output, 12.4 mV in magnitude, against 8.8 mV on
+the first cut. The N-path nodes are not open at DC: the switches and the LNA output behind C_AC show
+about 267 ohm differential, so R_C couples a few percent of each TIA's output into the other's input,
+and that coupled I-Q loop sets the DC gain. Moving R_C to the N-path nodes weakened the coupling (1.13
+times more offset), the TIA rework lowered the op-amp's DC gain (1.25 times) and raised its input offset
+from 0.59 to 0.65 mV sigma (1.10 times, 300 copies of the op-amp alone). That predicts 8.0 mV against
+5.1 mV. The rest is the draw: 10.4 mV sits at the 90th percentile of an eight-sample sigma of an
+8.0 mV population, and the schematic run with other draws gives 7.2 mV.
+
+The merged extracted netlist gives each group of fingers one instance with M fingers, and the kit's
+mismatch scales with the instance's own w, l and mult, not with M. So each merged LNA device draws the
+sigma of a single finger: 7.1 times the whole device's for the CG pair (M=50), 6.3 for the loads, 4.5
+for the CS pair, 3.2 for the cascodes (a deck of 40 diodes per variant: 3.34 mV for w=5 M=50 against
+0.62 mV for W=250 nf=50). The LNA's output DC imbalance then reads 79 mV sigma against 19 mV on the
+schematic, but C_AC blocks it, and switching the LNA's mismatch off moves no sample by more than
+0.05 mV. The offset and I/Q rows are therefore right, and the RF rows of the mismatch run (gain over
+samples, Re(Zin)) see a wider LNA spread than the drawn fingers would have. The merge is not changed.
+
+Noise and rejection budget
+--------------------------
+
+Both missed rows were worked on one budget before any circuit change, at tt and ff, 1.0 GHz, with ss
+added for the rejection, where it is worst. The figures come from these runs, each ``signoff sim
+signoff/frontend.toml`` once, the LNA extracted unless named:
+
+- the noise bench at tt and ff, 1.0 GHz, on the extracted core and with ``--schematic``;
+- the tones bench at tt, ss and ff, 1.0 GHz, for Z_NP at LO+5 and LO+100 MHz and the rejection;
+- the model bench's LNA two-port and mixer block runs alone at tt, ss and ff, 1.0 GHz, for gm1, gm2,
+  ro_CG, ro_CS, beta, C_out and R_SW (a throwaway configuration that calls the same procedures).
+
+Noise
+~~~~~
+
+We refer every source to the LNA output as a noise current in parallel with Z_L, and compare it with
+the current that the source makes there, G v_s with G = (gm1 + gm2)/(1 + gm1 Rs). Eq. 20 then reduces
+to
+
+    F = 1 + [gamma gm1 (1 - gm2 Rs)^2 + gamma gm2 (1 + gm1 Rs)^2 + gamma_p gm_p (1 + gm1 Rs)^2 + i_bb^2/4kT (1 + gm1 Rs)^2] / (Rs (gm1 + gm2)^2)
+
+where i_bb is the baseband's noise (switches, series resistor, R_C, op-amp, R_F) referred to the LNA
+output through the conversion gain, as the noise bench refers it. The LNA terms depend only on the
+transconductances. With gm1 = 58.7 mS and gm2 = 10.0 mS at tt (55.5 and 9.7 mS at ff) and gamma = 2,
+eq. 20 gives 0.12 for the CG and 1.32 for the CS (0.14 and 1.30 at ff), against 0.25 and 1.55 from the
+bench. The baseband terms come from the noise bench's baseband run, split by device.
+
+==========================  =========  =========  =========  =========  ==========  ==========
+term (noise factor)         tt sch     tt ext     ff sch     ff ext     for 7 dB    for 6.5 dB
+==========================  =========  =========  =========  =========  ==========  ==========
+source                      1          1          1          1          1           1
+source and choke at 3-7 LO  0.09       0.08       0.09       0.08
+CG pair                     0.25       0.22       0.29
+CS pair                     1.55       1.55       1.64
+cascodes                    0.02       0.02       0.01
+PMOS loads                  0.94       0.94       0.98
+LNA, sum                    2.77       2.74       2.93       2.90       (held)      (held)
+series resistor (260 ohm)   1.95       2.42       1.61       1.94
+R_C                         0.13       0.17       0.16       0.19
+switches                    0.00       0.01       0.00       0.00
+TIA input pair              1.47       1.83       1.57       1.90
+TIA first-stage loads       2.16       2.69       2.42       2.92
+TIA second stage            0.35       0.44       0.51       0.62
+R_F                         0.11       0.14       0.13       0.16
+baseband, sum               6.22       7.74       6.45       7.79       1.2         0.65
+total F                     10.08      11.56      10.48      11.77      5.01        4.47
+noise figure                10.03 dB   10.63 dB   10.20 dB   10.71 dB   7.0 dB      6.5 dB
+==========================  =========  =========  =========  =========  ==========  ==========
+
+The shares today, on the extracted core at tt: LNA 24 %, series resistor 21 %, TIA loads 23 %, TIA
+pair 16 %, TIA second stage 4 %, source 9 %. The extracted core costs 0.6 dB against the schematic,
+almost all of it in the baseband terms, since its wiring lowers the N-path load at LO+5 MHz (109 against
+120 ohm of real part) and with it the gain ahead of the baseband. The switches' own noise and the
+harmonic shunt (the LNA's noise at 3, 5 and 7 times the LO, inside the LNA rows) are small.
+
+The second-pole capacitor is no noise source, but it multiplies two of them. The TIA's loop gain at
+5 MHz is only about 25, so its input is no virtual ground (R_F/(1 + A), about 640 ohm). At 5 MHz the
+10.8 pF capacitor there takes part of the signal current that R2 delivers, and C_NP (66 pF a side,
+482 ohm) takes part of it before R2. Both raise the op-amp's noise gain by the same admittance. The
+probe that removed the capacitor took 1.7 dB off (10.63 to 8.89 dB, design review W6).
+
+With the LNA as it is (2.74 to 2.90 of F), 7 dB needs the baseband at 1.2 and 6.5 dB needs it at 0.65,
+a sixth and a twelfth of today's 7.7. Every baseband term must fall by that factor, and the largest
+three each exceed the whole allowance alone:
+
+- The op-amp input pair (1.83) falls as 1/gm of the pair times the square of the admittance it sees.
+  Within the 7.8 mW left under the 50 mW row, the pair's current can rise 2.8 times at most, and the
+  larger pair adds input capacitance, so the term stays near 1.
+- The first-stage loads (2.69) fall with their transconductance, which also sets the stage gain.
+- The series resistor (2.42) falls with its value, but it and the second-pole capacitor set the blocker
+  at the TIA pair, and the model's compression point may fall only to -6 dBm at the worst corner.
+- All of the op-amp terms scale with the admittance of C_NP at 5 MHz, and C_NP sets Z_L at LO+100 MHz
+  and so the rejection row.
+
+So the noise row cannot reach 7 dB on this architecture within the power row while rejection and the
+main figure hold. The levers that the budget points to are the second-pole capacitor (spending
+compression margin), the TIA's gain at 5 MHz (less of the signal current lost to C_NP and the
+capacitor), and quieter first-stage loads. The attempts below show that the second of these costs
+rejection and that the third costs gain.
+
+Rejection
+~~~~~~~~~
+
+Eq. 9 gives the rejection as the ratio of |Z_L || R_fb| at LO+5 and LO+100 MHz, where Z_L is Z_NP in
+parallel with C_out and ro_CS, and R_fb = (1 + gm1 Rs)/(beta gm1 (1 - gm2 Rs)) as in eq. 16.
+
+==========================  ==============  ==============  ==============
+1.0 GHz                     tt              ss              ff
+==========================  ==============  ==============  ==============
+Z_NP at LO+5 MHz            121 ohm, -26 deg   141 ohm, -5 deg    150 ohm, -23 deg
+Z_NP at LO+100 MHz          19.0 ohm, -48 deg  19.5 ohm, -40 deg  18.6 ohm, -56 deg
+N-path ratio                16.1 dB         17.2 dB         18.1 dB
+C_out                       1.06 pF         1.15 pF         0.97 pF
+ro_CS                       784 ohm         754 ohm         821 ohm
+R_OLNA (eq. 16)             323 ohm         308 ohm         328 ohm
+R_fb                        525 ohm         490 ohm         527 ohm
+|Z_L || R_fb| at +5 / +100  68 / 16.6 ohm   76 / 16.9 ohm   79 / 16.4 ohm
+rejection, eq. 9            12.2 dB         13.1 dB         13.6 dB
+rejection, tones bench      13.7 dB         12.8 dB         14.1 dB
+==========================  ==============  ==============  ==============
+
+C_out is -j149 ohm at LO+5 MHz, so it halves |Z_L| when Z_NP is real or capacitive, and it takes
+4 dB off the N-path ratio. At ss, with |Z_NP| held at 141 ohm, eq. 9 gives 13.1, 14.5, 15.3 and 16.2 dB
+for Z_NP leaning -5, +20, +30 and +40 degrees, because an inductive Z_NP cancels C_out. Making R_fb
+infinite (gm2 Rs = 1) gives 14.0 dB, and halving C_out 14.4 dB. The 15 dB row therefore needs Z_NP to
+lean about +30 degrees at LO+5 MHz at ss, 1.0 GHz. The lean comes from the complex feedback, and
+the I-Q loop margin bounds it (the R_C tables above), so the TIA's gain at 5 MHz and the loop margin
+are part of this budget. A lean that suits 1.0 GHz leans too far at 0.7 GHz, where C_out's susceptance
+is 30 % smaller (M12).
+
+Blocker at the TIA input
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The function bench at -8 dBm in the last CI run read 11.9, 8.8 and 15.9 mV at the TIA input at tt, ss
+and ff, with compression of 0.24, 0.39 and 0.24 dB, and the model put the 1 dB point at -2.0, -4.1 and
+-2.3 dBm. With the cubic fit of the model bench, a compression point of -6 dBm corresponds to a drop
+of 0.62 dB at -8 dBm, which is the compression margin that the noise may spend.
+
+Attempts on this budget
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Each attempt was predicted from the tables above before its run. Every run is ``signoff sim`` once on a
+copy of the project: the noise bench at tt, 1.0 GHz (extracted core), the tones bench at ss, 1.0 GHz,
+the stability bench at tt, ss and ff, and where named the function bench at ss (0.85 GHz), the power-up
+and tia_gain benches, or the model bench at ss. The start is 10.63 dB of noise, 12.80 dB of rejection
+and 50.8 degrees of pm_tia (ff).
+
+- K1, kept: the second-pole capacitor from 10.8 to 5.4 pF. Predicted from the W6 probe about half of
+  its 1.7 dB, rejection unchanged, compression at ss from 0.4 to about 0.55 dB, and more loop margin,
+  since the second pole lags the I-Q loop (J2). Measured 9.67 dB, 12.64 dB, pm_tia 56.0 degrees (ff),
+  and 0.57 dB of compression at ss with 14.3 mV of blocker at the TIA input.
+- K2, undone for K10: K1 with R_C from 5.1 to 4.3 kohm, spending the margin. Predicted +0.3 dB of
+  rejection and -8 degrees from J4's trend. Measured 12.96 dB, 47.1 degrees (ff) and 9.51 dB. The model
+  bench at ss put the 1 dB point at -2.5 dBm (0.27 dB at -8 dBm).
+- K3, undone: K1 with the TIA's first-stage loads and its second stage at half width, so that the loads
+  (a third of the baseband noise) make less noise. Predicted -0.35 dB. Measured +1.05 dB (10.72 dB).
+  The second stage lost gain with its width, the conversion gain fell from 14.0 to 10.95, and the
+  higher TIA input impedance left C_NP more of the signal current. The TIA's gain at 5 MHz is a lever
+  in its own right, and it goes the other way.
+- K5, undone: K1 with the second stage 1.5 times wider (245 to 370 uA a side) and R_C 1.5 times higher
+  (7.6 kohm) to hold A/R_C. Predicted -0.9 dB, since the path into the TIA (R2 and the TIA input,
+  1.11 mS) grows to about 1.45 mS against C_NP's 2.07 mS at 5 MHz, and -0.6 dB of rejection, since the
+  in-band load falls with the TIA input impedance. Measured 8.99 dB, 12.53 dB, Z_NP(LO+5) 98 ohm against
+  131. The TIA output common mode sat 110 mV below vcmbb at ss, because the output stage's PMOS loads
+  could not carry the extra current, and tia_start_high read 106 to 157 mV.
+- K6, undone: the second stage twice as wide, R_C 10.2 kohm. Predicted another -0.5 dB. Measured
+  10.66 dB, Z_NP(LO+5) 87 ohm at -35 degrees, and the stability bench found no loop gain above 1 at
+  tt. Not examined further.
+- K7, undone: K5 with R_C 6.0 kohm. 8.97 dB, 12.87 dB, 48.1 degrees (ss), with K5's fault of the
+  output common mode.
+- K8, undone: K7 with the output-stage loads 1.5 times wider (W=60 to 90), which put the common mode
+  back (tia_start_high 43 mV). 8.22 dB, but 11.79 dB of rejection and 40.4 degrees at ss: with its
+  common mode right the TIA has more gain, the in-band load fell to 105 ohm, and R_C was too strong.
+- K9, undone: K8 with R_C 7.0 and 7.6 kohm. 42.6 and 43.5 degrees at ss, 8.42 dB and 11.47 dB
+  (7.6 kohm). The margin at ss rises slowly with R_C at this gain.
+- K11, undone: K8 with the lead across R_C from 3.6 to 4.8 pF. Predicted more margin. Measured 15.2
+  degrees at ss and 11.21 dB, so a larger lead at this gain lags the loop further.
+- K10, undone for K12: K1 with the second stage and its loads 1.25 times wider (310 uA a side), R_C
+  5.7 kohm. 8.73 dB, 12.18 dB, 53.0 degrees (ss), tia_start_high 33 mV, powerup_settle 1.46 us,
+  tia_flat_gain -12.4 degrees at ss.
+- K12, kept: K10 with R_C 5.0 kohm. Predicted +0.3 dB of rejection and -8 degrees from K2. Measured
+  8.56 dB, 12.39 dB and 48.9 degrees (ss).
+
+Rejection and noise trade through the TIA's input impedance at 5 MHz. A lower one delivers more of the
+signal current into the TIA rather than C_NP, which lowers the noise, but it also lowers Z_NP at LO+5
+MHz, and with it the in-band side of the rejection ratio, while Z_NP at LO+100 MHz stays at the floor
+of R_SW, the dead time and C_NP. K12 gives 2.1 dB of noise for 0.4 dB of rejection at ss against the
+start. The rejection bound of the table (a lean of about +30 degrees at ss) is not reached by any
+state that holds the loop margin.
+
 Rows still missed
 -----------------
 

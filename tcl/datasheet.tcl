@@ -11,6 +11,11 @@ namespace eval datasheet {
     }
     variable header {| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |}
 
+    # caveats printed after a row's description
+    variable caveats {
+        offset "The extracted LNA gives each merged device one mismatch draw with the sigma of a single finger, which the drawn fingers would not share. The LNA is AC coupled to the mixer, so this does not move the offset, which comes from the TIAs' own input offset through the DC gain of the coupled I and Q loop."
+    }
+
     # Decimal places of a printed figure, then of a figure under 1 in magnitude. A sigma of 0.07 dB
     # would read 0.1 dB at the places of the larger dB figures, so small dB figures keep two.
     variable places {
@@ -291,6 +296,7 @@ proc datasheet::relative {path folder} {
 # DOCUMENT
 proc datasheet::write {output runs config layout} {
     variable configurations
+    variable caveats
     variable plots
     set pending [pending [file join $config pending]]
     set runs_text {}
@@ -315,6 +321,9 @@ proc datasheet::write {output runs config layout} {
             }
             set source [source $runs $configuration [dict get $benches $row_name] [dict get $row netlist]]
             set about [string map {| \\|} [dict get $row about]]
+            if {[dict exists $caveats $row_name]} {
+                append about ". [dict get $caveats $row_name]"
+            }
             lappend lines "| `$row_name` | $about | [dict get $row limit] | [figure [dict get $row worst] [dict get $row unit]] | [dict get $row unit] |\
                 [where [dict get $row where]] | $source | [status $row $reason] |"
         }

@@ -25,8 +25,8 @@ Input-Impedance Matching for Blocker Resilient Receivers" (Sections 4 to 7).
 | `lna_cmfb` | xschem | lvt NMOS error amplifier from the output common mode to the CG gate bias |
 | `bias` | xschem | 50 uA NMOS diode at `ibias`, PMOS diode, vmid = vdd/2 and vcmbb = 0.28 vdd from one res_high_po divider |
 | `lo_driver` | xschem | four skewed inverters from one LO phase to two switch gates, 7 ps dead time at ss and a 3 ps gap at ff (1.0 GHz) |
-| `mixer` | xschem | C_AC 40 pF a side, eight nfet_01v8_lvt switches (W=150, 8 ohm at tt), C_NP 33 pF per pair, second pole 260 ohm and 11 pF differential, R_C 5.1 kohm with a 3.6 pF lead across each, both into the N-path nodes |
-| `tia` | xschem | two-stage fully differential Miller op-amp with an lvt PMOS pair (7.7 mS a side), 0.2 pF Miller capacitors with 3.5 kohm nulling resistors, a flat open-loop gain (28.3 dB and -11.2 deg at 5 MHz at tt, 24.5 to 30.1 dB over the corners with the 2 pF board load), its own CMFB and start-up sinks, R_F 16.7 kohm, C_F 35 fF |
+| `mixer` | xschem | C_AC 40 pF a side, eight nfet_01v8_lvt switches (W=150, 8 ohm at tt), C_NP 33 pF per pair, second pole 260 ohm and 5.4 pF differential, R_C 5.0 kohm with a 3.6 pF lead across each, both into the N-path nodes |
+| `tia` | xschem | two-stage fully differential Miller op-amp with an lvt PMOS pair (7.7 mS a side), a second stage of 310 uA a side, 0.2 pF Miller capacitors with 3.5 kohm nulling resistors, a flat open-loop gain (30.2 dB and -11.5 deg at 5 MHz at tt, 26.4 to 32.0 dB over the corners, tia_gain bench), its own CMFB and start-up sinks, R_F 16.7 kohm, C_F 35 fF |
 | `frontend` | SPICE | `spice/frontend.spice`, with estimated wire loads in `spice/wires.spice` outside the drawn LNA |
 
 | Port | Direction | Function |
