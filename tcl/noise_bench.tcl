@@ -39,15 +39,20 @@ namespace eval noise::bench {
     }
 }
 
-# DENSITIES OF ONE .noise POINT
-# print all after a one-point noise run: onoise_spectrum and one total a device (V/sqrt(Hz)).
-proc noise::bench::densities {path} {
+proc noise::bench::slurp {path what} {
     if {![file readable $path]} {
-        error "noise: no noise print $path"
+        error "noise: no $what $path"
     }
     set handle [open $path r]
     set text [read $handle]
     close $handle
+    return $text
+}
+
+# DENSITIES OF ONE .noise POINT
+# print all after a one-point noise run: onoise_spectrum and one total a device (V/sqrt(Hz)).
+proc noise::bench::densities {path} {
+    set text [noise::bench::slurp $path "noise print"]
     set devices {}
     set total ""
     foreach {- name value} [regexp -all -inline -line {^\s*(\S+)\s*=\s*(\S+)\s*$} $text] {
@@ -99,12 +104,7 @@ proc noise::bench::roles {path {cell lna}} {
 
 # Cards of one subcircuit as {line text}, with continuation lines joined.
 proc noise::bench::cards {path cell} {
-    if {![file readable $path]} {
-        error "noise: no netlist $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [noise::bench::slurp $path netlist]
 
     set cards {}
     set count 0
