@@ -832,6 +832,14 @@ re-sized on the joined design (J4), from eq. 12 and a map of Re(Zin) against C1 
   tt, -17.8, -30.4 and -16.6 dB at ss and -15.9, -34.4 and -21.6 dB at ff, at 0.7, 0.85 and 1.0 GHz.
   More C1 loads the output, so rejection falls with the code (15.08 dB at code 0 and 13.67 dB at
   code 15 at tt, 0.85 GHz).
+- B8, kept: after K12 the TIA's lower input impedance lowered Z_L at LO+5 MHz, and Re(Zin) at 0.85 GHz
+  with it. The first clean-clone CI run of K12 trimmed to codes 12, 15 and 8 at tt, ss and ff, with ss
+  crossing 50 ohm between codes 14 (49.89 ohm) and 15 (50.69 ohm), so trim_inside missed. The fixed C1
+  went from 0.35 to 0.47 pF (a 15.2 um square in the schematic and the layout). From the slope of about
+  0.9 ohm a code, 0.12 pF (2.4 codes of the bank) was predicted to move the crossings to about 9.5, 11.5
+  and 5. The trim bench then chose codes 10, 12 and 5 (``signoff sim ... trim --corner tt,ss,ff``), with
+  S11 after trim of -12.5, -21.2 and -27.2 dB at tt, -14.5, -29.6 and -20.7 dB at ss and -12.2, -19.8
+  and -41.1 dB at ff, at 0.7, 0.85 and 1.0 GHz. Magic's DRC stayed at zero.
 
 Baseband model
 --------------

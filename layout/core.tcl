@@ -16,7 +16,7 @@ set drain_via_top +30      ;# drain contacts of the loads and cascodes
 # so both change together.
 set bank_unit 6.96         ;# side of one unit MIM square, about 102 fF
 set bank_units {1 2 4 8}   ;# units a side for bits 0 to 3
-set c1_side 13.1           ;# fixed C1, one square, about 0.35 pF
+set c1_side 15.2           ;# fixed C1, one square, about 0.47 pF
 set c2_side 30
 set coupling_side 30
 set decap_side 30

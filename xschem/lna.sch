@@ -135,10 +135,10 @@ C {lab_pin.sym} 800 -30 0 1 {name=l42 lab=gcp}
 C {lab_pin.sym} 800 30 0 1 {name=l43 lab=vss}
 T {C2} 820 -10 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 0 0 0 {name=C1P model=cap_mim_m3_1 W=13.1 L=13.1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 0 0 0 {name=C1P model=cap_mim_m3_1 W=15.2 L=15.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 1 {name=l44 lab=outp}
 C {lab_pin.sym} 1000 30 0 1 {name=l45 lab=gcp}
-T {fixed C1, 0.35 pF, sets the trim crossing mid-range} 1020 -10 0 0 0.2 0.2 {}
+T {fixed C1, 0.47 pF, sets the trim crossing mid-range} 1020 -10 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=RGP W=0.35 L=50.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 -30 0 1 {name=l46 lab=vcg}
@@ -284,7 +284,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 800 800 0 0 {name=C2N model=cap_mim_m3_1 W=30 
 C {lab_pin.sym} 800 770 0 1 {name=l142 lab=gcn}
 C {lab_pin.sym} 800 830 0 1 {name=l143 lab=vss}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 800 0 0 {name=C1N model=cap_mim_m3_1 W=13.1 L=13.1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 800 0 0 {name=C1N model=cap_mim_m3_1 W=15.2 L=15.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 770 0 1 {name=l144 lab=outn}
 C {lab_pin.sym} 1000 830 0 1 {name=l145 lab=gcn}
 
