@@ -56,6 +56,8 @@ First review
        every code and the trim ran to code 15 at every corner (V4). On the reworked design the bank of
        51 fF bits over 0.35 pF crosses 50 ohm inside the range, and the trim settles on codes 8, 11 and 6
        at tt, ss and ff with S11 of -35.6, -30.4 and -34.4 dB at 0.85 GHz (signoff sim, extracted core).
+       The faster TIA of K12 moved the ss crossing to code 15, and a 0.47 pF fixed C1 (B8) puts the
+       codes at 10, 12 and 5 (clean-clone CI run).
      - trim bench at every corner; row trim_inside; tcltest cases all-low, all-high, peak, failed step,
        garbled output
    * - F5
@@ -265,8 +267,10 @@ rejection (doc/notes.rst, Noise and rejection budget), with the attempts K1 to K
      - One budget for both rows, written before any change. It shows that 7 dB of noise needs the
        baseband's part of the noise factor at 1.2 against 7.7, and the rejection row a lean of about
        +30 degrees of Z_NP at LO+5 MHz at ss, which the I-Q loop margin bounds. K12 keeps 2.1 dB less
-       noise for 0.4 dB less rejection at ss (single runs at tt and ss, 1.0 GHz). Both rows stay open
-       with their best figures.
+       noise for 0.4 dB less rejection at ss (single runs at tt and ss, 1.0 GHz). In the clean-clone CI
+       run at 449b30a the noise reads 8.17 to 8.93 dB and the rejection 12.23 to 13.84 dB, with pm_tia
+       48.9 degrees and the model's compression point -4.0 dBm at ss. Both rows stay open with their
+       best figures.
      - nf and rejection rows at every corner; the budget tables
    * - W2
      - The I-Q loop margin caps the narrowing of the N-path.

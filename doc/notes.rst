@@ -343,6 +343,25 @@ with the extracted LNA and the other blocks as schematics, at a 0.85 GHz LO.
   19.18 ohm at LO-240 MHz, and the other offsets within 0.01 ohm of the first run. The match is narrow:
   |Zin| is 50.1 ohm at LO+5 MHz but 27.4 ohm at LO-10 MHz and 35.3 ohm at LO+15 MHz.
 
+The three sweeps were recorded again on K12 with the 0.47 pF fixed C1 (B8), and the records in
+``doc/data`` now hold those runs. Predictions, written before the runs:
+
+- S11 against code: from the trim bench's Re(Zin) at 0.85 GHz (48.9, 50.8 and 52.7 ohm at codes 8, 10
+  and 12 at tt, 46.9, 49.5 and 50.4 ohm at codes 8, 11 and 12 at ss), the minimum near code 10 at tt
+  and near code 12 at ss, where the trim stops.
+- Compression: taking the 0.29 dB at -8 dBm of the CI run as third order, 0.018, 0.073, 0.18, 0.46,
+  0.73 and 1.15 dB at -20, -14, -10, -6, -4 and -2 dBm, so a 1 dB point on transistors near -2.6 dBm
+  (the model's is -2.8 dBm at tt).
+- |Zin| against offset: about 49 ohm at LO+5 MHz at code 8, 20.7 ohm at LO+100 MHz (zin_blocker of the
+  CI run), and about 1/gm1 further out.
+
+Measured: S11 at its minimum at code 10 at tt (-21.2 dB) and code 12 at ss (-29.7 dB), and -16.5 dB at
+code 0 at both corners. The drop at -20, -14, -10, -8, -6, -4 and -2 dBm was 0.018, 0.058, 0.124, 0.286,
+0.503, 0.581 and 1.168 dB, so the 1 dB point on transistors lies near -2.6 dBm, and the model bench
+run at tt for the model curve put it at -2.77 dBm. |Zin| read 49.7 ohm at LO+5 MHz, 20.6 ohm at LO+105
+MHz and 19.1 ohm at LO-300 MHz. The match is wider than before the rework of K1 to K12 (45.7 ohm at
+LO+15 MHz against 35.3 ohm), since the in-band load is flatter with the faster TIA.
+
 Board
 -----
 
@@ -791,6 +810,12 @@ of the front end ran at the last three with those corners added to a copy of the
   Every block works at every crossing. The gain at ff with 1.62 V falls with the TIA's gain but stays
   12 dB above its row, and rejection is missed there as it is at the corners. These crossings are not
   rows of the configuration.
+- After K12 the TIA and mixer block benches ran again at the four crossings (``make crossings``, those
+  two benches). The TIA's open-loop gain at 5 MHz is 31.2, 19.4, 29.0 and 27.9 dB at ss cold, ff hot at
+  1.62 V, ss with low R and C and ff with high R and C. Its own loop-gain measure still finds no unity
+  crossing at ff hot with 1.62 V, and now finds one at ff with high R and C. The mixer block's load
+  ratio Z_L(LO+5)/Z_L(LO+100) is 6.1, 6.1, 6.1 and 7.6. The front-end benches were not run at the
+  crossings on K12.
 
 Trim range
 ----------
@@ -1130,18 +1155,38 @@ of R_SW, the dead time and C_NP. K12 gives 2.1 dB of noise for 0.4 dB of rejecti
 start. The rejection bound of the table (a lean of about +30 degrees at ss) is not reached by any
 state that holds the loop margin.
 
+K12 with the 0.47 pF fixed C1 of B8, in the clean-clone CI run (LNA extracted):
+
+======  ===  =========  ==========  ===========  ========  ==============  ============  =======
+corner  LO   noise      rejection   Z_NP(LO+5)   pm_tia    blocker at TIA  compression   bcp
+======  ===  =========  ==========  ===========  ========  ==============  ============  =======
+tt      0.7  8.41 dB    13.40 dB    114 ohm
+tt      1.0  8.69 dB    13.23 dB    108 ohm      53.0 deg  18.5 mV         0.29 dB       -2.8 dBm
+ss      0.7  8.33 dB    12.75 dB    110 ohm
+ss      1.0  8.17 dB    12.23 dB    114 ohm      48.9 deg  14.3 mV         0.39 dB       -4.0 dBm
+ff      0.7  8.93 dB    13.78 dB    133 ohm
+ff      1.0  8.85 dB    13.84 dB    136 ohm      53.8 deg  23.8 mV         0.32 dB       -3.3 dBm
+======  ===  =========  ==========  ===========  ========  ==============  ============  =======
+
+The blocker and compression columns come from the function bench at 0.85 GHz and the compression
+point from the model. The model's worst compression point (-4.0 dBm at ss) stays above the -6 dBm
+that the noise may spend, so more of the second-pole capacitor could go, but the series resistor and
+the TIA loads would still hold the noise above 7 dB. The larger fixed C1 took 0.15 dB off the rejection
+at ss, 1.0 GHz (12.39 to 12.23 dB) and added 0.1 dB of noise at tt.
+
 Rows still missed
 -----------------
 
-Each row below stands in ``signoff/pending`` with its figure. Figures are from the last clean-clone run
-of ``.ci/run`` (``signoff run signoff/frontend.toml`` at tt, ss and ff, LNA extracted, the other blocks
-as schematics).
+Each row below stands in ``signoff/pending`` with its figure. Figures are from the clean-clone run of
+``.ci/run`` on K12 with the 0.47 pF fixed C1 (``signoff run signoff/frontend.toml`` at tt, ss and ff,
+LNA extracted, the other blocks as schematics).
 
-- Rejection: 12.80 dB at ss, 1.0 GHz, 13.74 dB at ss, 0.7 GHz, 13.69 and 14.35 dB at tt, 14.14 and
-  14.53 dB at ff. The N-path ratio at ss, 1.0 GHz is 141/19.5 ohm (17.2 dB), and eq. 9 takes 4.4 dB off
-  it through C_out and R_fb. The bank of B7 cost 0.7 dB there (13.53 dB in J4), since its larger C1
-  loads the output. The attempts on this rework are M1 to M12, J1 to J5 and B6 to B7, and those on the
-  first cut A1 to A3 and Q3.
-- Noise figure estimate: 9.50 to 10.71 dB, worst at ff, 1.0 GHz. The attempts on this rework are M10,
-  M11, J5 and the R_C runs of J4, and those on the first cut N1, N2 and B1 to B3. The baseband side
-  carries more than half of the noise factor (see Joining the rework).
+- Rejection: 12.23 dB at ss, 1.0 GHz, 12.75 dB at ss, 0.7 GHz, 13.40 and 13.23 dB at tt, 13.78 and
+  13.84 dB at ff (0.7 and 1.0 GHz), against 12.80 to 14.53 dB before K1. The budget bounds it: eq. 9
+  needs Z_NP at LO+5 MHz to lean about +30 degrees at ss, 1.0 GHz, and the I-Q loop margin (48.9
+  degrees at ss now) bounds the lean. The attempts are K1 to K12 on this budget, M1 to M12, J1 to J5
+  and B6 to B8 on the rework, and A1 to A3 and Q3 on the first cut.
+- Noise figure estimate: 8.17 to 8.93 dB, worst at ff, 0.7 GHz, against 9.50 to 10.71 dB before K1.
+  7 dB needs the baseband's part of the noise factor at about 1.2, and each of its three largest
+  terms exceeds that alone within the power, compression and rejection rows. The attempts are K1 to
+  K12 on this budget, M10, M11 and J5 on the rework, and N1, N2 and B1 to B3 on the first cut.

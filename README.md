@@ -21,7 +21,7 @@ Input-Impedance Matching for Blocker Resilient Receivers" (Sections 4 to 7).
 
 | Cell | Kind | Contents |
 |---|---|---|
-| `lna` | xschem, drawn in Magic | CG pair (nfet_01v8 W=250 L=0.25, 5.9 mA), cascoded CS pair, lvt PMOS loads (W=400 L=0.5) with 39 ohm source resistors, C2 1.8 pF, C1 fixed 0.35 pF and 4-bit bank (51 to 408 fF bits of 102 fF MIM units, switches between series MIM pairs), CM sense |
+| `lna` | xschem, drawn in Magic | CG pair (nfet_01v8 W=250 L=0.25, 5.9 mA), cascoded CS pair, lvt PMOS loads (W=400 L=0.5) with 39 ohm source resistors, C2 1.8 pF, C1 fixed 0.47 pF and 4-bit bank (51 to 408 fF bits of 102 fF MIM units, switches between series MIM pairs), CM sense |
 | `lna_cmfb` | xschem | lvt NMOS error amplifier from the output common mode to the CG gate bias |
 | `bias` | xschem | 50 uA NMOS diode at `ibias`, PMOS diode, vmid = vdd/2 and vcmbb = 0.28 vdd from one res_high_po divider |
 | `lo_driver` | xschem | four skewed inverters from one LO phase to two switch gates, 7 ps dead time at ss and a 3 ps gap at ff (1.0 GHz) |
@@ -40,7 +40,7 @@ Input-Impedance Matching for Blocker Resilient Receivers" (Sections 4 to 7).
 
 ## Results
 
-From `signoff run signoff/frontend.toml` in the last run of `.ci/run` on a clean clone (`make test`), at
+From `signoff run signoff/frontend.toml` in the run of `.ci/run` on a clean clone at commit 449b30a (`make test`), at
 tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C) and ff (1.98 V, 85 C, low R and C). The LNA is
 simulated from its extracted layout with merged fingers, and the other blocks from their schematics
 with estimated wire loads. The worst corner is shown. The noise figure is a DSB estimate from .noise
@@ -50,36 +50,43 @@ gives every row with its description and source, and the plots.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| gain (5 MHz IF, mid code) | >= 12 dB | 29.7 dB | ff, 1.0 GHz | met |
-| S11 at 0.7 GHz after trim | <= -8 dB | -15.6 dB | tt | met |
-| S11 at 0.85 GHz after trim | <= -8 dB | -30.4 dB | ss | met |
-| S11 at 1.0 GHz after trim | <= -8 dB | -16.6 dB | ss | met |
-| \|Zin\| at LO+100 MHz | <= 35 ohm | 21.2 ohm | ff, 0.7 GHz | met |
-| rejection at the LNA output | >= 15 dB | 12.8 dB | ss, 1.0 GHz | missed, pending |
-| noise figure (estimate) | <= 7 dB | 10.7 dB | ff, 1.0 GHz | missed, pending |
-| blocker 1 dB compression (model) | >= -8 dBm | -4.1 dBm | ss | met (-2.0 dBm at tt, -2.3 dBm at ff) |
-| power at 0.9 GHz | <= 50 mW | 42.2 mW | tt | met |
-| gain with a -8 dBm blocker | >= 11 dB | 29.8 dB | ff | met |
-| compression by a -8 dBm blocker | <= 1 dB | 0.24 dB | tt | met |
-| model agreement | <= 1 dB | 0.58 dB | ss | met (0.27 dB at tt, 0.08 dB at ff) |
-| out-of-band IIP3 (model) | >= +5 dBm | +15.6 dBm | ss | stretch, met |
-| TIA differential phase margin | >= 45 deg | 50.8 deg | ff | met |
-| TIA common-mode phase margin | >= 45 deg | 74.1 deg | ss | met |
-| LNA common-mode phase margin | >= 45 deg | 75.2 deg | ff | met |
-| gain over 8 mismatch samples | >= 12 dB | 32.1 dB | tt | met |
-| offset, sigma of 8 samples | reported | 10.4 mV | tt | stretch |
-| I/Q gain mismatch, sigma of 8 samples | reported | 0.073 dB | tt | stretch |
-| power-up settling (own row) | <= 5 us | 1.51 us | ss | met |
-| TIA start from vdd (own row) | <= 100 mV | 27.8 mV | ff | met |
-| TIA gain phase at 5 MHz (own row) | within 20 deg | -12.0 deg | ss | met |
-| trimmed code off the end codes (own row) | 1 to 14 | 11 | ss | met (8, 11 and 6 at tt, ss and ff) |
+| gain (5 MHz IF, mid code) | >= 12 dB | 30.6 dB | ff, 1.0 GHz | met |
+| S11 at 0.7 GHz after trim | <= -8 dB | -12.2 dB | ff | met |
+| S11 at 0.85 GHz after trim | <= -8 dB | -19.8 dB | ff | met |
+| S11 at 1.0 GHz after trim | <= -8 dB | -20.7 dB | ss | met |
+| \|Zin\| at LO+100 MHz | <= 35 ohm | 21.3 ohm | ff, 0.7 GHz | met |
+| rejection at the LNA output | >= 15 dB | 12.2 dB | ss, 1.0 GHz | missed, pending |
+| noise figure (estimate) | <= 7 dB | 8.9 dB | ff, 0.7 GHz | missed, pending |
+| blocker 1 dB compression (model) | >= -8 dBm | -4.0 dBm | ss | met (-2.8 dBm at tt, -3.3 dBm at ff) |
+| power at 0.9 GHz | <= 50 mW | 42.6 mW | tt | met |
+| gain with a -8 dBm blocker | >= 11 dB | 30.6 dB | ff | met |
+| compression by a -8 dBm blocker | <= 1 dB | 0.29 dB | tt | met |
+| model agreement | <= 1 dB | 0.68 dB | ss | met (0.32 dB at tt, 0.10 dB at ff) |
+| out-of-band IIP3 (model) | >= +5 dBm | +15.3 dBm | ss | stretch, met |
+| TIA differential phase margin | >= 45 deg | 48.9 deg | ss | met |
+| TIA common-mode phase margin | >= 45 deg | 65.3 deg | ss | met |
+| LNA common-mode phase margin | >= 45 deg | 76.5 deg | ff | met |
+| gain over 8 mismatch samples | >= 12 dB | 32.6 dB | tt | met |
+| offset, sigma of 8 samples | reported | 11.7 mV | tt | stretch |
+| I/Q gain mismatch, sigma of 8 samples | reported | 0.06 dB | tt | stretch |
+| power-up settling (own row) | <= 5 us | 1.45 us | ss | met |
+| TIA start from vdd (own row) | <= 100 mV | 33.2 mV | ff | met |
+| TIA gain phase at 5 MHz (own row) | within 20 deg | -12.4 deg | ss | met |
+| trimmed code off the end codes (own row) | 1 to 14 | 12 | ss | met (10, 12 and 5 at tt, ss and ff) |
 
-The function bench also reads 0.24, 0.39 and 0.24 dB of compression at tt, ss and ff, with 11.9, 8.8
-and 15.9 mV of 100 MHz blocker at the TIA input. The ss figure moves between builds of the same
-sources (0.35 and 0.26 dB in the two CI runs before), since the blocker's switch-on rings the baseband near the IF
-(`doc/notes.rst`, Baseband model). The planted faults are caught: `tests/faults/lead_polarity.patch`
-by the TIA loop margin, and `tests/faults/q_feedback_crossed.patch` by model_agreement. The verdict of that run is SIGNOFF OPEN: every failure is on the
-pending list, and nothing is signed off.
+The function bench also reads 0.29, 0.39 and 0.32 dB of compression at tt, ss and ff, with 18.5, 14.3
+and 23.8 mV of 100 MHz blocker at the TIA input. The ss figure moves between builds of the same
+sources, since the blocker's switch-on rings the baseband near the IF
+(`doc/notes.rst`, Baseband model). The offset comes from the TIAs' own input offset through the DC gain
+of the coupled I and Q loop (`doc/notes.rst`, Baseband offset). The planted faults are caught:
+`tests/faults/lead_polarity.patch` by the TIA loop margin, and `tests/faults/q_feedback_crossed.patch`
+by model_agreement. The verdict of that run is SIGNOFF OPEN: every failure is on the pending list, and
+nothing is signed off.
+
+Noise and rejection were worked on one written budget (`doc/notes.rst`, Noise and rejection budget).
+Halving the second-pole capacitor and a TIA with more gain at 5 MHz took the noise from 9.5 to 10.7 dB
+down to 8.2 to 8.9 dB, at 0.6 dB of rejection at ss. Neither row reaches its limit, and the budget
+shows why.
 
 `signoff/pending` lists every row that is missed or not built yet, with its figure and reason. The design
 notes in `doc/notes.rst` give the causes, and `doc/design_review.rst` the review findings.
@@ -89,16 +96,16 @@ notes in `doc/notes.rst` give the causes, and `doc/design_review.rst` the review
 The LNA and its C1 bank are drawn by `layout/core.tcl` in Magic, with the CG and CS pairs as ABBA rows
 between dummies in the middle and each side's load, bank and gate feeds in a mirrored cluster beside
 them (`doc/lna_layout.png`). The bank is built from columns of 6.96 um MIM units. Every bench of
-`signoff/frontend.toml` simulates its extraction with merged fingers (`make core`). In the last CI run
+`signoff/frontend.toml` simulates its extraction with merged fingers (`make core`). In the CI run at 449b30a
 `signoff run signoff/core.toml` ended in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in
 Magic's full rules, an LVS match, and the gain row met on the extracted LNA.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| gain at 0.85 GHz, extracted LNA | >= 12 dB | 32.3 dB | 33.1 dB | 30.1 dB |
+| gain at 0.85 GHz, extracted LNA | >= 12 dB | 32.8 dB | 33.4 dB | 31.0 dB |
 
 The extraction of the final bank (`make core`) puts 56 and 62 fF of wiring on outp and outn, 46 fF on
-each CG gate and 24 fF on each input, on top of the devices' own 191, 204 and 123 fF (MIM plate edges and
+each CG gate and 24 fF on each input, on top of the devices' own 196, 211 and 123 fF (MIM plate edges and
 finger coupling).
 
 The core's planted fault (`tests/faults/cs_gates_swapped.patch`) is caught by LVS. `doc/notes.rst` (Layout)
@@ -165,9 +172,13 @@ and 123 CPU-s at ss with the stock ngspice 45 that CI runs, measured with `/usr/
 a CI run. With the first drawn LNA, before the baseband rework was joined, one `signoff sim signoff/frontend.toml tones --at flo=0.85e9 --samples 0` takes
 132 CPU-s at tt and 115 CPU-s at ss, against 103 and 88 CPU-s with `--schematic` (signoff's own work
 included). ngspice alone takes 101 and 91 CPU-s on those decks, against 90 and 81 CPU-s. `signoff run signoff/core.toml` takes 4.4 minutes of wall time with two jobs. The
-last clean-clone run of `.ci/run` took 44.6 minutes of wall time on 8 cores (2675 s), core and fault runs
-included, over the 30 minutes that CI aims at. The spec check of `signoff/frontend.toml` took 31.1
-minutes and its two faults 8.0 minutes. The model bench is the longest part: at each corner it runs
+clean-clone run of `.ci/run` at commit 449b30a took 38.2 minutes of wall time on 8 cores (2294 s), core and fault runs
+included, over the 30 minutes that CI aims at. The machine was idle when it started (load average 0.02)
+and carried two block-bench runs of `make crossings` beside it for about 18 of those minutes. The spec
+check of `signoff/frontend.toml` took 25.5 minutes and its two faults 6.9 minutes. The run before it,
+on the same design with the smaller fixed C1, took 38.9 minutes while an offset investigation ran three
+simulations beside it for most of its length. The earlier figure of 44.6 minutes
+came from a run whose load was not recorded. The model bench is the longest part: at each corner it runs
 three whole-front-end transients of 900 ns beside the mixer block run, and its fault runs it again at
 every corner. One model bench run takes about 9 minutes at tt on an idle machine. One trim run (five tones runs in sequence) took 13.3 minutes at tt in `signoff sim` beside
 four other runs, so the trim bench has 30 minutes.
