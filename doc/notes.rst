@@ -309,6 +309,12 @@ The records come from ``make s11-codes``, ``make compression-transistor``, ``mak
   and those below are even ones, so that no tone lies on another's image about the LO, where the N-path
   reflects it.
 
+- ``make s11-codes`` and ``make compression-transistor`` started as two make commands at once both ran
+  the phony ``core`` target, so two Magic runs wrote ``build/layout`` together. Both were stopped and
+  ``make core`` ran once before the sweeps. Run the recorded sweeps from one make command (``make
+  s11-codes compression-transistor zin-sweep``), which builds ``core`` once. The targets still depend on
+  the phony ``core``.
+
 Recorded sweeps: predictions and figures
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
