@@ -1,5 +1,6 @@
 ariblockerfront model: mixer, baseband network and TIAs behind a Norton LNA
 .include board.spice
+.include ../spice/plates.spice
 
 * The LNA stands as a Norton source with its measured output resistance and capacitance, so the N-path
 * sees the LNA's impedance at the LO harmonics. The balun and chokes of the board stay idle.

@@ -1,0 +1,37 @@
+* ESTIMATED PLATE AND WIRE LOADS OF THE MIXER AND TIAS
+* These are written to ground, and reach into the cells by their instance paths (xmixer.rfp), which
+* ngspice resolves after it flattens the subcircuits. The front end and the model's mixer run include them.
+
+* LNA TO MIXER
+* about 150 um of 1 um met3 from the LNA pins to the C_AC top plates: 12.37 aF/um2 area and
+* 2 x 40.99 aF/um edge of the Magic tech file (nominal), 0.094 fF/um, 14 fF
+cwire_mixp mixp 0 14f
+cwire_mixn mixn 0 14f
+
+* MIM BOTTOM PLATES
+* Each array's met3 plate is its units at 0.84 um spacing with a 0.14 um surround, at 12.37 aF/um2
+* and 40.99 aF/um. The top plates lie over their own bottom plates and carry no estimate.
+* C_AC, 2 x 11 units of 30 um: 338.7 x 61.1 um, 256.1 + 32.8 fF, plus 60 um of wire to the switches, 6 fF
+cplate_cacp xmixer.rfp 0 295f
+cplate_cacn xmixer.rfn 0 295f
+* C_NP, 2 x 9 units: 277.0 x 61.1 um, 209.4 + 27.7 fF, on the negative node of each pair
+cplate_cnpi xmixer.bb_in 0 237f
+cplate_cnpq xmixer.bb_qn 0 237f
+* second pole, 1 x 3 units: 92.0 x 30.3 um, 34.4 + 10.0 fF, on the negative TIA input
+cplate_c2i tin 0 44f
+cplate_c2q tqn 0 44f
+* leads across R_C, 1 x 2 units each: 61.1 x 30.3 um, 22.9 + 7.5 fF, on the N-path nodes
+cplate_leadqn xmixer.bb_qn 0 30f
+cplate_leadqp xmixer.bb_qp 0 30f
+cplate_leadip xmixer.bb_ip 0 30f
+cplate_leadin xmixer.bb_in 0 30f
+* TIA C_F, 4 um square: 0.2 + 0.7 fF, on the inputs
+cplate_cfi tip 0 0.9f
+cplate_cfin tin 0 0.9f
+cplate_cfqp tqp 0 0.9f
+cplate_cfqn tqn 0 0.9f
+* TIA Miller capacitors, 10 um square: 1.3 + 1.7 fF, on the first-stage outputs
+cplate_ccip xtiai.x1p 0 3f
+cplate_ccin xtiai.x1n 0 3f
+cplate_ccqp xtiaq.x1p 0 3f
+cplate_ccqn xtiaq.x1n 0 3f
