@@ -14,10 +14,10 @@ set drain_via_top +30      ;# drain contacts of the loads and cascodes
 # C1 BANK AND FIXED C1
 # These may change with the mixer. The schematic's bank caps are MF units of the same square,
 # so both change together.
-set bank_unit 6.96         ;# side of one unit MIM square, about 102 fF
+set bank_unit 4.86         ;# side of one unit MIM square, about 51 fF
 set bank_units {1 2 4 8}   ;# units a side for bits 0 to 3
-set c1_side 15.2           ;# fixed C1, one square, about 0.47 pF
-set c2_side 30
+set c1_side 4.5            ;# fixed C1, one square, about 44 fF
+set c2_side 20.5           ;# about 0.86 pF
 set coupling_side 30
 set decap_side 30
 
@@ -276,7 +276,7 @@ foreach i {0 1 2 3} {
 set x [advance [mos M3P $pfet 10 0.5 40 outp pload srcp vdd $x 0 $drain_via_top]]
 
 # P side bank, bit 0 outermost
-foreach k {0 1 2 3} w {3 6 12 12.5} nf {1 1 1 2} {
+foreach k {0 1 2 3} w {2 3 6 12.5} nf {1 1 1 1} {
     set at(bitp$k) $x
     set x [advance [resistor RA${k}p sky130_fd_pr__res_high_po_0p35 0.35 101.8 bpa$k vss $x]]
     set x [advance [mos MS${k}p $nfet $w 0.15 $nf bpa$k trim$k bpb$k vss $x]]
@@ -298,20 +298,20 @@ set x [advance [mos M1P_1 $nfet 5 0.25 25 outp gcp rfp vss $x 1]]
 set x [advance [mos DCG1 $nfet 5 0.25 2 vss vss vss vss $x 1]]
 
 # cascodes either side of the CS pair, ABBA with dummies
-set x [advance [mos M4P $nfet 5 0.15 10 outp vcasc cdp vss $x 1 $drain_via_top]]
+set x [advance [mos M4P $nfet 5 0.15 20 outp vcasc cdp vss $x 1 $drain_via_top]]
 set x [advance [mos DCS0 $nfet 5 0.25 2 vss vss vss vss $x]]
-set x [advance [mos M2P_0 $nfet 5 0.25 10 cdp csp vss vss $x]]
-set x [advance [mos M2N_0 $nfet 5 0.25 10 cdn csn vss vss $x]]
-set x [advance [mos M2N_1 $nfet 5 0.25 10 cdn csn vss vss $x 1]]
-set x [advance [mos M2P_1 $nfet 5 0.25 10 cdp csp vss vss $x 1]]
+set x [advance [mos M2P_0 $nfet 5 0.25 18 cdp csp vss vss $x]]
+set x [advance [mos M2N_0 $nfet 5 0.25 18 cdn csn vss vss $x]]
+set x [advance [mos M2N_1 $nfet 5 0.25 18 cdn csn vss vss $x 1]]
+set x [advance [mos M2P_1 $nfet 5 0.25 18 cdp csp vss vss $x 1]]
 set x [advance [mos DCS1 $nfet 5 0.25 2 vss vss vss vss $x 1]]
-set x [advance [mos M4N $nfet 5 0.15 10 outn vcasc cdn vss $x 0 $drain_via_top]]
+set x [advance [mos M4N $nfet 5 0.15 20 outn vcasc cdn vss $x 0 $drain_via_top]]
 
 # N side, mirrored
 foreach {name top bottom} {RCN csn csbias RSN outn vcms RGN gcn vcg} {
     set x [advance [resistor $name sky130_fd_pr__res_high_po_0p35 0.35 50.4 $top $bottom $x 1]]
 }
-foreach k {3 2 1 0} w {12.5 12 6 3} nf {2 1 1 1} {
+foreach k {3 2 1 0} w {12.5 6 3 2} nf {1 1 1 1} {
     set at(bitn$k) $x
     set x [advance [resistor RB${k}n sky130_fd_pr__res_high_po_0p35 0.35 101.8 bnb$k vss $x 1]]
     set x [advance [mos MS${k}n $nfet $w 0.15 $nf bna$k trim$k bnb$k vss $x 1]]

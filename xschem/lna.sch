@@ -56,7 +56,7 @@ C {lab_pin.sym} 920 -830 0 1 {name=l19 lab=csbias}
 C {lab_pin.sym} 880 -800 0 0 {name=l20 lab=csbias}
 C {lab_pin.sym} 920 -770 0 1 {name=l21 lab=vss}
 C {lab_pin.sym} 920 -800 0 1 {name=l22 lab=vss}
-T {CS diode, 1/16} 880 -750 0 0 0.2 0.2 {}
+T {CS diode, 1/29} 880 -750 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -1000 0 0 {name=CD1 model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
 C {lab_pin.sym} 1500 -1030 0 1 {name=l23 lab=pload}
@@ -115,30 +115,30 @@ C {lab_pin.sym} 20 30 0 1 {name=l36 lab=rfp}
 C {lab_pin.sym} 20 0 0 1 {name=l37 lab=vss}
 T {CG, L=0.25 for ro} -20 50 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2P L=0.25 W=100 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2P L=0.25 W=180 nf=36 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l38 lab=cdp}
 C {lab_pin.sym} 280 0 0 0 {name=l39 lab=csp}
 C {lab_pin.sym} 320 30 0 1 {name=l40 lab=vss}
 C {lab_pin.sym} 320 0 0 1 {name=l41 lab=vss}
-T {CS, 1.4 mA} 280 50 0 0 0.2 0.2 {}
+T {CS, 1.9 mA, gm2 Rs near 0.9} 280 50 0 0 0.2 0.2 {}
 T {Cascoded, so the CS gate carries no Miller load onto the opposite pin.} 280 80 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 500 -120 0 0 {name=M4P L=0.15 W=50 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -120 0 0 {name=M4P L=0.15 W=100 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -150 0 1 {name=l300 lab=outp}
 C {lab_pin.sym} 480 -120 0 0 {name=l301 lab=vcasc}
 C {lab_pin.sym} 520 -90 0 1 {name=l302 lab=cdp}
 C {lab_pin.sym} 520 -120 0 1 {name=l303 lab=vss}
-T {CS cascode} 540 -180 0 0 0.2 0.2 {}
+T {CS cascode, keeps the CS out of triode at ss} 540 -180 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=C2P model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=C2P model=cap_mim_m3_1 W=20.5 L=20.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 1 {name=l42 lab=gcp}
 C {lab_pin.sym} 800 30 0 1 {name=l43 lab=vss}
-T {C2} 820 -10 0 0 0.2 0.2 {}
+T {C2, 0.86 pF, holds beta at mid code} 820 -10 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 0 0 0 {name=C1P model=cap_mim_m3_1 W=15.2 L=15.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 0 0 0 {name=C1P model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 1 {name=l44 lab=outp}
 C {lab_pin.sym} 1000 30 0 1 {name=l45 lab=gcp}
-T {fixed C1, 0.47 pF, sets the trim crossing mid-range} 1020 -10 0 0 0.2 0.2 {}
+T {fixed C1, 44 fF, centres the trim at gm2 Rs near 0.9} 1020 -10 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=RGP W=0.35 L=50.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 -30 0 1 {name=l46 lab=vcg}
@@ -164,16 +164,16 @@ C {lab_pin.sym} 1780 0 0 0 {name=l56 lab=vss}
 T {CM sense 50k} 1820 -10 0 0 0.2 0.2 {}
 
 T {P SIDE C1 BANK} 2000 -100 0 0 0.3 0.3 {}
-T {Every bank cap is MF units of one 6.96 um MIM square (about 102 fF), as drawn. Bits of 51 fF give the trim range across corners.} 2000 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 0 0 0 {name=CA0P model=cap_mim_m3_1 W=6.96 L=6.96 MF=1 spiceprefix=X}
+T {Every bank cap is MF units of one 4.86 um MIM square (about 51 fF), as drawn. Bits of 25 fF and switches at half width keep the trim range of the larger bank.} 2000 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 0 0 0 {name=CA0P model=cap_mim_m3_1 W=4.86 L=4.86 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2000 -30 0 1 {name=l57 lab=outp}
 C {lab_pin.sym} 2000 30 0 1 {name=l58 lab=bpa0}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 0 0 0 {name=MS0P L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 0 0 0 {name=MS0P L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 -30 0 1 {name=l59 lab=bpa0}
 C {lab_pin.sym} 2180 0 0 0 {name=l60 lab=trim0}
 C {lab_pin.sym} 2220 30 0 1 {name=l61 lab=bpb0}
 C {lab_pin.sym} 2220 0 0 1 {name=l62 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 0 0 0 {name=CB0P model=cap_mim_m3_1 W=6.96 L=6.96 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 0 0 0 {name=CB0P model=cap_mim_m3_1 W=4.86 L=4.86 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2400 -30 0 1 {name=l63 lab=gcp}
 C {lab_pin.sym} 2400 30 0 1 {name=l64 lab=bpb0}
 C {sky130_fd_pr/res_high_po.sym} 2000 200 0 0 {name=RA0P W=0.35 L=101.8 model=res_high_po spiceprefix=X mult=1}
@@ -186,15 +186,15 @@ C {lab_pin.sym} 2400 230 0 1 {name=l69 lab=vss}
 C {lab_pin.sym} 2380 200 0 0 {name=l70 lab=vss}
 T {bit 0, 25 fF} 2180 60 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 0 0 0 {name=CA1P model=cap_mim_m3_1 W=6.96 L=6.96 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 0 0 0 {name=CA1P model=cap_mim_m3_1 W=4.86 L=4.86 MF=2 spiceprefix=X}
 C {lab_pin.sym} 2600 -30 0 1 {name=l71 lab=outp}
 C {lab_pin.sym} 2600 30 0 1 {name=l72 lab=bpa1}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=MS1P L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=MS1P L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 -30 0 1 {name=l73 lab=bpa1}
 C {lab_pin.sym} 2780 0 0 0 {name=l74 lab=trim1}
 C {lab_pin.sym} 2820 30 0 1 {name=l75 lab=bpb1}
 C {lab_pin.sym} 2820 0 0 1 {name=l76 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 0 0 0 {name=CB1P model=cap_mim_m3_1 W=6.96 L=6.96 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 0 0 0 {name=CB1P model=cap_mim_m3_1 W=4.86 L=4.86 MF=2 spiceprefix=X}
 C {lab_pin.sym} 3000 -30 0 1 {name=l77 lab=gcp}
 C {lab_pin.sym} 3000 30 0 1 {name=l78 lab=bpb1}
 C {sky130_fd_pr/res_high_po.sym} 2600 200 0 0 {name=RA1P W=0.35 L=101.8 model=res_high_po spiceprefix=X mult=1}
@@ -207,15 +207,15 @@ C {lab_pin.sym} 3000 230 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 2980 200 0 0 {name=l84 lab=vss}
 T {bit 1, 50 fF} 2780 60 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 0 0 0 {name=CA2P model=cap_mim_m3_1 W=6.96 L=6.96 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 0 0 0 {name=CA2P model=cap_mim_m3_1 W=4.86 L=4.86 MF=4 spiceprefix=X}
 C {lab_pin.sym} 3200 -30 0 1 {name=l85 lab=outp}
 C {lab_pin.sym} 3200 30 0 1 {name=l86 lab=bpa2}
-C {sky130_fd_pr/nfet_01v8.sym} 3400 0 0 0 {name=MS2P L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 0 0 0 {name=MS2P L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3420 -30 0 1 {name=l87 lab=bpa2}
 C {lab_pin.sym} 3380 0 0 0 {name=l88 lab=trim2}
 C {lab_pin.sym} 3420 30 0 1 {name=l89 lab=bpb2}
 C {lab_pin.sym} 3420 0 0 1 {name=l90 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 0 0 0 {name=CB2P model=cap_mim_m3_1 W=6.96 L=6.96 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 0 0 0 {name=CB2P model=cap_mim_m3_1 W=4.86 L=4.86 MF=4 spiceprefix=X}
 C {lab_pin.sym} 3600 -30 0 1 {name=l91 lab=gcp}
 C {lab_pin.sym} 3600 30 0 1 {name=l92 lab=bpb2}
 C {sky130_fd_pr/res_high_po.sym} 3200 200 0 0 {name=RA2P W=0.35 L=101.8 model=res_high_po spiceprefix=X mult=1}
@@ -228,15 +228,15 @@ C {lab_pin.sym} 3600 230 0 1 {name=l97 lab=vss}
 C {lab_pin.sym} 3580 200 0 0 {name=l98 lab=vss}
 T {bit 2, 100 fF} 3380 60 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 0 0 0 {name=CA3P model=cap_mim_m3_1 W=6.96 L=6.96 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 0 0 0 {name=CA3P model=cap_mim_m3_1 W=4.86 L=4.86 MF=8 spiceprefix=X}
 C {lab_pin.sym} 3800 -30 0 1 {name=l99 lab=outp}
 C {lab_pin.sym} 3800 30 0 1 {name=l100 lab=bpa3}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 0 0 0 {name=MS3P L=0.15 W=25 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 0 0 0 {name=MS3P L=0.15 W=12.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4020 -30 0 1 {name=l101 lab=bpa3}
 C {lab_pin.sym} 3980 0 0 0 {name=l102 lab=trim3}
 C {lab_pin.sym} 4020 30 0 1 {name=l103 lab=bpb3}
 C {lab_pin.sym} 4020 0 0 1 {name=l104 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 0 0 0 {name=CB3P model=cap_mim_m3_1 W=6.96 L=6.96 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 0 0 0 {name=CB3P model=cap_mim_m3_1 W=4.86 L=4.86 MF=8 spiceprefix=X}
 C {lab_pin.sym} 4200 -30 0 1 {name=l105 lab=gcp}
 C {lab_pin.sym} 4200 30 0 1 {name=l106 lab=bpb3}
 C {sky130_fd_pr/res_high_po.sym} 3800 200 0 0 {name=RA3P W=0.35 L=101.8 model=res_high_po spiceprefix=X mult=1}
@@ -268,23 +268,23 @@ C {lab_pin.sym} -20 800 0 0 {name=l135 lab=gcn}
 C {lab_pin.sym} 20 830 0 1 {name=l136 lab=rfn}
 C {lab_pin.sym} 20 800 0 1 {name=l137 lab=vss}
 
-C {sky130_fd_pr/nfet_01v8.sym} 300 800 0 0 {name=M2N L=0.25 W=100 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 800 0 0 {name=M2N L=0.25 W=180 nf=36 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 770 0 1 {name=l138 lab=cdn}
 C {lab_pin.sym} 280 800 0 0 {name=l139 lab=csn}
 C {lab_pin.sym} 320 830 0 1 {name=l140 lab=vss}
 C {lab_pin.sym} 320 800 0 1 {name=l141 lab=vss}
 
-C {sky130_fd_pr/nfet_01v8.sym} 500 680 0 0 {name=M4N L=0.15 W=50 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 680 0 0 {name=M4N L=0.15 W=100 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 650 0 1 {name=l304 lab=outn}
 C {lab_pin.sym} 480 680 0 0 {name=l305 lab=vcasc}
 C {lab_pin.sym} 520 710 0 1 {name=l306 lab=cdn}
 C {lab_pin.sym} 520 680 0 1 {name=l307 lab=vss}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 800 0 0 {name=C2N model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 800 0 0 {name=C2N model=cap_mim_m3_1 W=20.5 L=20.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 770 0 1 {name=l142 lab=gcn}
 C {lab_pin.sym} 800 830 0 1 {name=l143 lab=vss}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 800 0 0 {name=C1N model=cap_mim_m3_1 W=15.2 L=15.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 800 0 0 {name=C1N model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 770 0 1 {name=l144 lab=outn}
 C {lab_pin.sym} 1000 830 0 1 {name=l145 lab=gcn}
 
@@ -308,15 +308,15 @@ C {lab_pin.sym} 1800 830 0 1 {name=l155 lab=vcms}
 C {lab_pin.sym} 1780 800 0 0 {name=l156 lab=vss}
 
 T {N SIDE C1 BANK} 2000 700 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 800 0 0 {name=CA0N model=cap_mim_m3_1 W=6.96 L=6.96 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 800 0 0 {name=CA0N model=cap_mim_m3_1 W=4.86 L=4.86 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2000 770 0 1 {name=l157 lab=outn}
 C {lab_pin.sym} 2000 830 0 1 {name=l158 lab=bna0}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 800 0 0 {name=MS0N L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 800 0 0 {name=MS0N L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 770 0 1 {name=l159 lab=bna0}
 C {lab_pin.sym} 2180 800 0 0 {name=l160 lab=trim0}
 C {lab_pin.sym} 2220 830 0 1 {name=l161 lab=bnb0}
 C {lab_pin.sym} 2220 800 0 1 {name=l162 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 800 0 0 {name=CB0N model=cap_mim_m3_1 W=6.96 L=6.96 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 800 0 0 {name=CB0N model=cap_mim_m3_1 W=4.86 L=4.86 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2400 770 0 1 {name=l163 lab=gcn}
 C {lab_pin.sym} 2400 830 0 1 {name=l164 lab=bnb0}
 C {sky130_fd_pr/res_high_po.sym} 2000 1000 0 0 {name=RA0N W=0.35 L=101.8 model=res_high_po spiceprefix=X mult=1}
@@ -328,15 +328,15 @@ C {lab_pin.sym} 2400 970 0 1 {name=l168 lab=bnb0}
 C {lab_pin.sym} 2400 1030 0 1 {name=l169 lab=vss}
 C {lab_pin.sym} 2380 1000 0 0 {name=l170 lab=vss}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 800 0 0 {name=CA1N model=cap_mim_m3_1 W=6.96 L=6.96 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 800 0 0 {name=CA1N model=cap_mim_m3_1 W=4.86 L=4.86 MF=2 spiceprefix=X}
 C {lab_pin.sym} 2600 770 0 1 {name=l171 lab=outn}
 C {lab_pin.sym} 2600 830 0 1 {name=l172 lab=bna1}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 800 0 0 {name=MS1N L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 800 0 0 {name=MS1N L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 770 0 1 {name=l173 lab=bna1}
 C {lab_pin.sym} 2780 800 0 0 {name=l174 lab=trim1}
 C {lab_pin.sym} 2820 830 0 1 {name=l175 lab=bnb1}
 C {lab_pin.sym} 2820 800 0 1 {name=l176 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 800 0 0 {name=CB1N model=cap_mim_m3_1 W=6.96 L=6.96 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 800 0 0 {name=CB1N model=cap_mim_m3_1 W=4.86 L=4.86 MF=2 spiceprefix=X}
 C {lab_pin.sym} 3000 770 0 1 {name=l177 lab=gcn}
 C {lab_pin.sym} 3000 830 0 1 {name=l178 lab=bnb1}
 C {sky130_fd_pr/res_high_po.sym} 2600 1000 0 0 {name=RA1N W=0.35 L=101.8 model=res_high_po spiceprefix=X mult=1}
@@ -348,15 +348,15 @@ C {lab_pin.sym} 3000 970 0 1 {name=l182 lab=bnb1}
 C {lab_pin.sym} 3000 1030 0 1 {name=l183 lab=vss}
 C {lab_pin.sym} 2980 1000 0 0 {name=l184 lab=vss}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 800 0 0 {name=CA2N model=cap_mim_m3_1 W=6.96 L=6.96 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 800 0 0 {name=CA2N model=cap_mim_m3_1 W=4.86 L=4.86 MF=4 spiceprefix=X}
 C {lab_pin.sym} 3200 770 0 1 {name=l185 lab=outn}
 C {lab_pin.sym} 3200 830 0 1 {name=l186 lab=bna2}
-C {sky130_fd_pr/nfet_01v8.sym} 3400 800 0 0 {name=MS2N L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 800 0 0 {name=MS2N L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3420 770 0 1 {name=l187 lab=bna2}
 C {lab_pin.sym} 3380 800 0 0 {name=l188 lab=trim2}
 C {lab_pin.sym} 3420 830 0 1 {name=l189 lab=bnb2}
 C {lab_pin.sym} 3420 800 0 1 {name=l190 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 800 0 0 {name=CB2N model=cap_mim_m3_1 W=6.96 L=6.96 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 800 0 0 {name=CB2N model=cap_mim_m3_1 W=4.86 L=4.86 MF=4 spiceprefix=X}
 C {lab_pin.sym} 3600 770 0 1 {name=l191 lab=gcn}
 C {lab_pin.sym} 3600 830 0 1 {name=l192 lab=bnb2}
 C {sky130_fd_pr/res_high_po.sym} 3200 1000 0 0 {name=RA2N W=0.35 L=101.8 model=res_high_po spiceprefix=X mult=1}
@@ -368,15 +368,15 @@ C {lab_pin.sym} 3600 970 0 1 {name=l196 lab=bnb2}
 C {lab_pin.sym} 3600 1030 0 1 {name=l197 lab=vss}
 C {lab_pin.sym} 3580 1000 0 0 {name=l198 lab=vss}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 800 0 0 {name=CA3N model=cap_mim_m3_1 W=6.96 L=6.96 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 800 0 0 {name=CA3N model=cap_mim_m3_1 W=4.86 L=4.86 MF=8 spiceprefix=X}
 C {lab_pin.sym} 3800 770 0 1 {name=l199 lab=outn}
 C {lab_pin.sym} 3800 830 0 1 {name=l200 lab=bna3}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 800 0 0 {name=MS3N L=0.15 W=25 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 800 0 0 {name=MS3N L=0.15 W=12.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4020 770 0 1 {name=l201 lab=bna3}
 C {lab_pin.sym} 3980 800 0 0 {name=l202 lab=trim3}
 C {lab_pin.sym} 4020 830 0 1 {name=l203 lab=bnb3}
 C {lab_pin.sym} 4020 800 0 1 {name=l204 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 800 0 0 {name=CB3N model=cap_mim_m3_1 W=6.96 L=6.96 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 800 0 0 {name=CB3N model=cap_mim_m3_1 W=4.86 L=4.86 MF=8 spiceprefix=X}
 C {lab_pin.sym} 4200 770 0 1 {name=l205 lab=gcn}
 C {lab_pin.sym} 4200 830 0 1 {name=l206 lab=bnb3}
 C {sky130_fd_pr/res_high_po.sym} 3800 1000 0 0 {name=RA3N W=0.35 L=101.8 model=res_high_po spiceprefix=X mult=1}
