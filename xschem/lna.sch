@@ -133,7 +133,7 @@ T {CS cascode, keeps the CS out of triode at ss} 540 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=C2P model=cap_mim_m3_1 W=20.5 L=20.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 1 {name=l42 lab=gcp}
 C {lab_pin.sym} 800 30 0 1 {name=l43 lab=vss}
-T {C2, 0.86 pF, holds beta at mid code} 820 -10 0 0 0.2 0.2 {}
+T {C2, 0.86 pF, scaled with C1 for less C_out} 820 -10 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 0 0 0 {name=C1P model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 1 {name=l44 lab=outp}
@@ -164,7 +164,7 @@ C {lab_pin.sym} 1780 0 0 0 {name=l56 lab=vss}
 T {CM sense 50k} 1820 -10 0 0 0.2 0.2 {}
 
 T {P SIDE C1 BANK} 2000 -100 0 0 0.3 0.3 {}
-T {Every bank cap is MF units of one 4.86 um MIM square (about 51 fF), as drawn. Bits of 25 fF and switches at half width keep the trim range of the larger bank.} 2000 -70 0 0 0.2 0.2 {}
+T {Every bank cap is MF units of one 4.86 um MIM square (about 51 fF), as drawn. Bits of 25 fF, with switches at about half width, keep the old step of beta per code.} 2000 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 0 0 0 {name=CA0P model=cap_mim_m3_1 W=4.86 L=4.86 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2000 -30 0 1 {name=l57 lab=outp}
 C {lab_pin.sym} 2000 30 0 1 {name=l58 lab=bpa0}
