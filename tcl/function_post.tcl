@@ -1,13 +1,73 @@
-# Figures of the function bench: desired gain before and after the blocker is switched on.
+# Figures of the function bench: desired gain before and after the blocker is ramped in.
 
 source [file join [file dirname [info script]] tones.tcl]
 
+# LINE THROUGH A WINDOW
+# Slope of a least-squares fit of a constant, a line and the given tones over [from, to), so that
+# tones of whole periods in a short window do not lean the line.
+proc trend {times values frequencies from to} {
+    lassign [tones::window $times $from $to] first last
+    set middle [expr {0.5 * ($from + $to)}]
+    set size [expr {2 + 2 * [llength $frequencies]}]
+    set normal [lrepeat $size [lrepeat [expr {$size + 1}] 0.0]]
+    foreach time [lrange $times $first $last] value [lrange $values $first $last] {
+        set basis [list 1.0 [expr {($time - $middle) * 1e6}]]
+        foreach frequency $frequencies {
+            set angle [expr {2 * $tones::pi * $frequency * $time}]
+            lappend basis [expr {cos($angle)}] [expr {sin($angle)}]
+        }
+        lappend basis $value
+        for {set row 0} {$row < $size} {incr row} {
+            set line [lindex $normal $row]
+            set weight [lindex $basis $row]
+            for {set column 0} {$column <= $size} {incr column} {
+                lset line $column [expr {[lindex $line $column] + $weight * [lindex $basis $column]}]
+            }
+            lset normal $row $line
+        }
+    }
+    return [expr {[lindex [solve $normal] 1] * 1e6}]
+}
+
+# Gauss-Jordan elimination with partial pivoting on an augmented matrix.
+proc solve {matrix} {
+    set size [llength $matrix]
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set row $column} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} { set pivot $row }
+        }
+        if {abs([lindex $matrix $pivot $column]) < 1e-30} { error "function: the fit is singular" }
+        set swap [lindex $matrix $pivot]
+        lset matrix $pivot [lindex $matrix $column]
+        lset matrix $column $swap
+        set top [lindex $matrix $column]
+        set scale [lindex $top $column]
+        set top [lmap value $top {expr {$value / $scale}}]
+        lset matrix $column $top
+        for {set row 0} {$row < $size} {incr row} {
+            if {$row == $column} continue
+            set factor [lindex $matrix $row $column]
+            lset matrix $row [lmap value [lindex $matrix $row] pivot $top {expr {$value - $factor * $pivot}}]
+        }
+    }
+    return [lmap line $matrix {lindex $line end}]
+}
+
+if {[info exists argv0] && [file normalize $argv0] ne [file normalize [info script]]} { return }
+
 set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
 set table [tones::read_table [file join $folder function.dat]]
-set flo [tones::read_parameter [file join $folder function.par] flo]
+set parameters [file join $folder function.par]
+set flo [tones::read_parameter $parameters flo]
 set desired [expr {$flo + 5e6}]
 set blocker [expr {$flo + 100e6}]
-set windows {before {300e-9 500e-9} after {700e-9 900e-9}}
+set length [tones::read_parameter $parameters window]
+set windows {}
+foreach name {before after} {
+    set start [tones::read_parameter $parameters $name]
+    dict set windows $name [list $start [expr {$start + $length}]]
+}
 
 set time [tones::column $table time]
 set pin [tones::difference [tones::column $table v(rfp)] [tones::column $table v(rfn)]]
@@ -37,3 +97,10 @@ lassign [dict get $windows after] from to
 # The blocker lands 100 MHz from the LO at baseband.
 puts [format "tia_blocker_mv = %.3f" [expr {1e3 * [tones::amplitude $time $tia_input 100e6 $from $to]}]]
 puts [format "pin_blocker_mv = %.3f" [expr {1e3 * [tones::amplitude $time $pin $blocker $from $to]}]]
+
+# SETTLING
+# What is left of the baseband's recovery from the blocker, as the steeper of the I and Q lines.
+foreach path {i q} {
+    set slope($path) [expr {1e-3 * [trend $time $baseband($path) {5e6 100e6} $from $to]}]
+}
+puts [format "drift_mv_us = %.3f" [tones::larger [expr {abs($slope(i))}] [expr {abs($slope(q))}]]]

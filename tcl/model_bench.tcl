@@ -13,7 +13,6 @@ namespace eval model::bench {
     variable levels {none -20 -8}
     variable desired -50
     variable window {300e-9 500e-9}
-    variable blocked {700e-9 900e-9}
 }
 
 # LNA TWO-PORT
@@ -75,12 +74,14 @@ proc model::bench::mixer {folder flo} {
 }
 
 # TRANSISTOR RUNS
-# Desired output amplitudes and the pin-referred gains in the window after the blocker starts.
+# Desired output amplitudes and the pin-referred gains in the function bench's window after the blocker
+# has risen and the baseband has settled.
 proc model::bench::outputs {folder} {
-    variable blocked
-    lassign $blocked from to
+    set parameters [file join $folder function.par]
+    set flo [tones::read_parameter $parameters flo]
+    set from [tones::read_parameter $parameters after]
+    set to [expr {$from + [tones::read_parameter $parameters window]}]
     set table [tones::read_table [file join $folder function.dat]]
-    set flo [tones::read_parameter [file join $folder function.par] flo]
     set time [tones::column $table time]
     set pin [tones::amplitude $time [tones::difference [tones::column $table v(rfp)] [tones::column $table v(rfn)]] [expr {$flo + 5e6}] $from $to]
     set result {}

@@ -164,6 +164,51 @@ test figures-4 {a nan fails} -body {
     model::figures "gain_db = nan\n" {gain_db}
 } -returnCodes error -match glob -result {*not a number*}
 
+# TRANSISTOR RUN OUTPUTS
+# A made-up function run: 1 mV a side of desired tone at the pins, 20 mV a side of I and 10 mV of Q,
+# falling to 0.8, 15 and 9 mV at 500 ns. The window is the one that the run names.
+source [file join $root tcl model_bench.tcl]
+
+proc function_run {folder after} {
+    set pi 3.14159265358979
+    set handle [open [file join $folder function.dat] w]
+    puts $handle "time v(rfp) v(rfn) v(bbip) v(bbin) v(bbqp) v(bbqn)"
+    for {set index 0} {$index <= 18000} {incr index} {
+        set time [expr {$index * 50e-12}]
+        set on [expr {$time >= 500e-9}]
+        set pin [expr {($on ? 0.0008 : 0.001) * cos(2 * $pi * 0.855e9 * $time)}]
+        set i [expr {($on ? 0.015 : 0.02) * cos(2 * $pi * 5e6 * $time)}]
+        set q [expr {($on ? 0.009 : 0.01) * sin(2 * $pi * 5e6 * $time)}]
+        puts $handle "$time $pin [expr {-$pin}] [expr {0.6 + $i}] [expr {0.6 - $i}] [expr {0.6 + $q}] [expr {0.6 - $q}]"
+    }
+    close $handle
+    set handle [open [file join $folder function.par] w]
+    puts $handle "flo = 0.85e9"
+    if {$after ne ""} { puts $handle "after = $after" }
+    puts $handle "window = 2e-7"
+    close $handle
+}
+
+test outputs-1 {amplitudes and gains in the window after the blocker} {
+    set folder [makeDirectory model_run_after]
+    function_run $folder 7e-7
+    set result [model::bench::outputs $folder]
+    lmap name {i q gain_i gain_q} {format %.4f [dict get $result $name]}
+} {0.0300 0.0180 25.4600 21.0231}
+
+test outputs-2 {the window follows the run's own parameters} {
+    set folder [makeDirectory model_run_before]
+    function_run $folder 3e-7
+    set result [model::bench::outputs $folder]
+    lmap name {i q gain_i gain_q} {format %.4f [dict get $result $name]}
+} {0.0400 0.0200 26.0206 20.0000}
+
+test outputs-3 {a run that names no window fails} -body {
+    set folder [makeDirectory model_run_none]
+    function_run $folder ""
+    model::bench::outputs $folder
+} -returnCodes error -match glob -result {*no after in*}
+
 # AGREEMENT
 test agreement-1 {the worse of two transistor gains, in both orders} {
     lmap pair {{29.5 31.2} {31.2 29.5} {30.4 29.0}} {format %.3f [model::agreement 30.0 $pair]}
