@@ -311,3 +311,79 @@ rejection (doc/notes.rst, Noise and rejection budget), with the attempts K1 to K
        noise factor of 11.6 at tt, 1.0 GHz, and R_C 0.17. Halving the second-pole capacitor (K1) took
        1.0 dB off.
      - noise bench; the budget tables
+
+Review of the noise and rejection budget
+----------------------------------------
+
+The budget work was read against the TIA, mixer and LNA schematics, the top level, the wire-load file,
+the kit's MIM and MOS model cards, the function bench's waveforms and eqs. 9 and 14 to 21 of the
+reference. Neither row was shown out of reach, and X1 to X7 came out of that reading. X1 and X4 to X7
+are answered on the LNA's output load (doc/notes.rst, Estimated plates and the baseline, LNA output
+load, N-path ratio budget, Merged netlist, Settled compression). X2 and X3 belong to the TIA's first
+stage, which is rebuilt next. Figures are single ``signoff sim`` runs with the LNA extracted unless a
+CI run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - X1
+     - The noise row's out-of-reach reason compared the allowance with the baseband's 7.7 of the noise
+       factor from before K1.
+     - nf row called out of reach on stale figures
+     - The split was rerun on the baseline with the plate estimates: the baseband is 4.35 of 8.19 at
+       tt, 1.0 GHz and 3.88 of 8.38 at ff, 0.7 GHz, against an allowance of 1.17 for 7 dB. No term
+       exceeds the allowance by more than 1.2 times. The pending reason is rewritten from the new split,
+       and the row is not called out of reach.
+     - noise bench shares at tt, 1.0 GHz and ff, 0.7 GHz; the notes' split table
+   * - X2
+     - The TIA's first-stage loads make noise as the sum of their transconductances.
+     - nf row
+     - Open. The loads carry 1.03 of the noise factor at tt, 1.0 GHz on the baseline. The TIA's first
+       stage is rebuilt next.
+     - nf row; signoff/pending
+   * - X3
+     - The TIA pair was scaled alone, and its gate loads the TIA input like the second-pole capacitor.
+     - nf row
+     - Open, with X2 (0.85 of the noise factor at tt, 1.0 GHz on the baseline).
+     - nf row; signoff/pending
+   * - X4
+     - C_out was held fixed, and it sets both rows.
+     - rejection, nf
+     - C_out itemised by device (LNA 889 fF extracted, of which the C1-C2 path 646 fF, plus 309 fF of
+       C_AC plate and wire and 308 fF of switches a side). C1, the bank and C2 scaled down at the same
+       beta with a 51 fF bank unit, the core redrawn (DRC 0 in both decks, LVS match). The LNA's C_out
+       fell by 354 fF, and rejection at ss, 1.0 GHz rose from 11.80 to 12.36 dB (12.17 predicted).
+     - rejection and nf rows; trim_inside; zin_blocker; the notes' C_out table
+   * - X5
+     - gm2 was held fixed, and raising it costs no power.
+     - rejection, nf
+     - The CS widened to W=180 with a W=100 cascode on the same mirror, 1.9 mA a side (gm2 Rs near 0.9,
+       0.88 at ss and ff), the fixed C1 re-centred at 44 fF. With X4, rejection rose 1.3 to 1.65 dB at
+       every corner and band end and the noise fell 0.96 dB at tt, 1.0 GHz and 0.69 dB at ff, 0.7 GHz,
+       at the same power. The trim bound beta gm2 \|Z_L\| at code 15 reads 0.40 and 0.45 at ss and ff
+       on the load that eq. 12 takes.
+     - rejection, nf, function, bcp and trim rows
+   * - X6
+     - The mixer's RF side and the baseband MIMs carried no plate estimate.
+     - rows read optimistic
+     - Every MIM plate of the mixer and TIAs and the LNA-to-mixer wiring are estimated from the metal-3
+       capacitance of the kit's Magic tech file (309 fF a side at the LNA output). On the same design
+       they cost 0.4 to 0.7 dB of rejection and 0.3 to 0.6 dB of noise, and moved the trim at ss to
+       code 15, which X5's fixed C1 repaired.
+     - every row of the front end; the model's mixer run includes the estimate
+   * - X7
+     - The main figure was read on a window that had not settled, and builds gave other figures.
+     - main figure not repeatable
+     - The merged netlist is written in a fixed order (four builds byte-identical). The blocker is ramped
+       in over 200 ns, the windows are 200 ns (whole periods of the IF and the blocker's image) before
+       the blocker and 100 ns after its ramp, and the step is 5 ps, which removes the numerical noise
+       under the blocker. On a netlist with its capacitances shuffled, the function bench repeats to the
+       fifth digit (0.29658 and 0.29700 dB on I and Q) and the model's compression point to the printed
+       digits at ss.
+     - function and bcp rows at every corner; the recorded reordered run in the notes

@@ -334,7 +334,7 @@ with the extracted LNA and the other blocks as schematics, at a 0.85 GHz LO.
   faster than third order only at the top, and the 1 dB point on transistors lies near -2.2 dBm. The
   blocker at the pins rises from 8.2 to 219 mV (differential) over the sweep, and at the TIA input from
   0.95 to 23 mV, which shows that the level set by ``--at pblocker`` reaches the deck.
-- Single-ended |Zin| against offset (zin_offset bench, tt, code 8, ``make zin-sweep``). Expected: about
+- Single-ended \|Zin\| against offset (zin_offset bench, tt, code 8, ``make zin-sweep``). Expected: about
   50 ohm at LO+5 MHz (Re(Zin) 49.96 ohm at code 8 in the S11 sweep), 20.4 ohm at LO+100 MHz (the tones
   bench's zin_blocker there), and about 1/gm1, 20 ohm with gm1 of 49 mS, further out. The first run
   gave 50.1 ohm at LO+5 MHz, 35.3 ohm at LO+15 MHz, 27.4 ohm at LO-10 MHz, 20.4 ohm at LO+105 MHz and
@@ -347,7 +347,7 @@ with the extracted LNA and the other blocks as schematics, at a 0.85 GHz LO.
   multiples of 200 MHz at a 0.85 GHz LO, and the 164th harmonic lands on 600 MHz. The third run, which
   is the record, moves that tone to -240 MHz and puts the lowest back at -300 MHz. It reads 19.30 and
   19.18 ohm at LO-240 MHz, and the other offsets within 0.01 ohm of the first run. The match is narrow:
-  |Zin| is 50.1 ohm at LO+5 MHz but 27.4 ohm at LO-10 MHz and 35.3 ohm at LO+15 MHz.
+  \|Zin\| is 50.1 ohm at LO+5 MHz but 27.4 ohm at LO-10 MHz and 35.3 ohm at LO+15 MHz.
 
 The three sweeps were recorded again on K12 with the 0.47 pF fixed C1 (B8), and the records in
 ``doc/data`` now hold those runs. Predictions, written before the runs:
@@ -358,15 +358,34 @@ The three sweeps were recorded again on K12 with the 0.47 pF fixed C1 (B8), and 
 - Compression: taking the 0.29 dB at -8 dBm of the CI run as third order, 0.018, 0.073, 0.18, 0.46,
   0.73 and 1.15 dB at -20, -14, -10, -6, -4 and -2 dBm, so a 1 dB point on transistors near -2.6 dBm
   (the model's is -2.8 dBm at tt).
-- |Zin| against offset: about 49 ohm at LO+5 MHz at code 8, 20.7 ohm at LO+100 MHz (zin_blocker of the
+- \|Zin\| against offset: about 49 ohm at LO+5 MHz at code 8, 20.7 ohm at LO+100 MHz (zin_blocker of the
   CI run), and about 1/gm1 further out.
 
 Measured: S11 at its minimum at code 10 at tt (-21.2 dB) and code 12 at ss (-29.7 dB), and -16.5 dB at
 code 0 at both corners. The drop at -20, -14, -10, -8, -6, -4 and -2 dBm was 0.018, 0.058, 0.124, 0.286,
 0.503, 0.581 and 1.168 dB, so the 1 dB point on transistors lies near -2.6 dBm, and the model bench
-run at tt for the model curve put it at -2.77 dBm. |Zin| read 49.7 ohm at LO+5 MHz, 20.6 ohm at LO+105
+run at tt for the model curve put it at -2.77 dBm. \|Zin\| read 49.7 ohm at LO+5 MHz, 20.6 ohm at LO+105
 MHz and 19.1 ohm at LO-300 MHz. The match is wider than before the rework of K1 to K12 (45.7 ohm at
 LO+15 MHz against 35.3 ohm), since the in-band load is flatter with the faster TIA.
+
+The four records were made again on the lighter LNA load (X4, X5), the plate estimates, the fixed-order
+merge and the settled function bench, all on one build. Predictions, written as the runs started:
+
+- S11 against code: the minimum at code 8 at tt and code 10 at ss, where the trim stops, with about
+  1.8 ohm of Re(Zin) a code, so about 35 ohm (-15 dB) at code 0 and 62 ohm (-19 dB) at code 15.
+- Compression: 0.28 dB at -8 dBm (the settled bench read 0.235 dB at tt on the old load, and the gain
+  ahead of the TIA rose about 1.2 times), and a 1 dB point on transistors near -3 dBm.
+- \|Zin\| against offset: about 50 ohm at LO+5 MHz and 22.5 ohm at LO+100 MHz (zin_blocker of the
+  single tones runs on this load).
+
+Measured: S11 at its minimum at code 8 at tt (-21.3 dB, 49.6 ohm) and code 10 at ss (-28.2 dB), -13.7
+and -12.8 dB at code 0 (34.0 and 31.9 ohm) and -17.1 and -21.0 dB at code 15 (61.9 and 59.2 ohm) at tt
+and ss. The slope is 1.7 to 1.9 ohm a code. The drop at -20, -14, -10, -8, -6, -4 and -2 dBm was
+0.017, 0.071, 0.183, 0.297, 0.492, 0.844 and 1.540 dB, so the 1 dB point on transistors lies near
+-3.5 dBm, and the gain without blocker reads 34.78 dB in every run. The model bench run at tt for the
+model curve (``make model CORNER=tt``) put the model's 1 dB point at -2.94 dBm, with 0.41 dB of gain
+error. \|Zin\| read 50.5 ohm at LO+5 MHz,
+44.2 ohm at LO+15 MHz, 22.7 ohm at LO+105 MHz and 20.7 ohm at LO-300 MHz.
 
 Board
 -----
@@ -822,6 +841,15 @@ of the front end ran at the last three with those corners added to a copy of the
   crossing at ff hot with 1.62 V, and now finds one at ff with high R and C. The mixer block's load
   ratio Z_L(LO+5)/Z_L(LO+100) is 6.1, 6.1, 6.1 and 7.6. The front-end benches were not run at the
   crossings on K12.
+- On the lighter LNA load (X4, X5, with the plate estimates) every block bench ran again at the four
+  crossings (``make -k crossings``). The LNA's CG current is 4.6 to 5.2 mA and its CS current 1.66 to
+  1.94 mA, with its common-mode loop settled in 1.2 to 1.5 us. The LO driver shows no overlap, at least
+  23.4 % of conduction and 4.1 to 15.4 ps of dead time. The mixer block's load ratio is 6.1, 6.1, 6.1
+  and 7.6. The TIA's gain at 5 MHz is 31.2, 19.4, 29.0 and 27.9 dB, and its block bench again finds no
+  unity crossing of its own fixture's loop gain at ff hot with 1.62 V. The front end's stability bench
+  gives the TIA loop 57.6 degrees there, and the front-end tones and stability benches at the three
+  crossings that differ from the corners are in the table of R_C on the new load. Every block works at
+  every crossing, and only the rejection row, already open, misses there.
 
 Trim range
 ----------
@@ -889,34 +917,36 @@ roll-off. The model bench (``tcl/model_bench.tcl``) takes every parameter at the
   the N-path node to the output. R_SW is 1/gds of a conducting switch at the operating point.
 - Noise: the noise bench's two .noise runs with this Z_NP and conversion gain.
 - Compression: three runs of ``bench/function.sp`` (no blocker, -20 dBm and -8 dBm), read in the same
-  window (700 to 900 ns).
+  settled window (800 to 1000 ns, after the blocker's ramp, see Settled compression below).
 
 Figures of ``signoff sim signoff/frontend.toml model`` at 0.85 GHz, LNA extracted:
 
-=============================  =========  =========  =========
-figure                         tt         ss         ff
-=============================  =========  =========  =========
-gm1 / gm2 (mS)                 58.7/10.1  60.4/9.6   55.5/9.8
-C_in / C_out (pF)              0.67/1.07  0.69/1.15  0.64/0.97
-beta                           0.256      0.261      0.252
-R_SW (ohm)                     6.4        7.7        5.8
-\|Z_NP\| at +5 / +100 MHz       127/18.1   129/19.2   137/18.9
-model gain (dB)                32.52      33.68      30.16
-transistor gain (dB)           32.25      33.11      30.08
-gain_error_db                  0.27       0.58       0.08
-drop at -20 / -8 dBm (dB)      0.018/0.24 0.133/0.33 0.030/0.25
-bcp_dbm                        -2.06      -3.41      -2.17
-oob_iip3_dbm                   18.3       16.3       18.4
-=============================  =========  =========  =========
+=============================  ==========  ==========  ==========
+figure                         tt          ss          ff
+=============================  ==========  ==========  ==========
+gm1 / gm2 (mS)                 58.7/10.1   60.4/9.6    55.5/9.8
+C_in / C_out (pF)              0.67/1.07   0.69/1.15   0.64/0.97
+beta                           0.256       0.261       0.252
+R_SW (ohm)                     6.4         7.7         5.8
+\|Z_NP\| at +5 / +100 MHz      127/18.1    129/19.2    137/18.9
+model gain (dB)                32.52       33.68       30.16
+transistor gain (dB)           32.25       33.11       30.08
+gain_error_db                  0.27        0.58        0.08
+drop at -20 / -8 dBm (dB)      0.018/0.24  0.133/0.33  0.030/0.25
+bcp_dbm                        -2.06       -3.41       -2.17
+oob_iip3_dbm                   18.3        16.3        18.4
+=============================  ==========  ==========  ==========
 
-The ss column comes from the same runs with the fit and the model run again by hand, after the fit
-change below. Three clean-clone CI runs of the same model sources gave bcp -4.32, -2.43 and -4.12 dBm at ss (the
+The table is the state before the settled windows. The ss column comes from the same runs with the
+fit and the model run again by hand, after the fit change below. Three clean-clone CI runs of the same model sources gave bcp -4.32, -2.43 and -4.12 dBm at ss (the
 first two read 0.066 and 0.414 dB, then 0.061 and 0.266 dB at -20 and -8 dBm), -2.06, -2.01 and
 -2.03 dBm at tt, and -2.32, -2.39 and -2.26 dBm at ff. model_agreement stayed within 0.57 to 0.58 dB
 at ss. Each build extracts the core afresh, and the
 capacitor lines of ``lna_merged.spice`` come out in another order, which moves the other figures of the
-run in their fourth digit. The drop at ss moves far more than that, so it is the least certain figure
-of the model (see below). The last CI run is the one in the README and the datasheet.
+run in their fourth digit. The drop at ss moved far more than that, because the step-on of the blocker
+and numerical noise under it were read as compression. Both are gone since the merged netlist is
+written in a fixed order and the benches settle (Settled compression below). The last CI run is the
+one in the README and the datasheet.
 
 - ro_CG comes out negative (-1136 ohm at tt). The CG body effect adds to y11 but not to y12, and the
   paper's model has no gmb, so gm1 takes gmb/(1 - beta) and ro_CG the rest. Eqs. 4 and 12 depend on
@@ -932,8 +962,9 @@ of the model (see below). The last CI run is the one in the README and the datas
   pole (1.7 - 6.5j MHz at ss) close to the IF, and the 500 to 700 ns window reads the I output 1.9 dB
   high. A raised-cosine ramp of the blocker over 300 ns read 0.06 and 0.08 dB at -20 dBm, and 0.19 and
   0.48 dB at -8 dBm for I and Q (400 to 600 ns), so the drop at ss keeps moving after the blocker
-  arrives. The bench keeps the step and the 700 to 900 ns window, so that it reads what the function
-  bench reads.
+  arrives. The bench then kept the step and the 700 to 900 ns window, so that it read what the
+  function bench read. Both benches now ramp the blocker in and read a settled window (Settled
+  compression).
 - A fit of k3 and k5 through both levels at ss gave k5 = +13.5/V^4, whose curve turns back up at
   -10 dBm after a 0.66 dB dip, and the model run stopped with no 1 dB point. A compressing stage does
   not turn back up, so a positive k5 now leaves k3 alone, fitted at -8 dBm, and the -20 dBm point stays
@@ -989,7 +1020,8 @@ for the CS pair, 3.2 for the cascodes (a deck of 40 diodes per variant: 3.34 mV 
 0.62 mV for W=250 nf=50). The LNA's output DC imbalance then reads 79 mV sigma against 19 mV on the
 schematic, but C_AC blocks it, and switching the LNA's mismatch off moves no sample by more than
 0.05 mV. The offset and I/Q rows are therefore right, and the RF rows of the mismatch run (gain over
-samples, Re(Zin)) see a wider LNA spread than the drawn fingers would have. The merge is not changed.
+samples, Re(Zin)) saw a wider LNA spread than the drawn fingers would have. The merge now writes
+``mult`` beside ``M`` (Merged netlist below), and the LNA's devices draw the sigma of their whole area.
 
 Noise and rejection budget
 --------------------------
@@ -1074,26 +1106,26 @@ rejection and that the third costs gain.
 Rejection
 ~~~~~~~~~
 
-Eq. 9 gives the rejection as the ratio of |Z_L || R_fb| at LO+5 and LO+100 MHz, where Z_L is Z_NP in
+Eq. 9 gives the rejection as the ratio of \|Z_L || R_fb\| at LO+5 and LO+100 MHz, where Z_L is Z_NP in
 parallel with C_out and ro_CS, and R_fb = (1 + gm1 Rs)/(beta gm1 (1 - gm2 Rs)) as in eq. 16.
 
-==========================  ==============  ==============  ==============
-1.0 GHz                     tt              ss              ff
-==========================  ==============  ==============  ==============
+==========================  =================  =================  =================
+1.0 GHz                     tt                 ss                 ff
+==========================  =================  =================  =================
 Z_NP at LO+5 MHz            121 ohm, -26 deg   141 ohm, -5 deg    150 ohm, -23 deg
 Z_NP at LO+100 MHz          19.0 ohm, -48 deg  19.5 ohm, -40 deg  18.6 ohm, -56 deg
-N-path ratio                16.1 dB         17.2 dB         18.1 dB
-C_out                       1.06 pF         1.15 pF         0.97 pF
-ro_CS                       784 ohm         754 ohm         821 ohm
-R_OLNA (eq. 16)             323 ohm         308 ohm         328 ohm
-R_fb                        525 ohm         490 ohm         527 ohm
-|Z_L || R_fb| at +5 / +100  68 / 16.6 ohm   76 / 16.9 ohm   79 / 16.4 ohm
-rejection, eq. 9            12.2 dB         13.1 dB         13.6 dB
-rejection, tones bench      13.7 dB         12.8 dB         14.1 dB
-==========================  ==============  ==============  ==============
+N-path ratio                16.1 dB            17.2 dB            18.1 dB
+C_out                       1.06 pF            1.15 pF            0.97 pF
+ro_CS                       784 ohm            754 ohm            821 ohm
+R_OLNA (eq. 16)             323 ohm            308 ohm            328 ohm
+R_fb                        525 ohm            490 ohm            527 ohm
+\|Z_L || R_fb\| +5 / +100   68 / 16.6 ohm      76 / 16.9 ohm      79 / 16.4 ohm
+rejection, eq. 9            12.2 dB            13.1 dB            13.6 dB
+rejection, tones bench      13.7 dB            12.8 dB            14.1 dB
+==========================  =================  =================  =================
 
-C_out is -j149 ohm at LO+5 MHz, so it halves |Z_L| when Z_NP is real or capacitive, and it takes
-4 dB off the N-path ratio. At ss, with |Z_NP| held at 141 ohm, eq. 9 gives 13.1, 14.5, 15.3 and 16.2 dB
+C_out is -j149 ohm at LO+5 MHz, so it halves \|Z_L\| when Z_NP is real or capacitive, and it takes
+4 dB off the N-path ratio. At ss, with \|Z_NP\| held at 141 ohm, eq. 9 gives 13.1, 14.5, 15.3 and 16.2 dB
 for Z_NP leaning -5, +20, +30 and +40 degrees, because an inductive Z_NP cancels C_out. Making R_fb
 infinite (gm2 Rs = 1) gives 14.0 dB, and halving C_out 14.4 dB. The 15 dB row therefore needs Z_NP to
 lean about +30 degrees at LO+5 MHz at ss, 1.0 GHz. The lean comes from the complex feedback, and
@@ -1179,6 +1211,970 @@ point from the model. The model's worst compression point (-4.0 dBm at ss) stays
 that the noise may spend, so more of the second-pole capacitor could go, but the series resistor and
 the TIA loads would still hold the noise above 7 dB. The larger fixed C1 took 0.15 dB off the rejection
 at ss, 1.0 GHz (12.39 to 12.23 dB) and added 0.1 dB of noise at tt.
+
+Estimated plates and the baseline
+---------------------------------
+
+The mixer and the TIAs are simulated as schematics, and the kit's MIM model has no plate-to-substrate
+term, so the bottom plates of their capacitors were in no figure (design review X6). ``spice/plates.spice``
+now puts each array's met3 plate on the node where it sits, from the nominal ngspice extraction style
+of the kit's Magic tech file (12.37 aF/um2 over the field and 40.99 aF/um of edge), for arrays of
+30 um units at 0.84 um spacing with a 0.14 um surround. The file is included by the front end and by
+the model's mixer run.
+
+=====================================  ===============  ====================
+capacitor                              plate node       estimate a side
+=====================================  ===============  ====================
+C_AC, 2 x 11 units                     switch side      289 fF, plus 6 fF of wire
+C_NP, 2 x 9 units                      bb_in, bb_qn     237 fF
+second pole, 1 x 3 units               tin, tqn         44 fF
+leads across R_C, 1 x 2 units          N-path nodes     30 fF each
+TIA C_F (4 um) and Miller (10 um)      input, x1        0.9 and 3 fF
+LNA pins to the C_AC top plates        mixp, mixn       14 fF (150 um of met3)
+=====================================  ===============  ====================
+
+So about 309 fF a side now loads the LNA output through C_AC, against the 270 fF of the review's
+probe. The C_NP plates sit on one node of each pair, which the differential N-path does not see at
+5 MHz (237 fF against 33 pF).
+
+The baseline for this work is main with the plates, the LNA extracted and the other blocks as
+schematics, one ``signoff sim signoff/frontend.toml`` run each of the tones and noise benches at tt,
+ss and ff, 0.7 and 1.0 GHz, and of the trim bench at tt and ss. The last CI run before the plates is
+given for comparison.
+
+======  ====  ============  ============  =============  ==============  =========  =============
+corner  LO    rejection     noise         zl5 (ohm)      Re(Zin) code 8  gain       CI before
+======  ====  ============  ============  =============  ==============  =========  =============
+tt      0.7   13.11 dB      8.61 dB       109, -4 deg    43.1 ohm        32.79 dB   13.40 / 8.41
+tt      1.0   12.72 dB      9.14 dB       98, -23 deg    42.8 ohm        32.04 dB   13.23 / 8.69
+ss      0.7   12.54 dB      8.53 dB       106, -6 deg    42.5 ohm        33.48 dB   12.75 / 8.33
+ss      1.0   11.80 dB      8.62 dB       107, -10 deg   39.7 ohm        32.77 dB   12.23 / 8.17
+ff      0.7   13.38 dB      9.23 dB       124, -8 deg    46.7 ohm        30.91 dB   13.78 / 8.93
+ff      1.0   13.10 dB      9.43 dB       118, -17 deg   46.1 ohm        30.14 dB   13.84 / 8.85
+======  ====  ============  ============  =============  ==============  =========  =============
+
+The plates cost 0.4 to 0.7 dB of rejection and 0.3 to 0.6 dB of noise, as the review's probe said
+(0.4 dB and 0.43 dB at tt, 1.0 GHz for 270 fF). They also lower Re(Zin): the trim search now ends at
+code 13 at tt and at code 15 at ss (48.9 ohm at code 15, 0.73 ohm a code), so the trimmed-code row
+misses on the baseline, and S11 after trim still reads -14.6 to -33.4 dB. \|Zin\| at LO+100 MHz stays at
+20.4 to 21.3 ohm, and the stability bench reads pm_tia 53.2, 49.1 and 53.8 degrees at tt, ss
+and ff (48.9 degrees at ss in the last CI run).
+
+Noise split on the baseline
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The noise bench's shares on the baseline, at tt, 1.0 GHz and at ff, 0.7 GHz (the worst point of the
+last CI run), as parts of the noise factor. The baseband groups are split further by device from the
+bench's baseband .noise listing: the mixer's share is divided among the series resistors, R_C and the
+switches, and the TIA's share among its devices, each in proportion to their output noise at 5 MHz.
+
+==========================  =============  =============  ==========  ==========
+term (noise factor)         tt, 1.0 GHz    ff, 0.7 GHz    for 7 dB    for 6.5 dB
+==========================  =============  =============  ==========  ==========
+source                      1              1              1           1
+source and choke, 3-7 LO    0.09           0.15
+CG pair                     0.22           0.50
+CS pair                     1.55           1.80
+PMOS loads                  0.94           1.03
+cascodes and the rest       0.04           0.03
+LNA, sum                    2.76           3.36           (held)      (held)
+series resistor (260 ohm)   1.34           0.95
+R_C                         0.32           0.28
+switches                    0.03           0.02
+TIA input pair              0.85           0.80
+TIA first-stage loads       1.03           0.99
+TIA second stage            0.43           0.47
+R_F                         0.21           0.20
+TIA common-mode loop        0.14           0.16
+baseband, sum               4.35           3.88           1.17        0.63
+total F                     8.19           8.38           5.01        4.47
+noise figure                9.14 dB        9.23 dB        7.0 dB      6.5 dB
+==========================  =============  =============  ==========  ==========
+
+The allowance columns hold the LNA and source terms of tt, 1.0 GHz. At ff, 0.7 GHz the LNA and
+source alone come to 4.50, so 7 dB there leaves the baseband 0.51 and 6.5 dB leaves it nothing: the
+LNA's own terms must fall as well, which is what the CS/CG split (X5) does. The baseband's part is
+4.35 at tt, 1.0 GHz, against the 7.7 that the earlier out-of-reach reason used (design review X1). It
+is 3.7 times the allowance for 7 dB, and no single term is larger than the allowance by more than 1.2
+times, so the row is not shown out of reach by this split. The levers, in the order of the design
+review, are C_out and gm2 (they raise the gain ahead of every baseband term and lower the CS's own
+term), then the TIA's first-stage loads and its pair.
+
+LNA output load
+---------------
+
+The two changes below act on the LNA's own output load, which sets both the rejection (eq. 9) and the
+referral of the baseband noise. The first takes capacitance off the output by scaling the C1-C2 path
+down at the same beta, and the second moves current from the CG to the CS at the same power, so that
+R_fb of eq. 16 grows and the CG's noise is cancelled further. Every figure names its run. "Extracted"
+means the LNA from ``make core`` (merged fingers), with the other blocks as schematics and the plate and
+wire estimates of the mixer and TIAs. The baseline is the plates commit with the extracted LNA (tones,
+noise and trim runs of that commit, one ``signoff sim`` each).
+
+C_out by device
+~~~~~~~~~~~~~~~
+
+C_out was itemised at tt, 1.0 GHz, code 8, with an LNA-only probe deck outside the project: bias, lna
+and lna_cmfb, the board's 50 ohm source and 12 nH chokes (Q 15) on the inputs, and the outputs driven
+differentially through 1 F so that the common-mode loop keeps its operating point. C_out is
+Im(Y_out)/omega of one side. The current of the C1-C2 path was sensed with a 0 V source in series with
+the fixed C1 and the bit 3 columns. The off bits were taken out one group at a time by moving their
+output plates to ground, and the same with every bank column and C1 gives the devices' line. The drain
+terms are the operating-point capacitances that ngspice prints for each BSIM4 device (junction capbd,
+overlap cgdo and intrinsic cdd). The mixer side comes from the plate estimates and from the operating
+point of one off switch (W=150, drain and source at 0.5 V).
+
+======================================================  ==============  ==============
+part (one side, tt, 1.0 GHz, code 8)                    schematic (fF)  extracted (fF)
+======================================================  ==============  ==============
+C1-C2 path: fixed C1 0.47 pF and bit 3 (0.41 pF) into   629             646
+C2 and the CG gate (sensed)
+off bank bits 0 to 2 (removed)                          29              25
+CG feedback through the source and chokes (remainder)   -286            -277
+PMOS load M3P drain (capbd 96, cgdo 8, cdd 3)           107
+CG M1P drain (capbd 70, cgdo 62)                        131
+cascode M4P drain (capbd 14, cgdo 12)                   26
+CM sense resistor and remainder                         21
+devices, sum (bank and C1 to ground)                    285             495
+  of which extracted capacitors at outp                                 210 of 252
+LNA, total                                              657             889
+C_AC bottom plate and its wire to the switches          295             295
+LNA-to-mixer wire                                       14              14
+four switches, overlap and RF-side junction (4 x 77)    308             308
+side total                                              1274            1506
+======================================================  ==============  ==============
+
+The CG's own gate (cgg 342 fF) sits on gcp and is part of the C1-C2 line. By hand, that line is
+C1 (1 - beta) = 0.878 pF x 0.694 = 609 fF, against 629 fF sensed. The 252 fF of extracted capacitors
+at outp (55.9 fF wiring and 196.4 fF inside the device cells, ``make core``) are 78 fF to the bank's
+inner nodes, 38.5 fF to rfp, 33 fF to gcp, 29.5 fF to vss, 25.8 fF to srcp, 20.3 fF to pload and
+26 fF to other nets. Only 210 fF of them show at the output, since the ones to rfp and gcp move with
+it.
+
+The negative line needs a word. The CG's feedback current beta gm1 v_out flows through the input
+network, whose source impedance with the choke is -34 - j22 ohm seen from the pin at 1.0 GHz, and
+it comes back at the output with a phase lead that cancels about 280 fF. It follows the choke, so the
+apparent C_out of the LNA is strongly frequency dependent: 562, 703, 893 and 948 fF at 0.705, 0.8,
+1.005 and 1.1 GHz (extracted, tt). Eq. 9 below therefore takes the LNA's output admittance from the
+probe at each sideband rather than one capacitance.
+
+The C1-C2 path is 96 % of the LNA's net C_out and about half of the side total, so halving it at
+the same beta was predicted to take about 315 fF off a side (half of 629 fF), with the off bits'
+share falling in proportion.
+
+Scaling the C1-C2 path (X4)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The fixed C1, the bank unit and C2 were scaled down together, and C2 was then set on the probe so
+that beta at code 8 stays where it was (0.306 on the schematic, 0.302 extracted). C2 must shrink
+by a little more than half, because the CG gate and the wiring on gcp do not scale.
+
+=====================  ========================  ========================
+part                   before                    X4
+=====================  ========================  ========================
+C2                     30 um square, 1.82 pF     20.5 um square, 0.86 pF
+fixed C1               15.2 um, 0.47 pF          10.65 um, 0.24 pF
+bank unit              6.96 um, 102 fF           4.86 um, 51 fF
+bits (series pairs)    51 to 408 fF              25 to 204 fF
+bank switches (W)      3, 6, 12, 25              2, 3, 6, 12.5
+beta at code 8         0.306 / 0.302             0.309 / 0.302
+=====================  ========================  ========================
+
+The bit 0 switch is W=2 and not 1.5, because the 0.7 um source and drain straps of a 1.5 um finger
+come within 0.1 um of each other (met2.2 in Magic, eight errors on the first draw).
+
+Predicted from the probe: the LNA's C_out falls by about 315 fF (half of the sensed C1 path) plus
+about 15 fF of off bits. Measured on the probe: 657 to 334 fF on the schematic (-323 fF) and 889 to
+535 fF extracted (-354 fF), at tt, 1.0 GHz. ``make core`` gives 55.0 and 59.7 fF of wiring and 148.6
+fF of own capacitance on outp and outn (196.4 fF before), 44.5 and 118.5 fF on gcp (46.4 and 210.7
+fF before), with zero Magic DRC errors and an LVS match.
+
+For eq. 9 we take Z_NP at LO+5 and LO+100 MHz from the baseline tones runs, put it in parallel with
+the LNA's output admittance from the probe at the same two frequencies, and add the change of the
+ratio to the baseline figure. On the baseline itself this reproduces the tones bench within 0.14 dB
+at 0.7 GHz and within 0.8 dB at 1.0 GHz. The noise prediction scales the baseband's share of the
+noise factor by the square of the ratio of \|Z_L\| at LO+5 MHz, and leaves the LNA's own terms as
+they are.
+
+=========  ============  ============  ==============  =============
+point      baseline      predicted     measured        change
+=========  ============  ============  ==============  =============
+ss, 1.0    11.80 dB      12.17 dB      12.36 dB        +0.56 dB
+tt, 1.0    12.72 dB      13.16 dB      13.30 dB        +0.57 dB
+=========  ============  ============  ==============  =============
+
+Rejection from ``signoff sim signoff/frontend.toml tones --corner ss --at flo=1e9 --samples 0`` and
+the same at tt, extracted. \|Zin\| at LO+100 MHz read 22.4 and 22.2 ohm (20.8 and 20.5 ohm on the
+baseline), Re(Zin) at code 8 and 1.0 GHz rose from 39.7 to 48.4 ohm at ss and from 42.8 to 51.5 ohm
+at tt, and the in-band load Z_NP at LO+5 MHz from 107.5 to 112.4 ohm at ss. The noise of X4 alone
+was not run; its prediction is 8.77 dB at tt, 1.0 GHz (9.14 dB on the baseline) and 9.12 dB at ff,
+0.7 GHz (9.23 dB). At 0.7 GHz eq. 9 predicts nothing from X4, because the apparent C_out there is
+small already (562 fF before and 215 fF after, extracted at tt), so the ratio barely moves.
+The trim was not run on X4 alone, since X5 moves the crossing again.
+
+Moving current to the CS (X5)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The CS is widened on the same mirror (MB4 W=6.25), so its current rises with its width, and
+lna_cmfb takes the difference off the CG, since it holds the output common mode against a fixed
+PMOS load current. gm1 and gm2 below are the effective transconductances that eqs. 12 and 16 use:
+the probe drives the inputs differentially from the 50 ohm source and holds the outputs at AC
+ground, gm2 is the current into the cascode drain over the opposite pin's voltage (so it includes
+the coupling capacitor's divider at the CS gate), and gm1 is the rest of the output current over
+the pin voltage. The operating-point gm of each device is given beside them (schematic, 1.0 GHz,
+code 8).
+
+=================  ======  =========  =========  =========  ===========  ==========
+CS / cascode W     corner  I_CS (mA)  I_CG (mA)  gm1 (mS)   gm2 (mS)     Vds of CS
+=================  ======  =========  =========  =========  ===========  ==========
+100 / 50 (before)  tt      1.10       5.90       52.1       10.7 (12.8)  0.24 V
+100 / 50           ss      0.99       5.48       54.0       10.4 (12.8)  0.18 V
+100 / 50           ff      1.15       6.08       50.0       10.5 (12.5)  0.31 V
+170 / 50           tt      1.80       5.19       49.3       15.3 (20.8)  0.20 V
+170 / 50           ss      1.60       4.87       51.2       13.9 (20.1)  0.14 V
+170 / 100          tt      1.88       5.11       48.9       17.2 (22.0)  0.26 V
+170 / 100          ss      1.70       4.77       50.7       16.9 (22.1)  0.19 V
+170 / 100          ff      1.97       5.26       46.9       16.8 (21.4)  0.32 V
+200 / 100          tt      2.19       4.80       47.5       19.4 (25.7)  0.24 V
+200 / 100          ss      1.98       4.49       49.3       18.8 (25.6)  0.18 V
+210 / 100          tt      2.29       4.70       47.0       20.0 (26.9)  0.24 V
+=================  ======  =========  =========  =========  ===========  ==========
+
+With the cascode left at W=50 the wider CS falls into triode at ss (0.14 V across it) and loses a
+tenth of its gm2, because the cascode's own Vgs rises with the current. The cascode was therefore
+doubled with the CS. The current that gives gm2 Rs = 0.9 is about 1.9 mA a side and not 2.3 mA: at
+2.2 to 2.3 mA gm2 Rs reaches 0.97 to 1.0. We took the CS at W=180 (36 fingers of 5 um, 1.9 mA at tt,
+gm2 Rs about 0.90 at tt and 0.88 at ss and ff by interpolation) and the cascode at W=100. The load
+current, and with it the power, does not change.
+
+The first tones runs of this state at 0.85 GHz (``signoff sim ... tones --corner ss --at
+flo=0.85e9 --at code=8 --samples 0`` and at code 2, and the same at ff, extracted, fixed C1 still
+0.24 pF) read Re(Zin) of 62.0 and 51.0 ohm at ss and 71.8 and 59.5 ohm at ff at codes 8 and 2, so
+the trim would have gone to code 1 at ss and below code 0 at ff. This was expected from eq. 12: with
+Zin = (1 + x gm1)/(gm1 (1 - x gm2)) and x = beta Z_L, the match needs x of about 20 ohm with the
+old transconductances and about 16 ohm with the new ones, while X4 and the larger R_fb both raise
+Z_L. Beta at the crossing must fall from about 0.3 to about 0.2.
+
+To place the crossing again we mapped Re(Zin) at 0.855 GHz against the code on the probe, with the
+N-path replaced by the tones bench's Z_NP at LO+5 MHz as a series R and C (105.7 ohm and 9.3 pF at
+ss, 121.4 ohm and 7.24 pF at ff) and the choke in parallel with the pin. The map reads 51.6 and 64.5
+ohm at ss and 59.9 and 76.0 ohm at ff at codes 2 and 8, 0.5 to 4 ohm above the tones bench.
+
+==========  =======================================================  ========================
+fixed C1    Re(Zin) at codes 0, 3, 6, 9, 12, 15 (ohm)                predicted crossing
+==========  =======================================================  ========================
+4.5 um, ss  30.5, 36.6, 43.1, 49.5, 56.0, 62.2                       9.2
+4.5 um, ff  34.6, 41.9, 49.8, 57.7, 65.8, 73.6                       6.1
+6.0 um, ss  33.4, 39.5, 46.0, 52.4, 58.9, 65.1                       7.8
+6.0 um, ff  38.0, 45.4, 53.3, 61.2, 69.4, 77.1                       4.9
+==========  =======================================================  ========================
+
+We took the 4.5 um square (44 fF), which puts the mean of the ss and ff crossings at 7.7 and
+predicts codes near 9.5 at ss and 6.5 to 7.5 at ff once the map's offset is allowed for. Beta at
+code 8 is now 0.212 (extracted, tt), and at code 15 about 0.28. The probe reads the LNA's C_out
+at 552 fF (extracted, tt, 1.0 GHz, code 8) against 889 fF before. That is 17 fF above X4 alone,
+because the larger R_fb leaves less of the negative feedback line and the wider cascode adds its
+drain, while the smaller fixed C1 takes some of the C1 path off.
+
+Trim on the final state, from ``signoff sim signoff/frontend.toml trim --corner C --samples 0``
+(extracted, one run a corner, ss and ff side by side, then tt):
+
+======  =========  ==========================  ====================================
+corner  code       Re(Zin) at 0.85 GHz (ohm)   S11 after trim at 0.7 / 0.85 / 1.0 GHz
+======  =========  ==========================  ====================================
+tt      8          49.64 (code 9: 51.22)       -12.50 / -21.33 / -27.52 dB
+ss      10         50.65 (code 9: 48.78)       -14.13 / -28.24 / -21.24 dB
+ff      6          49.56 (code 7: 51.27)       -12.62 / -21.01 / -31.75 dB
+======  =========  ==========================  ====================================
+
+The baseline on the plates trimmed to code 13 at tt and ran out of the bank at ss (code 15, so
+trim_inside was missed there), with S11 of -14.61 / -30.91 / -20.14 dB at tt and -17.01 / -33.41 /
+-16.73 dB at ss. The predicted codes were 9.5 at ss and 6.5 to 7.5 at ff. The slope is now 1.7 to
+1.9 ohm a code at 0.85 GHz, about twice the old one, because the same step of beta moves Zin more
+when gm2 Rs is near 1 (the denominator of eq. 12). S11 at 0.7 GHz after trim is the smallest margin,
+-12.5 dB at tt against -14.6 dB on the baseline.
+
+Figures of the final state
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every figure below is one ``signoff sim signoff/frontend.toml BENCH --corner C [--at flo=F]
+--samples 0`` on the final state (X4, X5 and the 44 fF fixed C1), with the LNA extracted. Tones and
+noise run at code 8, function and stability at their default 0.85 GHz LO. The predictions come from
+eq. 9 on the probe's output admittance (the same method as X4) and from the noise referral, with the
+transconductances that the probe measured (gm1 47.4, 49.2 and 45.4 mS, gm2 18.0, 17.6 and 17.6 mS
+at tt, ss and ff, so gm2 Rs is 0.90, 0.88 and 0.88, with 1.98, 1.80 and 2.08 mA in the CS).
+
+=========  ==========  ==========  ==========  =========  ===============  ==========
+point      baseline    predicted   measured    change     \|Zin\| LO+100   Z_NP(LO+5)
+=========  ==========  ==========  ==========  =========  ===============  ==========
+ss, 1.0    11.80 dB    12.96 dB    13.10 dB    +1.30 dB   22.98 ohm        113.2 ohm
+ss, 0.7    12.54 dB    13.50 dB    13.83 dB    +1.30 dB   22.46 ohm        113.1 ohm
+tt, 1.0    12.72 dB    13.82 dB    14.18 dB    +1.46 dB   22.93 ohm        106.8 ohm
+tt, 0.7    13.11 dB    14.12 dB    14.62 dB    +1.50 dB   22.48 ohm        118.5 ohm
+ff, 1.0    13.10 dB    14.38 dB    14.75 dB    +1.65 dB   23.78 ohm        125.7 ohm
+ff, 0.7    13.38 dB    14.50 dB    15.03 dB    +1.65 dB   23.49 ohm        136.6 ohm
+=========  ==========  ==========  ==========  =========  ===============  ==========
+
+The rejection rose by 1.3 to 1.65 dB at every point, and the worst corner (ss, 1.0 GHz) is 1.30 dB
+above its baseline. Eq. 9 with the probe's admittance predicted 0.14 to 0.5 dB less than was
+measured, at every point. ff at 0.7 GHz now meets the 15 dB row, and the other five points still
+miss it. \|Zin\| at LO+100 MHz rose by about 2.5 ohm (from 20.4 to 21.3 ohm on the baseline), since the
+lower beta leaves less of the load's selectivity at the CG gate, and stays 11 ohm inside its limit.
+Gain at code 8 rose by 1.6 to 2.4 dB (34.4 dB at tt, 35.1 dB at ss, 32.5 dB at ff, 1.0 GHz).
+
+=========  ==========  ==========  ==========  =========
+point      baseline    predicted   measured    change
+=========  ==========  ==========  ==========  =========
+tt, 1.0    9.14 dB     8.10 dB     8.18 dB     -0.96 dB
+ff, 0.7    9.23 dB     8.25 dB     8.55 dB     -0.69 dB
+=========  ==========  ==========  ==========  =========
+
+The noise terms against their predictions (noise factor, from the noise bench's shares):
+
+==================  =================  =================  =================  =================
+term                tt 1.0 predicted   tt 1.0 measured    ff 0.7 predicted   ff 0.7 measured
+==================  =================  =================  =================  =================
+CG pair             0.01               0.10               0.03               0.32
+CS pair             2.10               2.36               2.43               2.78
+loads and cascodes  0.78               0.85               0.85               0.94
+mixer and TIAs      2.49               2.16               2.23               1.95
+total F             6.46               6.57               6.69               7.16
+==================  =================  =================  =================  =================
+
+The CG's noise is cancelled less than eq. 20 says with real transconductances, most at 0.7 GHz, where
+the coupling capacitor and the CS gate add phase between the two paths. The CS term rose 1.5 times
+against 1.35 predicted. The baseband terms fell to 0.50 of their baseline at both points, against 0.57 and 0.58
+predicted, since the in-band load (Z_NP at LO+5 MHz) rose with the LNA's output impedance as well.
+
+Blocker, loop margins and power, on the final state:
+
+==============================  ============  ============  ============  ==========================
+figure                          tt            ss            ff            before (CI run at 449b30a)
+==============================  ============  ============  ============  ==========================
+compression by -8 dBm blocker   0.29 dB       0.37 dB       0.41 dB       0.29, 0.39, 0.32 dB
+blocker at the TIA input        20.7 mV       16.0 mV       26.3 mV       18.5, 14.3, 23.8 mV
+gain with the blocker           34.45 dB      35.03 dB      32.44 dB
+pm_lna_cm                                     64.4 deg      57.9 deg      76.5 deg worst (ff)
+pm_tia                                        48.3 deg      54.5 deg      48.9 deg (ss)
+pm_tia_cm                                     66.3 deg      73.2 deg      65.3 deg (ss)
+power, 0.9 GHz LO               42.64 mW                                  42.6 mW
+==============================  ============  ============  ============  ==========================
+
+Function runs are ``signoff sim signoff/frontend.toml function --corner C --samples 0`` and stability
+runs the same with ``stability``, at ss and ff. The plates baseline had no function or stability
+run, so the last column is the CI run before the plates. The blocker at the TIA input rises with
+the gain ahead of it (G rises about 1.2 times), and the compression at ff rises from 0.32 to 0.41 dB,
+inside the 0.6 dB that the compression point may spend. The LNA's common-mode loop lost about 19
+degrees at ff, because the CMFB now steers a CG of 5.1 mA instead of 6.1 mA, and keeps 13 degrees
+over its row. Power at tt, 0.9 GHz is 42.64 mW (``tones --corner tt --at flo=0.9e9``), unchanged, since
+the load current is.
+
+The model bench at ss (``make model CORNER=ss``, once, at the end) puts the blocker's 1 dB
+compression point at -3.91 dBm (-4.0 dBm in the CI run at 449b30a), the out-of-band IIP3 at +15.9
+dBm and the model agreement at 0.77 dB (0.68 dB before), with 0.38 dB of drop at -8 dBm on
+transistors. The review expected the compression point to fall to about -5.2 dBm, and it did not
+move. The model's own two-port reads gm1 50.5 mS, gm2 16.3 mS (gm2 Rs 0.82), C_out 0.75 pF and
+beta 0.19 at ss.
+
+The trim bound beta gm2 \|Z_L\| at code 15 (probe at 0.855 GHz, extracted, beta 0.279 at ss and 0.282
+at ff) depends on which gm2 and Z_L are meant:
+
+==================================================================  ========  ========
+reading                                                             ss        ff
+==================================================================  ========  ========
+effective gm2, Z_NP at LO+5 MHz in parallel with the LNA's output   0.40      0.45
+effective gm2, \|Z_NP\| alone (107.6 and 124.1 ohm)                 0.53      0.62
+operating-point gm2 (23.3 and 22.6 mS), \|Z_NP\| alone              0.70      0.79
+from eq. 12, inverted at the probe's Re(Zin) of code 15             0.35      0.40
+==================================================================  ========  ========
+
+The old figure (0.57, in the notes' trim range) was the third reading. The bound protects the
+denominator of eq. 12, so we read it on what eq. 12 takes: the effective gm2 and the whole load at the
+LNA output. On that reading it holds, at 0.40 and 0.45 (0.35 and 0.40 from eq. 12 itself), and Re(Zin)
+at code 15 stays at 62 and 74 ohm on the probe map with a steady slope of about 2 ohm a code, so
+nothing runs away inside the bank. On the third reading it is broken at both corners (0.70 and 0.79).
+Bringing that reading to 0.6 at gm2 Rs = 0.9 would need beta at code 15 near 0.21, below the crossing
+at ss, so it and X5 cannot both hold. The trim's own rows (the trimmed code off both end codes, S11 at
+three frequencies) are what guard the premise, and they hold at every corner.
+
+Drawn core
+~~~~~~~~~~
+
+``make core`` on the final state: zero Magic DRC errors and an LVS match (74 devices and 13 ports).
+``signoff run signoff/core.toml -j 1`` ended in SIGNOFF PASS: the kit's KLayout deck found no
+violation, LVS matched, the gain at 0.85 GHz on the extracted LNA read 34.78, 35.42 and 32.90 dB at
+tt, ss and ff (32.8, 33.4 and 31.0 dB before), and the rebased planted fault was caught by LVS (19
+nfet_01v8 in the layout against 17 in the schematic, csp and csn unmatched). The cell is 118,700 um2
+(113,000 before), since the CS and cascode rows are longer. The wiring of the RF nets (wiring and
+own, fF):
+
+=====  ================  ================
+net    before            final
+=====  ================  ================
+outp   55.9 / 196.4      56.4 / 145.4
+outn   62.3 / 196.4      64.0 / 145.4
+gcp    46.4 / 210.7      44.3 / 107.4
+gcn    46.0 / 210.7      46.7 / 107.4
+csp    29.7 / 105.2      36.1 / 111.0
+csn    25.7 / 105.2      35.4 / 111.0
+cdp    14.5 / 22.3       19.4 / 40.8
+cdn    13.8 / 22.3       18.4 / 40.8
+=====  ================  ================
+
+The matching of the pairs is drawn as before (ABBA rows of the CG and CS between dummies). The CS
+units now have 18 fingers and the cascodes 20, both of 5 um.
+
+New sizes (one side)
+~~~~~~~~~~~~~~~~~~~~
+
+=============  ==================================  ==================================
+device         before                              final
+=============  ==================================  ==================================
+C2             MIM 30 um square, 1.82 pF           MIM 20.5 um square, 0.86 pF
+fixed C1       MIM 15.2 um square, 0.47 pF         MIM 4.5 um square, 44 fF
+bank unit      MIM 6.96 um square, 102 fF          MIM 4.86 um square, 51 fF
+bank switches  W = 3, 6, 12, 25 (L=0.15)           W = 2, 3, 6, 12.5 (L=0.15)
+CS (M2)        W=100, 20 fingers, 1.1 mA           W=180, 36 fingers, 1.98 mA
+cascode (M4)   W=50, 10 fingers                    W=100, 20 fingers
+CG (M1)        W=250, 5.9 mA                       W=250, 5.0 mA (set by lna_cmfb)
+=============  ==================================  ==================================
+
+The bias and lna_cmfb were not changed. The CS current follows the CS width on the unchanged MB4
+mirror (W=6.25).
+
+Failures and attempts
+~~~~~~~~~~~~~~~~~~~~~
+
+- Bit 0 switch at W=1.5: eight met2.2 errors in Magic, since its source and drain straps come
+  within 0.1 um. Drawn at W=2 instead.
+- CS at W=170 with the W=50 cascode (probe): the CS sat at 0.14 V at ss, in triode, and gm2 fell
+  from 15.3 to 13.9 mS between tt and ss. The cascode was doubled with the CS.
+- CS at W=200 and 210 (probe): gm2 Rs 0.97 and 1.0 at tt, at 2.2 and 2.3 mA. Too close to 1, so
+  the current that gives gm2 Rs = 0.9 (about 1.9 mA) was taken rather than the 2.3 mA first planned.
+- X5 with the 0.24 pF fixed C1 of X4: Re(Zin) at 0.85 GHz of 51 to 72 ohm over codes 2 to 8, so
+  the trim would have gone to code 1 at ss and under code 0 at ff. Fixed by a 44 fF fixed C1, chosen
+  from the probe's map.
+- C2 first at 20 um: beta 0.317 at code 8 on the schematic against 0.306. Set to 20.5 um (0.309).
+
+N-path ratio budget
+-------------------
+
+The rejection row is the ratio of the magnitude of Z_L || R_fb at LO+5 and LO+100 MHz (eq. 9 of the
+reference), and Z_L holds the N-path's own impedance Z_NP, which the tones bench reads on the mixer side of the LNA
+output sense sources (zl5, zl100). We worked Z_NP term by term at ss, 1.0 GHz from eqs. 3, 7, 10 and 11
+of "A Common-Gate Common-Source Low Noise Amplifier Based RF Front-End With Selective Input-Impedance
+Matching for Blocker Resilient Receivers" (Section 5.1), then moved one term a run. Every figure is on
+the design of commit 98c3287 (LNA extracted, the other blocks as schematics, the plate and wire
+estimates of ``spice/plates.spice``). The changes to the LNA output load (X4, X5) are not in these
+figures.
+
+Unless named, a figure comes from ``signoff sim signoff/frontend.toml tones --corner ss --at flo=1e9
+--samples 0`` on a scratch copy of the tree with the one change. The other rows come from the noise
+bench at tt, 1.0 GHz, the stability bench at ss and tt, 1.0 GHz (pm_tia) and the function bench at ss,
+0.85 GHz (``--at flo=0.85e9``), each run once. The baseline tones run at ss, 1.0 GHz repeats the one in
+the main tree's baseline to the last digit (rejection 11.801 dB), and the baseline noise figure (9.135
+dB at tt, 1.0 GHz) is taken from that baseline run of the same commit.
+
+Parameters at ss, 1.0 GHz
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+=================================  =====================  ==============================================
+parameter                          value                  source
+=================================  =====================  ==============================================
+R_SW, W=150 (W=225)                9.40 ohm (6.20 ohm)    DC operating point of one switch, gate at
+                                                          1.62 V, source at vcmbb (0.454 V), ss, -20 C
+switch capacitance on an RF node   82 fF a switch off,    AC at 1 GHz on the same deck (three off and
+                                   323 fF channel on      half of one on, about 0.41 pF a node)
+dead time between adjacent gates   7.1 ps (ff: 4.4 ps)    LO driver block bench at the ss_cold crossing,
+                                                          0.9 V level (ff_high_rc for ff)
+MIM unit (30 x 30 um)              2.04 pF                AC at ss, high C
+C_NP                               36.7 pF a pair         18 units
+R2, second-pole capacitor          289 ohm, 6.1 pF        DC at ss, high R, -20 C; 3 units
+R_C, lead                          5.50 kohm, 4.1 pF      DC at ss; 2 units
+C_AC                               44.9 pF a side         22 units, in series between the sense point
+                                                          and the switches
+TIA open-loop gain at 5 MHz        31.2 dB, -11.9 deg     TIA block bench, ss_cold crossing
+TIA input impedance at 5 MHz       500 ohm, +5.1 deg      same run (2 pF and R_F load only)
+C_out of the LNA                   1.2 pF                 not measured here: the budget table's 1.15 pF
+                                                          at ss plus the larger fixed C1
+=================================  =====================  ==============================================
+
+Terms
+~~~~~
+
+Each baseband node (differential mode, I and Q taken together) sees C_NP as 2 C_NP to ground, the
+series resistor into the second-pole capacitor and the TIA input, and R_C with its lead to the other
+channel's output. With the gain G from the N-path node to the TIA output, the R_C path gives the
+admittance (1/R_C + j w C_L)(1 - j G), whose -j G/R_C part leans Z_NP inductive and whose w C_L G part
+is a conductance. Eq. 7 scales the node impedance by 2 zeta = 4/pi^2 and adds R_SW. Eq. 3 gives the
+harmonic shunt Z_SH from the impedance at 3, 5, 7 LO and up on the RF side of the switches (C_out, the
+C_AC bottom plates and the switches' own capacitance, 1.9 pF together, with R_SW in each loop). On the
+RF side the plates and switch capacitance also shunt Z_NP at the LO, and C_AC adds its -j3.2 ohm in
+series.
+
+The table builds Z_NP up one term at a time. The paper column uses the parameters above as they are
+(DC R_SW, the full G, eq. 3 up to the 41st harmonic with 40 ps edges, the dead time as an open node for
+its share of the period). The fitted column takes four factors from eight tones runs (the baseline and
+the first seven probes below): an effective R_SW of 15.4 ohm (1.14 R_SW + 4.7 ohm, the gate edges), 0.76 of G,
+0.75 of Z_SH's admittance, and no separate dead-time term (the open-node term had the wrong sign
+against the dead-time probe). With these the model repeats the probes to 4 % rms in the magnitude of Z_NP.
+
+==========================================  ==============  =========  ==============  =========  =======  =======
+Z_NP at ss, 1.0 GHz, adding one term a row  paper +5 MHz    paper      fitted +5 MHz   fitted     paper    fitted
+                                                            +100 MHz                   +100 MHz   ratio    ratio
+==========================================  ==============  =========  ==============  =========  =======  =======
+R_SW and C_NP                               173 ohm -87deg  14.1 ohm   176 ohm -85deg  17.7 ohm   21.8 dB  20.0 dB
++ series resistor, second pole, TIA input   156 ohm -58deg  14.2 ohm   161 ohm -56deg  18.1 ohm   20.8 dB  19.0 dB
++ R_C and its lead                          104 ohm +28deg  13.7 ohm   143 ohm +18deg  17.3 ohm   17.6 dB  18.3 dB
++ harmonic shunt (eq. 3)                    74 ohm +27deg   14.1 ohm   103 ohm +19deg  17.6 ohm   14.4 dB  15.4 dB
++ plates and switches at the LO             82 ohm +7deg    13.3 ohm   108 ohm -9deg   16.8 ohm   15.8 dB  16.1 dB
++ C_AC in series (whole Z_NP)               82 ohm +5deg    16.0 ohm   108 ohm -11deg  18.8 ohm   14.1 dB  15.2 dB
+measured (tones bench)                                                 107 ohm -10deg  18.6 ohm            15.24 dB
+==========================================  ==============  =========  ==============  =========  =======  =======
+
+The ratio is lost in three places:
+
+- In band, the harmonic shunt takes Z_NP at LO+5 MHz from 143 to 103 ohm (2.9 dB). Its conductance
+  scales with the capacitance on the RF side of the switches, of which C_out is about 60 %.
+- In band, R_C and its lead take another 0.7 dB, most of it the lead's conductance w C_L G.
+- At LO+100 MHz, Z_NP is 13.7 ohm of real part (R_SW with its edges) and -j12.6 ohm of reactance, of
+  which C_NP gives about -j8 and C_AC -j3.2.
+
+The dead time is no longer a term at ss: at 7.1 ps it costs 0.02 dB of ratio (probe drv16 below, whose
+driver leaves 3.2 ps at ss and 1.0 ps at ff, 1.0 GHz on the LO driver block bench, run as ``tclsh
+tcl/crossings.tcl ss_cold lo_block`` and ``ff_high_rc lo_block`` on the probe's copy).
+
+Probes at ss, 1.0 GHz
+~~~~~~~~~~~~~~~~~~~~~
+
+Each prediction was written before its run. Those for sw225 to noplate came from the paper model
+calibrated on the baseline alone (R_SW 15.9 ohm, no C_AC), and those for leadhalf, cac2, cac2plate,
+cout03 and the combinations from the fitted model, with the change applied to the measured baseline. The rejection prediction adds eq. 9's change (C_out 1.2 pF, ro_CS
+754 ohm, R_fb 490 ohm) to the measured 11.80 dB. Plate estimates were scaled with the array they
+belong to.
+
+==========  ===========================================  =================  =====================  ============  =========  =========
+probe       change                                       predicted ratio,   measured Z_NP(+5)      Z_NP(+100)    ratio      rejection
+                                                         rejection
+==========  ===========================================  =================  =====================  ============  =========  =========
+base        none                                                            107.4 ohm -9.6 deg     18.58 ohm     15.24 dB   11.80 dB
+sw225       switches W=150 to 225 (dead time 10.7 ps)    16.37, 12.98 dB    99.6 ohm -18.2 deg     17.04 ohm     15.33 dB   12.01 dB
+drv16       driver pull-down W=15 to 16 (3.2 ps dead)    15.42, 11.96 dB    104.7 ohm -10.0 deg    18.09 ohm     15.26 dB   11.93 dB
+cnp23       C_NP 18 to 23 units (x1.28)                  15.50, 11.74 dB    109.0 ohm -16.3 deg    17.74 ohm     15.77 dB   11.95 dB
+cnp14       C_NP 18 to 14 units (x0.78)                  14.66, 11.62 dB    104.9 ohm -4.7 deg     19.82 ohm     14.47 dB   11.43 dB
+r2half      series resistor halved, second pole x2       14.24, 11.49 dB    105.0 ohm -6.4 deg     18.78 ohm     14.95 dB   11.72 dB
+rc08        R_C x0.8 (4.0 kohm), lead x1.25 (4.5 pF)     14.47, 11.81 dB    100.5 ohm -1.6 deg     18.51 ohm     14.70 dB   11.83 dB
+noplate     RF-side plate and wire estimates removed     15.39, 12.31 dB    113.6 ohm +3.6 deg     19.11 ohm     15.48 dB   12.26 dB
+leadhalf    lead 2 to 1 unit (1.8 pF)                    17.22, 12.62 dB    133.5 ohm -13.0 deg    18.85 ohm     17.01 dB   12.51 dB
+cac2        C_AC x2, plate held (stacked MIM)            15.72, 12.23 dB    107.0 ohm -8.7 deg     17.44 ohm     15.76 dB   12.26 dB
+cac2plate   C_AC x2 in m3_1 units, plate 585 fF          15.14, 11.59 dB    98.5 ohm -18.9 deg     16.93 ohm     15.29 dB   11.82 dB
+cout03      0.3 pF more on outp and outn (LNA side)      14.89, 11.22 dB    104.2 ohm -8.9 deg     18.36 ohm     15.08 dB   11.37 dB
+==========  ===========================================  =================  =====================  ============  =========  =========
+
+noplate and cout03 are measurements of the harmonic shunt, not design changes. cout03 puts its
+capacitor on the LNA side of the sense sources, so Z_NP falls only through eq. 3 (3.2 ohm at LO+5 MHz)
+and the rejection through both eq. 3 and eq. 9 (-0.43 dB for 0.3 pF). The N-path's own ratio therefore
+rises with every femtofarad that the LNA-load work takes off C_out.
+
+The other rows for every probe that moved the ratio by 0.3 dB or more, and for the combinations below:
+
+==========  ================  ===================  =====================
+probe       noise, tt 1.0     pm_tia ss / tt       compression, blocker
+                                                   at the TIA (ss, 0.85)
+==========  ================  ===================  =====================
+base        9.135 dB          49.1 / 53.2 deg      0.46 dB, 14.1 mV
+cnp23       10.67 dB          61.1 / 59.1 deg      0.39 dB, 11.3 mV
+cnp14       8.02 dB           33.3 / 42.7 deg      0.44 dB, 17.4 mV
+r2half      8.88 dB           43.7 / 47.3 deg      0.29 dB, 12.9 mV
+rc08        8.32 dB           30.0 / 38.0 deg      0.46 dB, 14.0 mV
+leadhalf    10.70 dB          48.3 / 43.0 deg      not run
+cac2        not run           63.5 deg (ss)        not run
+combo2      9.26 dB           63.5 / 64.4 deg      0.30 dB, 14.2 mV
+combo2b     9.21 dB           63.5 / 64.4 deg      0.41 dB, 14.2 mV
+combo3      10.87 dB          57.0 / 51.0 deg      not run
+combo4      not run           27.9 / 26.9 deg      not run
+==========  ================  ===================  =====================
+
+Predictions against these figures:
+
+- Noise: cnp14 was predicted at 8.0 dB (8.02), r2half at 8.3 dB (8.88), rc08 at 9.5 dB (8.32, the
+  wrong sign), leadhalf at 9.6 dB (10.70), combo2 at 9.4 dB (9.26) and combo3 at 10.8 dB (10.87). No
+  prediction was written for cnp23. Every change that narrows the in-band load or leans it further
+  (more C_NP, less lead) raises the DSB noise estimate by 1 to 1.6 dB, and every change that widens it
+  lowers the estimate, independent of the admittance that the TIA input sees.
+- pm_tia: C_NP was predicted to cost margin as it grows and went the other way (+12 and -16 degrees at
+  ss). The halved series resistor was predicted neutral and cost 5 degrees at ss (43.7, a missed row).
+  rc08 was predicted near 41 degrees at ss and read 30.0. The halved lead was predicted near 37 degrees
+  at ss and read 48.3 at ss and 43.0 at tt.
+- The larger C_AC alone raises pm_tia at ss from 49.1 to 63.5 degrees. The stability bench freezes the
+  LO, so the on switch ties the LNA output conductance to the I nodes through C_AC, and at the loop's
+  crossover (10 MHz) 89 pF ties it twice as hard as 45 pF. A running LO shares that conductance among
+  four nodes, so this margin is the bench's and should not be spent until a running-LO check confirms it.
+- Compression: cnp23 and cnp14 were predicted at 11 and 18 mV of blocker (11.3 and 17.4 mV).
+
+Combinations
+~~~~~~~~~~~~
+
+==========  ======================================================  ================  ==========  ===========
+name        change                                                  predicted         rejection   Z_NP +5 / +100
+==========  ======================================================  ================  ==========  ===========
+combo1      cac2 and drv16                                          12.36 dB          12.41 dB    103.9 ohm -9.0 deg / 16.92 ohm
+combo2      cac2, switches W=225, driver last stage x1.5 (M7 180,   12.63 dB          13.06 dB    85.8 ohm -26.0 deg / 14.43 ohm
+            M8 90; dead time 5.8 ps at ss 1.0, 5.3 ps at ff 1.0)
+combo2b     combo2 with driver M6 W=14.5 (no overlap at any point)  12.93 dB          12.98 dB    87.2 ohm -28.3 deg / 14.79 ohm
+combo3      combo2 with the lead halved                             13.76 dB          13.66 dB    98.6 ohm -33.9 deg / 14.75 ohm
+combo4      combo2 with the lead removed                            14.6 dB           13.77 dB    110.6 ohm -43.3 deg / 15.56 ohm
+==========  ======================================================  ================  ==========  ===========
+
+combo2 at the other points: 14.08 dB at ss, 0.7 GHz, 13.87 dB at tt, 1.0 GHz and 13.89 dB at ff,
+1.0 GHz (predicted 13.5, 13.9 and 14.3 dB), against 12.54, 12.72 and 13.10 dB on the baseline. Its
+power at tt, 0.9 GHz is 46.4 mW (tones bench at tt, ``--at flo=0.9e9``), 3.8 mW over the 42.6 mW of
+the baseline, and 58.0 mW at ff, 1.0 GHz, where no row applies. S11 at ss, 1.0 GHz is -15.0 dB and the
+gain 32.65 dB. The driver of combo2 overlaps adjacent gates by 0.7 ps at ss, 0.7 GHz (LO driver block
+bench), so combo2b backs the third-stage pull-down off to W=14.5 (9.9 ps of dead time at ss, 1.0 GHz,
+3.1 ps at ss, 0.7 GHz, 7.0 ps at ff, 1.0 GHz, no overlap). combo2b reads 12.98 dB at ss, 1.0 GHz and
+14.05 dB at ss, 0.7 GHz (predicted 12.93 and 14.0 dB), 14.18 dB and 46.4 mW at tt, 0.9 GHz. Its noise
+estimate and margins were predicted equal to combo2's and came out so, but for the compression (0.41
+against 0.30 dB, within the spread that the function bench shows between builds).
+
+combo2 wins 1.26 dB of rejection with only 0.24 dB more N-path ratio, because it acts at LO+100 MHz,
+where Z_L is nearly Z_NP alone, while at LO+5 MHz C_out and R_fb dilute Z_NP's fall. The lead, which
+holds most of the in-band ratio, buys less: removing it entirely gave 13.77 dB, since the lead also
+provides much of the inductive lean, and Z_NP at LO+5 MHz swung to -43 degrees.
+
+Failures met
+~~~~~~~~~~~~
+
+- The first switch deck put a 0 V source across the switch, so R_SW read zero, and its AC analysis
+  replaced the operating-point vectors before they were printed. The source was removed and the value
+  printed right after the operating point.
+- The MIM unit was probed with a source that had no AC magnitude and read 0 pF. An AC magnitude of 1
+  was added.
+- The first model left out C_AC, which puts -j3.2 ohm in series with Z_NP, and so credited all of the
+  LO+100 MHz floor to R_SW. It predicted 1.0 dB of ratio for the wider switches, and 0.09 dB was
+  measured, because the driver's dead time grew from 7.1 to 10.7 ps and the larger switches add
+  capacitance to the harmonic shunt. C_AC was added and the model refitted on all the tones runs.
+- The dead-time term as an open node for 4 x 7.1 ps a period predicts that less dead time raises Z_NP
+  at LO+5 MHz. The drv16 probe lowered it by 2.7 ohm, so the fit leaves that term out.
+- The pull-down W=18 in the driver (tried on the LO driver block bench before drv16) overlapped
+  adjacent gates by 3 ps at ss and 4.6 ps at ff, 1.0 GHz, and was not run in the front end.
+
+Conclusion
+~~~~~~~~~~
+
+No single term of the mixer and baseband network gives the 2 dB. The N-path's own ratio at ss, 1.0 GHz
+is held in band by the harmonic shunt (2.9 dB) and by the lead across R_C (about 1.8 dB, probe
+leadhalf), and at LO+100 MHz by R_SW with its edges, C_NP and C_AC. The lead cannot be traded: halving
+it gave the ratio 1.8 dB but the rejection only 0.7 dB, cost 1.6 dB of noise estimate and took pm_tia
+at tt to 43.0 degrees. More C_NP gives 0.5 dB of ratio and 0.15 dB of rejection for 1.5 dB of noise.
+
+The best combination found is combo2b: C_AC doubled in the same footprint as stacked MIM (m3_1 under
+m3_2, so that the metal-3 bottom plate stays at 295 fF), switches 1.5 times wider (W=225, nf=45), the
+driver's last stage 1.5 times wider (M7 W=180, M8 W=90, nf=9) and its third-stage pull-down at W=14.5.
+It gives 12.98 dB of rejection at ss, 1.0 GHz (+1.18 dB) and 14.05 dB at ss, 0.7 GHz, costs 0.08 dB of
+noise estimate (9.21 dB) and 3.8 mW at tt, 0.9 GHz (46.4 mW), keeps pm_tia at 63.5 and 64.4 degrees at
+ss and tt (the bench's figure, see above), and reads 0.41 dB of compression with 14.2 mV of blocker at
+the TIA at ss, 0.85 GHz. With the 0.75 dB expected from the LNA load, the row would read about 13.7 dB
+at ss, 1.0 GHz, short of 15 dB by about 1.3 dB. The rest lies in
+the harmonic shunt, whose capacitance is mostly C_out, so a C_out reduction pays twice (eq. 3 on Z_NP
+and eq. 9 on Z_L: 0.43 dB of rejection for each 0.3 pF, probe cout03), and in the lean at LO+5 MHz,
+which the I-Q loop margin bounds. A faster TIA (design review X3) that restores the margin would allow
+the lead to shrink, at the noise cost measured above unless the TIA work lowers it.
+
+Not run: the noise and function benches for sw225, drv16, cac2, cac2plate, combo1, combo3 (function) and
+combo4; pm_tia with a running LO; the trim at any point; combo2 and combo2b at tt and ff, 0.7 GHz and
+combo2b at ff; every probe on the LNA of the X4 and X5 changes. The stacked C_AC is a schematic
+stand-in (44 m3_1 units with the plate of 22). The kit has ``sky130_fd_pr__cap_mim_m3_2`` with the same
+area capacitance in its ngspice model, but Magic's rule cap2m.8 keeps via3 off the second MIM, so the
+contacts of the lower capacitor's top plate must sit outside the upper one, and the footprint, the DRC
+and the plate of the stack have not been checked.
+
+R_C on the new load
+~~~~~~~~~~~~~~~~~~~
+
+With the LNA's output load changed (X4, X5), R_C and its lead were checked again on the merged design
+(LNA extracted), by the tones bench at ss and the stability bench at tt, ss and ff, one ``signoff sim``
+run each. The lead stays at 3.6 pF, since halving it (probe leadhalf above) gave 0.7 dB of rejection for
+1.6 dB of noise and 43 degrees at tt. The predictions came from the trend of K2 and K12, about +0.1 dB
+of rejection and -2 degrees at ss for 6 % less R_C.
+
+==========  ========================  ==============  =========================  ===============
+R_C         rejection, ss 1.0 GHz     ss 0.7 GHz      pm_tia tt / ss / ff        noise tt 1.0 /
+                                                                                 ff 0.7 GHz
+==========  ========================  ==============  =========================  ===============
+4.7 kohm    13.23 dB (pred. 13.22)    13.91 dB        50.0 / 46.1 / 51.0 deg     8.09 / 8.49 dB
+                                                      (pred. 50 / 46 / 52)
+5.0 kohm    13.10 dB                  13.83 dB        53.2 / 48.3 / 54.5 deg     8.18 / 8.55 dB
+5.5 kohm    12.92 dB (pred. 12.95)    13.71 dB        57.7 / 51.2 / 59.7 deg
+                                                      (pred. 55 / 51 / 57)
+==========  ========================  ==============  =========================  ===============
+
+The optimum under the margin row has not moved with the load. 4.7 kohm buys 0.13 dB of rejection and
+0.06 to 0.09 dB of noise for 2.2 degrees at ss, which leaves 1.1 degrees over the row, so R_C stays at
+5.0 kohm. The TIA's first stage is rebuilt next, and R_C is re-centred on it then.
+
+The front end's stability and tones (1.0 GHz) benches ran at the three crossings that differ from the
+corners (``signoff sim`` on a copy of the configuration with those corners added, LNA extracted). The
+predictions were 46, 55 and 54 degrees of pm_tia and about 26 dB of gain at ff with 1.62 V.
+
+==============================  =======  =========  ===========  ========  =========
+crossing                        gain     rejection  zin_blocker  pm_tia    pm_lna_cm
+==============================  =======  =========  ===========  ========  =========
+ff, 1.62 V, 85 C, low R and C   27.6 dB  12.87 dB   25.7 ohm     57.6 deg  65.5 deg
+ss, 1.62 V, -20 C, low R and C  33.9 dB  13.11 dB   23.2 ohm     51.2 deg  64.2 deg
+ff, 1.98 V, 85 C, high R and C  33.8 dB  15.08 dB   23.2 ohm     59.6 deg  56.1 deg
+==============================  =======  =========  ===========  ========  =========
+
+Every loop keeps its margin at the crossings, and ss with high R and C (the ss corner, 48.3 degrees)
+stays the worst point for pm_tia. Low R and C at ss gives 2.9 degrees more, where we had predicted
+about 2 degrees less from the runs before K1. Rejection misses at the crossings as it does at the
+corners.
+
+Merged netlist
+--------------
+
+Order
+~~~~~
+
+Magic writes the cards of ``lna_fingers.spice`` in another order from build to build. Two ``make core``
+runs of the same sources gave fingers files that first differ at line 371 (the capacitances, under other
+names), and the old merge kept that order and took each merged transistor's name and orientation from its
+first finger. ``layout/merge.tcl`` now writes the merged transistors, then the other devices (MIM units,
+the poly resistor), then the capacitances, each group sorted by model, nodes and parameters and numbered
+again from X0 and C0 in that order. A capacitance is written with its two nodes sorted. A merged
+transistor takes as its drain the end that most of its fingers call drain, and the first by name on a tie,
+and its junction areas are summed in sorted order, so that the last digit cannot follow the finger order.
+
+Checks:
+
+- four ``make core`` runs (the last inside ``make model``) gave byte-identical
+  ``build/layout/lna_merged.spice``, while their fingers files differed;
+- a copy of the fingers file with its 711 body cards shuffled (Python ``random.seed(7)``), every card
+  renamed and every second capacitance written with its nodes swapped merged to the same bytes;
+- ``signoff extract signoff/core.toml lna`` (in ``make core``) still matches the schematic with the new
+  names and the ``mult`` parameter;
+- ``tests/merge.test``: the same small netlist in two orders, with other names, a capacitance reversed and
+  two fingers drawn one each way, gives the same text (merge-8), and each group is sorted and numbered
+  (merge-9).
+
+The orientation of six merged devices changed against the old file (the cascodes now read
+``cdp vcasc outp``, the loads ``outp pload srcp``, and the two MSB switches). The areas follow the nets,
+and the nominal tones run at tt reads the same gain_db (32.411) and offset_mv (-1.67) with either file
+(see the mismatch table below).
+
+Mismatch
+~~~~~~~~
+
+The kit's ``nfet_01v8`` and ``pfet_01v8_lvt`` (the only MOS types in the LNA) use ``mult`` in one place,
+the threshold mismatch term ``.../sqrt(l*w*mult)`` (``models_fet.spice`` in the kit's continuous models;
+the oxide term that also names it is commented out), while the instance's ``M`` multiplies the device and
+shares one draw. The merged card now carries ``mult=M`` beside ``M``, so that a group of 50 fingers draws
+the sigma of its whole area.
+
+We predicted the sigma of the gate-source voltage of a diode at 2 mA from the kit's coefficients. For
+``nfet_01v8`` the draw is 3.356 mV um/sqrt(l w mult), scaled by the threshold's own geometry factor
+(1.32 at w=5, l=0.25, 1.21 at w=250), which gives 3.96 mV for w=5 M=50, 0.56 mV with mult=50 and 0.51 mV
+for w=250 nf=50. For ``pfet_01v8_lvt`` the draw is 10.89 mV um/sqrt(l w mult) with no geometry factor,
+4.87 mV for w=10 l=0.5 M=40 and 0.77 mV with mult=40 or for w=400 nf=40.
+
+The check is a plain ngspice deck outside the project (``.lib`` of the kit's ``tt_mm``, 40 diodes per
+variant, each fed 2 mA, ``.option seed=11``, then seeds 12 to 14 for the spread of the estimate).
+
+===============================  ==========  =========  ==============  ================
+variant                          predicted   seed 11    seeds 12 to 14  mean Vgs, seed 11
+===============================  ==========  =========  ==============  ================
+nfet w=5 l=0.25 M=50 (old card)  3.96 mV     3.48 mV    3.59 4.02 3.78  0.7764 V
+nfet w=5 l=0.25 mult=50 M=50     0.56 mV     0.61 mV    0.52 0.45 0.57  0.7765 V
+nfet w=250 l=0.25 nf=50          0.51 mV     0.52 mV    0.54 0.45 0.46  0.7728 V
+pfet_lvt w=10 l=0.5 M=40 (old)   4.87 mV     4.02 mV    3.62 4.44 3.28  1.0960 V
+pfet_lvt w=10 mult=40 M=40       0.77 mV     0.48 mV    0.50 0.50 0.59  1.0951 V
+pfet_lvt w=400 l=0.5 nf=40       0.77 mV     0.63 mV    0.48 0.64 0.55  1.0949 V
+===============================  ==========  =========  ==============  ================
+
+The new card draws the whole device's sigma, within the spread of a 40-sample estimate (about 11 %), and
+its mean gate voltage equals the old card's to 0.1 mV, so ``mult`` does not multiply the current. The
+PMOS figures sit about 30 % under the coefficient's value for all three variants. We did not look into
+this, since only the ratio between the variants matters here. The earlier figures (3.34 mV against
+0.62 mV) fall inside the spread of these draws.
+
+Gain over mismatch
+~~~~~~~~~~~~~~~~~~
+
+Prediction before the run: the offset and I/Q rows come from the TIAs (Baseband offset), so their sigmas
+stay near the CI run's 11.7 mV and 0.06 dB, and the LNA's share of the gain spread shrinks by the 3 to 7
+times of the table above, so the lowest gain of the eight samples moves toward the nominal gain, within
+about 0.05 dB of it.
+
+Both merges on the same build, ``signoff sim signoff/frontend.toml tones --corner tt --at flo=0.85e9
+--samples 8 -j 2`` (the old one on a copy of 98c3287 with this build's old merged netlist). The nominal
+run reads the same with either card (gain_db 32.411, offset_mv -1.67):
+
+=======================================  ===================  ===================
+figure over 8 samples                    old card (M only)    new card (mult=M)
+=======================================  ===================  ===================
+gain_db, lowest (gain_mismatch row)      32.264 dB            32.289 dB
+gain_db, range and sigma                 32.264 to 32.469,    32.289 to 32.472,
+                                         0.075 dB             0.059 dB
+gain_q_db, sigma                         0.081 dB             0.084 dB
+offset_mv, sigma (offset row)            12.50 mV             12.51 mV
+iq_mismatch_db, sigma                    0.071 dB             0.070 dB
+re_zin_ohm, sigma                        0.375 ohm            0.254 ohm
+zin_blocker_ohm, sigma                   0.198 ohm            0.121 ohm
+CPU (user, 9 runs)                       708 s                734 s
+=======================================  ===================  ===================
+
+The offset and I/Q rows did not move, as predicted. The lowest gain sits 0.12 dB under the nominal gain
+with the new card, not within the 0.05 dB we predicted: the gain spread is set mostly outside the LNA
+(Q's sigma did not fall at all), and the LNA's own part shows in the input impedance, whose spread fell
+by 1.5 times. The CI run at 449b30a read 32.6 dB lowest, 11.7 mV and 0.06 dB on the design before the
+mixer plate estimate.
+
+Settled compression
+-------------------
+
+Function bench
+~~~~~~~~~~~~~~
+
+The old bench stepped the blocker on at 500 ns and read 300 to 500 ns against 700 to 900 ns. Its figures,
+each from ``signoff sim signoff/frontend.toml function --corner C --at flo=0.85e9 --samples 0`` on the
+extracted LNA (old merge, this build's card order):
+
+======  ==============  ===============  ==============  ===================  ========
+corner  compression_db  blocked_gain_db  tia_blocker_mv  drift, 700-900 ns    CPU
+======  ==============  ===============  ==============  ===================  ========
+tt      0.229           32.15            18.22           1.9 (60.0) mV/us     146 s
+ss      0.389           32.74            14.05           15.2 (27.6) mV/us    123 s
+ff      0.357           30.12            23.33           4.0 (73.7) mV/us     138 s
+======  ==============  ===============  ==============  ===================  ========
+
+The drift is the slope of a least-squares fit of a constant, a line and the tones at the IF and at the
+blocker's image (100 MHz) over the window, the steeper of I and Q. The figure in parentheses fits the IF
+alone, as the review did, and the 100 MHz ripple then leans the line. The CI run at 449b30a read 0.29,
+0.39 and 0.32 dB on other card orders, so tt and ff moved between builds too.
+
+Two separate faults were found, one in the bench and one in the simulation.
+
+- The step kicks the baseband. At ss the I output falls to -462 mV at 521 ns (Q to -398 mV) and rings
+  on the complex baseband pole, so that 600 to 800 ns still holds 24 and 50 mV/us of drift on I and Q.
+- Under the blocker at ss the baseband carries broadband numerical noise. After removing the mean, a
+  line and the grid tones up to 105 MHz, a 200 ns window holds 0.1 to 0.4 mV rms of residual (10 ns
+  average) that does not decay from 600 ns to 2.2 us, against 0.00 mV before the blocker and 0.05 to
+  0.09 mV at ff. A run of 2.2 us with the blocker ramped in read the ss compression between 0.19 and
+  0.39 dB from one 200 ns window to the next. A different card order draws other noise, which is why the
+  ss figure moved between builds. The same deck with ``.options reltol=1e-4`` cut the residual to
+  0.02 mV (448 s of CPU for 1.4 us), and with a 5 ps maximum step in place of 20 ps to 0.01 mV (278 s).
+  The compression then settles to 0.2954 and 0.2936 dB (I and Q) and holds to 0.0003 dB from 700 ns to
+  1.4 us.
+
+The bench now starts the desired tone at 0 s as before, reads it over 300 to 500 ns, raises the blocker on
+a raised cosine from 500 to 700 ns and reads again over 800 to 1000 ns, with a 5 ps maximum step. The deck
+prints its windows into ``function.par`` beside the LO, and ``tcl/function_post.tcl`` and the model bench
+read them from there. The post also prints ``drift_mv_us``, the steeper of the I and Q slopes in the
+second window by the fit above (known answers in ``tests/function.test``: 50, 50 and 100 mV/us for
+slopes of 50 and -20, 20 and -50, -20 and 100 mV/us with 10 mV of 100 MHz ripple, and 0 for a settled
+run).
+
+The lengths come from long runs at 0.85 GHz (``--at settle=...`` and ``--at before=...`` on the new deck):
+
+- Start-up. A run without blocker at ff (``--at pblocker=-300 --at before=300n --at settle=500n``, 5 ps)
+  reads the gain of a 200 ns window starting at 200, 300 and 400 ns 0.021, 0.008 and 0.002 dB under
+  its value at 1.2 us. It is the front end settling after the LO starts, not the tone: a raised-cosine
+  rise of the desired tone over 100 or 200 ns left the same figures from 250 ns on. At ss and tt the
+  windows starting at 150 and 200 ns differ by under 0.003 dB, against 0.016 dB at ff. The first window
+  therefore starts at 300 ns.
+- Blocker. With the ramp, a window starting 100 ns after its end reads within 0.0002 to 0.0007 dB of the
+  value at 1.2 us at ss and within 0.0023 dB at ff. Starting 50 ns after its end leaves 0.004 dB at ff.
+- Run length 1.0 us against 0.9 us before.
+
+Before the run that fixed the step size, a first prediction at ss (5 ps, windows as above) put the
+compression at 0.296 dB, the blocked gain at 32.82 dB and the blocker at the TIA input unchanged at
+14.1 mV. The run read 0.297 dB, 32.816 dB and 14.08 mV with 0.02 mV/us of drift (221 s of CPU).
+
+Attempts and failures on the way:
+
+- ``.options reltol=1e-4`` at a 20 ps step cut the noise but took 448 s of CPU for 1.4 us. Not kept.
+- A 10 ps step took 156 s at ss and read 0.2923 dB against 0.2970 dB at 5 ps, but at ff it read 0.3375
+  and 0.3148 dB (I and Q) against 0.3429 and 0.3443 dB at 5 ps in the same window. Not kept.
+- A raised-cosine rise of the desired tone written as ``sin(2*pi*{flo+5e6}*time)`` in a B source gave
+  no tone at all (a 0.3 mV residue near DC at the pins). ngspice 45 reads a sum in braces inside a B
+  source expression wrongly, while a parameter of its own (``{blockerfreq}``) works. The rise was
+  dropped, since it did not help, and the desired tone stays a plain sine source.
+
+Repeat on a reordered netlist
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The new bench was run at ss, 0.85 GHz on the merged netlist and on a copy whose 344 capacitance cards
+were shuffled in place (Python ``random.seed(2024)``, names kept, so the order no longer follows the
+names), through a configuration equal to ``signoff/frontend.toml`` but for the ``[[cell]]`` extracted
+key (not committed):
+
+- ``signoff sim signoff/frontend.toml function --corner ss --at flo=0.85e9 --samples 0``
+- ``signoff sim signoff/frontend_shuffled.toml function --corner ss --at flo=0.85e9 --samples 0``
+
+We predicted a difference under 0.005 dB from the 0.01 mV of residual left at a 5 ps step. Both read
+compression_db 0.297 (I 0.29658 dB, Q 0.29700 dB from the saved waveforms, the same to five digits),
+blocked_gain_db 32.816, tia_blocker_mv 14.079 and drift_mv_us 0.021.
+
+Figures of the new bench, each from ``signoff sim signoff/frontend.toml function --corner C --at
+flo=0.85e9 --samples 0`` (extracted LNA, new merge, 5 ps), with the predictions made from the long runs
+before each final run:
+
+======  ====================  ================  ===============  ==============  ============  ========
+corner  compression_db        predicted         blocked_gain_db  tia_blocker_mv  drift_mv_us   CPU
+======  ====================  ================  ===============  ==============  ============  ========
+tt      0.2354 (old 0.229)    0.235 +- 0.01     32.155 (32.15)   18.24 (18.22)   0.21 (1.9)    214 s
+ss      0.2970 (old 0.389)    0.296             32.816 (32.74)   14.08 (14.05)   0.02 (15.2)   218 s
+ff      0.3443 (old 0.357)    0.344             30.146 (30.12)   23.36 (23.33)   0.33 (4.0)    215 s
+======  ====================  ================  ===============  ==============  ============  ========
+
+The old figures in parentheses are from the old bench on this build (table above). The drift is in the
+800 to 1000 ns window for the new bench and in 700 to 900 ns for the old. One function run now takes
+about 215 s of CPU at every corner against 123 to 146 s, about 1.6 times. Of that, 100 ns of run length
+is about 11 % and the 5 ps step the rest (a 10 ps step took 156 s at ss).
+
+Model bench
+~~~~~~~~~~~
+
+The model bench composes ``bench/function.sp`` for its three transistor runs, so they take the ramp, the
+windows and the 5 ps step, and ``model::bench::outputs`` now reads the second window from each run's
+``function.par`` (known answers in ``tests/model_fit.test``, outputs-1 to outputs-3). Each drop is still
+read against the run without blocker in the same window.
+
+Before the run we predicted from the function bench at ss (0.297 dB at -8 dBm) a drop of about 0.30 dB
+at -8 dBm, 0.019 dB at -20 dBm if the drop scales with the blocker's power, and with the cubic fit
+(1 + k3 E^2 = 10^(-0.30/20) at -8 dBm, 10^(-1/20) at the 1 dB point) a compression point near
+-2.9 dBm.
+
+``make model CORNER=ss`` (new merge and bench) read:
+
+=============================  ==========
+figure                         ss
+=============================  ==========
+transistor drop at -20 dBm     0.0207 dB
+transistor drop at -8 dBm      0.2988 dB
+fitted drop at -20 dBm         0.0186 dB
+bcp_dbm                        -2.926
+oob_iip3_dbm                   16.26
+gain_error_db                  0.763
+model / transistor gain        33.88 / 33.12 dB
+CPU (user)                     680 s, 3 min 55 s of wall time
+=============================  ==========
+
+k5 came out positive, so the fit took k3 alone through -8 dBm, and the -20 dBm point stays as a residual
+(0.0186 fitted against 0.0207 measured, where the old bench read 0.021 against 0.133 dB at ss). The
+drops now scale with the blocker's power, as a cubic stage should. The gain error is 0.76 dB against
+0.68 dB in the CI run at 449b30a, which had no mixer plate estimate.
+
+The old bench and merge on the same build (``signoff sim signoff/frontend.toml model --corner ss
+--samples 0`` on a copy of 98c3287 with this build's old merged netlist) read bcp_dbm -4.043, drops of
+0.0856 and 0.3881 dB at -20 and -8 dBm (fitted 0.024 dB at -20 dBm), oob_iip3_dbm 15.14 and
+gain_error_db 0.766, in 414 s of CPU (2 min 16 s of wall time). The CI run at 449b30a read -4.0 dBm and
+a clean clone -1.2 dBm. The new model bench takes 1.65 times the CPU (680 s against 414 s), almost all
+of it in the three function runs.
+
+The same model bench on the shuffled netlist (``signoff sim`` with the copied configuration, ``model
+--corner ss --samples 0``, 682 s) read every figure the same to the printed digits: bcp_dbm -2.926,
+drops 0.0207 and 0.2988 dB, gain_error_db 0.7626.
 
 Rows still missed
 -----------------
