@@ -366,8 +366,10 @@ CI run is named.
      - The CS widened to W=180 with a W=100 cascode on the same mirror, 1.9 mA a side (gm2 Rs near 0.9,
        0.88 at ss and ff), the fixed C1 re-centred at 44 fF. With X4, rejection rose 1.3 to 1.65 dB at
        every corner and band end and the noise fell 0.96 dB at tt, 1.0 GHz and 0.69 dB at ff, 0.7 GHz,
-       at the same power. The trim bound beta gm2 \|Z_L\| at code 15 reads 0.40 and 0.45 at ss and ff
-       on the load that eq. 12 takes.
+       at the same power (single runs). In the CI run at 1dedbfc the rejection reads 13.10 to 15.03 dB
+       and the noise 7.78 to 8.55 dB, 0.49 to 0.96 dB under the plate baseline at each point, with the
+       trimmed codes 8, 10 and 6 and the power unchanged at 42.6 mW. The trim bound beta gm2 \|Z_L\| at
+       code 15 reads 0.40 and 0.45 at ss and ff on the load that eq. 12 takes.
      - rejection, nf, function, bcp and trim rows
    * - X6
      - The mixer's RF side and the baseband MIMs carried no plate estimate.
@@ -385,5 +387,6 @@ CI run is named.
        the blocker and 100 ns after its ramp, and the step is 5 ps, which removes the numerical noise
        under the blocker. On a netlist with its capacitances shuffled, the function bench repeats to the
        fifth digit (0.29658 and 0.29700 dB on I and Q) and the model's compression point to the printed
-       digits at ss.
+       digits at ss. The CI run at 1dedbfc reads 0.30, 0.38 and 0.43 dB of compression at tt, ss
+       and ff and a model compression point of -2.9, -4.0 and -4.6 dBm.
      - function and bcp rows at every corner; the recorded reordered run in the notes

@@ -2180,15 +2180,30 @@ Rows still missed
 -----------------
 
 Each row below stands in ``signoff/pending`` with its figure. Figures are from the clean-clone run of
-``.ci/run`` on K12 with the 0.47 pF fixed C1 (``signoff run signoff/frontend.toml`` at tt, ss and ff,
-LNA extracted, the other blocks as schematics).
+``.ci/run`` at 1dedbfc (``signoff run signoff/frontend.toml`` at tt, ss and ff, LNA extracted, the
+other blocks as schematics with the wire and plate estimates).
 
-- Rejection: 12.23 dB at ss, 1.0 GHz, 12.75 dB at ss, 0.7 GHz, 13.40 and 13.23 dB at tt, 13.78 and
-  13.84 dB at ff (0.7 and 1.0 GHz), against 12.80 to 14.53 dB before K1. The budget bounds it: eq. 9
-  needs Z_NP at LO+5 MHz to lean about +30 degrees at ss, 1.0 GHz, and the I-Q loop margin (48.9
-  degrees at ss now) bounds the lean. The attempts are K1 to K12 on this budget, M1 to M12, J1 to J5
-  and B6 to B8 on the rework, and A1 to A3 and Q3 on the first cut.
-- Noise figure estimate: 8.17 to 8.93 dB, worst at ff, 0.7 GHz, against 9.50 to 10.71 dB before K1.
-  7 dB needs the baseband's part of the noise factor at about 1.2, and each of its three largest
-  terms exceeds that alone within the power, compression and rejection rows. The attempts are K1 to
-  K12 on this budget, M10, M11 and J5 on the rework, and N1, N2 and B1 to B3 on the first cut.
+==========  ====  ==========  ============  =========  ============
+corner      LO    rejection   on baseline   noise      on baseline
+==========  ====  ==========  ============  =========  ============
+tt          0.7   14.61 dB    13.11 dB      8.12 dB    8.61 dB
+tt          1.0   14.18 dB    12.72 dB      8.18 dB    9.14 dB
+ss          0.7   13.83 dB    12.54 dB      7.98 dB    8.53 dB
+ss          1.0   13.10 dB    11.80 dB      7.78 dB    8.62 dB
+ff          0.7   15.03 dB    13.38 dB      8.55 dB    9.23 dB
+ff          1.0   14.75 dB    13.10 dB      8.48 dB    9.43 dB
+==========  ====  ==========  ============  =========  ============
+
+- Rejection: 13.10 dB at ss, 1.0 GHz, and 15.03 dB at ff, 0.7 GHz, the only point that meets 15 dB.
+  The LNA's load gave 1.3 to 1.65 dB at every point. The N-path's own ratio at ss, 1.0 GHz is 15.5 dB,
+  and the LNA's load still takes 2.4 dB off it. The N-path ratio budget places the rest in the harmonic
+  shunt (2.9 dB in band), the lead across R_C (about 1.8 dB in band) and the floor at LO+100 MHz. Its
+  best mixer change (combo2b) adds about 1.2 dB, and the lean that 15 dB needs is bounded by the I-Q
+  loop margin, 48.2 degrees at ss, until the TIA is faster. The row is not called out of reach.
+- Noise figure estimate: 7.78 to 8.55 dB, worst at ff, 0.7 GHz, 0.49 to 0.96 dB below the plate
+  baseline at each point (0.49 dB at tt, 0.7 GHz, and 0.64 to 0.96 dB at each corner's worst LO). The
+  noise factor is 6.6 at tt, 1.0 GHz and 7.2 at ff, 0.7 GHz against 5.0 for 7 dB. The CS pair carries
+  2.4 and 2.8 of it, the mixer and TIAs 2.2 and 2.0, the PMOS loads 0.8 and 0.9 and the CG 0.1 and 0.3.
+  The TIA's first-stage loads and its pair are the largest baseband terms (design review X2 and X3),
+  and at ff, 0.7 GHz the baseband alone cannot close the gap, so the CS pair's term, which rose 1.5
+  times with gm2, must fall too. The row is not called out of reach.

@@ -13,7 +13,7 @@ namespace eval datasheet {
 
     # caveats printed after a row's description
     variable caveats {
-        offset "The extracted LNA gives each merged device one mismatch draw with the sigma of a single finger, which the drawn fingers would not share. The LNA is AC coupled to the mixer, so this does not move the offset, which comes from the TIAs' own input offset through the DC gain of the coupled I and Q loop."
+        offset "It comes from the TIAs' own input offset through the DC gain of the coupled I and Q loop. The LNA is AC coupled to the mixer and does not move it."
     }
 
     # Decimal places of a printed figure, then of a figure under 1 in magnitude. A sigma of 0.07 dB

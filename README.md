@@ -21,13 +21,13 @@ Input-Impedance Matching for Blocker Resilient Receivers" (Sections 4 to 7).
 
 | Cell | Kind | Contents |
 |---|---|---|
-| `lna` | xschem, drawn in Magic | CG pair (nfet_01v8 W=250 L=0.25, 5.9 mA), cascoded CS pair, lvt PMOS loads (W=400 L=0.5) with 39 ohm source resistors, C2 1.8 pF, C1 fixed 0.47 pF and 4-bit bank (51 to 408 fF bits of 102 fF MIM units, switches between series MIM pairs), CM sense |
+| `lna` | xschem, drawn in Magic | CG pair (nfet_01v8 W=250 L=0.25, 5.0 mA), CS pair (W=180, 1.9 mA, gm2 Rs near 0.9) with W=100 cascodes, lvt PMOS loads (W=400 L=0.5) with 39 ohm source resistors, C2 0.86 pF, C1 fixed 44 fF and 4-bit bank (25 to 204 fF bits of 51 fF MIM units, switches between series MIM pairs), CM sense |
 | `lna_cmfb` | xschem | lvt NMOS error amplifier from the output common mode to the CG gate bias |
 | `bias` | xschem | 50 uA NMOS diode at `ibias`, PMOS diode, vmid = vdd/2 and vcmbb = 0.28 vdd from one res_high_po divider |
 | `lo_driver` | xschem | four skewed inverters from one LO phase to two switch gates, 7 ps dead time at ss and a 3 ps gap at ff (1.0 GHz) |
 | `mixer` | xschem | C_AC 40 pF a side, eight nfet_01v8_lvt switches (W=150, 8 ohm at tt), C_NP 33 pF per pair, second pole 260 ohm and 5.4 pF differential, R_C 5.0 kohm with a 3.6 pF lead across each, both into the N-path nodes |
 | `tia` | xschem | two-stage fully differential Miller op-amp with an lvt PMOS pair (7.7 mS a side), a second stage of 310 uA a side, 0.2 pF Miller capacitors with 3.5 kohm nulling resistors, a flat open-loop gain (30.2 dB and -11.5 deg at 5 MHz at tt, 26.4 to 32.0 dB over the corners, tia_gain bench), its own CMFB and start-up sinks, R_F 16.7 kohm, C_F 35 fF |
-| `frontend` | SPICE | `spice/frontend.spice`, with estimated wire loads in `spice/wires.spice` outside the drawn LNA |
+| `frontend` | SPICE | `spice/frontend.spice`, with estimated wire loads in `spice/wires.spice` outside the drawn LNA and the MIM bottom plates of the mixer and TIAs in `spice/plates.spice` |
 
 | Port | Direction | Function |
 |---|---|---|
@@ -40,53 +40,58 @@ Input-Impedance Matching for Blocker Resilient Receivers" (Sections 4 to 7).
 
 ## Results
 
-From `signoff run signoff/frontend.toml` in the run of `.ci/run` on a clean clone at commit 449b30a (`make test`), at
+From `signoff run signoff/frontend.toml` in the run of `.ci/run` on a clean clone at commit 1dedbfc (`make test`), at
 tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C) and ff (1.98 V, 85 C, low R and C). The LNA is
 simulated from its extracted layout with merged fingers, and the other blocks from their schematics
-with estimated wire loads. The worst corner is shown. The noise figure is a DSB estimate from .noise
-with one switch phase frozen and the 25 % folding applied. The compression point and the IIP3 come
-from the baseband model, fitted at each corner in the same run. `doc/datasheet.md` (`make datasheet`)
-gives every row with its description and source, and the plots.
+with estimated wire loads and MIM bottom plates. The worst corner is shown. The noise figure is a DSB
+estimate from .noise with one switch phase frozen and the 25 % folding applied. The compression point
+and the IIP3 come from the baseband model, fitted at each corner in the same run. `doc/datasheet.md`
+(`make datasheet`) gives every row with its description and source, and the plots.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| gain (5 MHz IF, mid code) | >= 12 dB | 30.6 dB | ff, 1.0 GHz | met |
-| S11 at 0.7 GHz after trim | <= -8 dB | -12.2 dB | ff | met |
-| S11 at 0.85 GHz after trim | <= -8 dB | -19.8 dB | ff | met |
-| S11 at 1.0 GHz after trim | <= -8 dB | -20.7 dB | ss | met |
-| \|Zin\| at LO+100 MHz | <= 35 ohm | 21.3 ohm | ff, 0.7 GHz | met |
-| rejection at the LNA output | >= 15 dB | 12.2 dB | ss, 1.0 GHz | missed, pending |
-| noise figure (estimate) | <= 7 dB | 8.9 dB | ff, 0.7 GHz | missed, pending |
-| blocker 1 dB compression (model) | >= -8 dBm | -4.0 dBm | ss | met (-2.8 dBm at tt, -3.3 dBm at ff) |
+| gain (5 MHz IF, mid code) | >= 12 dB | 32.5 dB | ff, 1.0 GHz | met |
+| S11 at 0.7 GHz after trim | <= -8 dB | -12.5 dB | tt | met |
+| S11 at 0.85 GHz after trim | <= -8 dB | -21.0 dB | ff | met |
+| S11 at 1.0 GHz after trim | <= -8 dB | -21.2 dB | ss | met |
+| \|Zin\| at LO+100 MHz | <= 35 ohm | 23.8 ohm | ff, 1.0 GHz | met |
+| rejection at the LNA output | >= 15 dB | 13.1 dB | ss, 1.0 GHz | missed, pending (15.0 dB at ff, 0.7 GHz) |
+| noise figure (estimate) | <= 7 dB | 8.5 dB | ff, 0.7 GHz | missed, pending (7.8 to 8.5 dB) |
+| blocker 1 dB compression (model) | >= -8 dBm | -4.6 dBm | ff | met (-2.9 dBm at tt, -4.0 dBm at ss) |
 | power at 0.9 GHz | <= 50 mW | 42.6 mW | tt | met |
-| gain with a -8 dBm blocker | >= 11 dB | 30.6 dB | ff | met |
-| compression by a -8 dBm blocker | <= 1 dB | 0.29 dB | tt | met |
-| model agreement | <= 1 dB | 0.68 dB | ss | met (0.32 dB at tt, 0.10 dB at ff) |
-| out-of-band IIP3 (model) | >= +5 dBm | +15.3 dBm | ss | stretch, met |
-| TIA differential phase margin | >= 45 deg | 48.9 deg | ss | met |
-| TIA common-mode phase margin | >= 45 deg | 65.3 deg | ss | met |
-| LNA common-mode phase margin | >= 45 deg | 76.5 deg | ff | met |
-| gain over 8 mismatch samples | >= 12 dB | 32.6 dB | tt | met |
-| offset, sigma of 8 samples | reported | 11.7 mV | tt | stretch |
+| gain with a -8 dBm blocker | >= 11 dB | 32.4 dB | ff | met |
+| compression by a -8 dBm blocker | <= 1 dB | 0.30 dB | tt | met |
+| model agreement | <= 1 dB | 0.76 dB | ss | met (0.41 dB at tt, 0.19 dB at ff) |
+| out-of-band IIP3 (model) | >= +5 dBm | +15.8 dBm | ss | stretch, met |
+| TIA differential phase margin | >= 45 deg | 48.2 deg | ss | met |
+| TIA common-mode phase margin | >= 45 deg | 66.3 deg | ss | met |
+| LNA common-mode phase margin | >= 45 deg | 57.6 deg | tt | met |
+| gain over 8 mismatch samples | >= 12 dB | 34.7 dB | tt | met |
+| offset, sigma of 8 samples | reported | 12.2 mV | tt | stretch |
 | I/Q gain mismatch, sigma of 8 samples | reported | 0.06 dB | tt | stretch |
-| power-up settling (own row) | <= 5 us | 1.45 us | ss | met |
+| power-up settling (own row) | <= 5 us | 0.82 us | ss | met |
 | TIA start from vdd (own row) | <= 100 mV | 33.2 mV | ff | met |
 | TIA gain phase at 5 MHz (own row) | within 20 deg | -12.4 deg | ss | met |
-| trimmed code off the end codes (own row) | 1 to 14 | 12 | ss | met (10, 12 and 5 at tt, ss and ff) |
+| trimmed code off the end codes (own row) | 1 to 14 | 10 | ss | met (8, 10 and 6 at tt, ss and ff) |
 
-The function bench also reads 0.29, 0.39 and 0.32 dB of compression at tt, ss and ff, with 18.5, 14.3
-and 23.8 mV of 100 MHz blocker at the TIA input. The ss figure moves between builds of the same
-sources, since the blocker's switch-on rings the baseband near the IF
-(`doc/notes.rst`, Baseband model). The offset comes from the TIAs' own input offset through the DC gain
-of the coupled I and Q loop (`doc/notes.rst`, Baseband offset). The planted faults are caught:
-`tests/faults/lead_polarity.patch` by the TIA loop margin, and `tests/faults/q_feedback_crossed.patch`
-by model_agreement. The verdict of that run is SIGNOFF OPEN: every failure is on the pending list, and
-nothing is signed off.
+The function bench ramps the -8 dBm blocker in over 200 ns and reads settled windows, and reads 0.30,
+0.38 and 0.43 dB of compression at tt, ss and ff, with 20.7, 16.0 and 26.4 mV of 100 MHz blocker at
+the TIA input. The merged LNA netlist is written in a fixed order, so builds of the same sources are
+identical, and a netlist with its capacitances shuffled repeats the compression at ss to the fifth
+digit (`doc/notes.rst`, Settled compression). The offset comes from the TIAs' own input offset
+through the DC gain of the coupled I and Q loop (`doc/notes.rst`, Baseband offset). The planted
+faults are caught: `tests/faults/lead_polarity.patch` by the TIA loop margin, and
+`tests/faults/q_feedback_crossed.patch` by model_agreement. The verdict of that run is SIGNOFF OPEN:
+every failure is on the pending list, and nothing is signed off.
 
-Noise and rejection were worked on one written budget (`doc/notes.rst`, Noise and rejection budget).
-Halving the second-pole capacitor and a TIA with more gain at 5 MHz took the noise from 9.5 to 10.7 dB
-down to 8.2 to 8.9 dB, at 0.6 dB of rejection at ss. Neither row reaches its limit, and the budget
-shows why.
+The LNA's output load carries both missed rows. With the MIM bottom plates of the mixer and TIAs
+estimated, the rejection read 11.8 to 13.4 dB and the noise 8.5 to 9.4 dB (single runs). Scaling C1,
+its bank and C2 down at the same beta and moving 0.8 mA a side from the CG to the CS at the same power
+raised the rejection by 1.3 to 1.65 dB and lowered the noise by 0.5 to 1.0 dB at every corner and band
+end in the CI run. The rejection row still needs about 2 dB of the N-path's own ratio, which the
+budget places in the harmonic shunt, the lead across R_C and the I-Q loop margin, and the noise row
+needs the TIA's first stage rebuilt (`doc/notes.rst`, Noise split on the baseline, LNA output load
+and N-path ratio budget).
 
 `signoff/pending` lists every row that is missed or not built yet, with its figure and reason. The design
 notes in `doc/notes.rst` give the causes, and `doc/design_review.rst` the review findings.
@@ -95,21 +100,21 @@ notes in `doc/notes.rst` give the causes, and `doc/design_review.rst` the review
 
 The LNA and its C1 bank are drawn by `layout/core.tcl` in Magic, with the CG and CS pairs as ABBA rows
 between dummies in the middle and each side's load, bank and gate feeds in a mirrored cluster beside
-them (`doc/lna_layout.png`). The bank is built from columns of 6.96 um MIM units. Every bench of
-`signoff/frontend.toml` simulates its extraction with merged fingers (`make core`). In the CI run at 449b30a
+them (`doc/lna_layout.png`). The bank is built from columns of 4.86 um MIM units. Every bench of
+`signoff/frontend.toml` simulates its extraction with merged fingers (`make core`). In the CI run at 1dedbfc
 `signoff run signoff/core.toml` ended in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in
 Magic's full rules, an LVS match, and the gain row met on the extracted LNA.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| gain at 0.85 GHz, extracted LNA | >= 12 dB | 32.8 dB | 33.4 dB | 31.0 dB |
+| gain at 0.85 GHz, extracted LNA | >= 12 dB | 34.8 dB | 35.4 dB | 32.9 dB |
 
-The extraction of the final bank (`make core`) puts 56 and 62 fF of wiring on outp and outn, 46 fF on
-each CG gate and 24 fF on each input, on top of the devices' own 196, 211 and 123 fF (MIM plate edges and
-finger coupling).
+The extraction (`make core`) puts 56 and 64 fF of wiring on outp and outn, 44 and 47 fF on the CG
+gates and 21 to 23 fF on each input, on top of the devices' own 145, 107 and 123 fF (MIM plate edges and
+finger coupling). The cell is 118,700 um2.
 
-The core's planted fault (`tests/faults/cs_gates_swapped.patch`) is caught by LVS. `doc/notes.rst` (Layout)
-gives the floorplan, the extraction and the figures beside the schematic's.
+The core's planted fault (`tests/faults/cs_gates_swapped.patch`) is caught by LVS. `doc/notes.rst` (Layout
+and LNA output load) gives the floorplan, the extraction and the figures beside the schematic's.
 
 ## Baseband model
 
@@ -171,14 +176,14 @@ On the first cut, one whole-front-end transient of 500 ns (tones bench at 0.7 GH
 and 123 CPU-s at ss with the stock ngspice 45 that CI runs, measured with `/usr/bin/time` on the decks of
 a CI run. With the first drawn LNA, before the baseband rework was joined, one `signoff sim signoff/frontend.toml tones --at flo=0.85e9 --samples 0` takes
 132 CPU-s at tt and 115 CPU-s at ss, against 103 and 88 CPU-s with `--schematic` (signoff's own work
-included). ngspice alone takes 101 and 91 CPU-s on those decks, against 90 and 81 CPU-s. `signoff run signoff/core.toml` takes 4.4 minutes of wall time with two jobs. The
-clean-clone run of `.ci/run` at commit 449b30a took 38.2 minutes of wall time on 8 cores (2294 s), core and fault runs
-included, over the 30 minutes that CI aims at. The machine was idle when it started (load average 0.02)
-and carried two block-bench runs of `make crossings` beside it for about 18 of those minutes. The spec
-check of `signoff/frontend.toml` took 25.5 minutes and its two faults 6.9 minutes. The run before it,
-on the same design with the smaller fixed C1, took 38.9 minutes while an offset investigation ran three
-simulations beside it for most of its length. The earlier figure of 44.6 minutes
-came from a run whose load was not recorded. The model bench is the longest part: at each corner it runs
-three whole-front-end transients of 900 ns beside the mixer block run, and its fault runs it again at
-every corner. One model bench run takes about 9 minutes at tt on an idle machine. One trim run (five tones runs in sequence) took 13.3 minutes at tt in `signoff sim` beside
-four other runs, so the trim bench has 30 minutes.
+included). ngspice alone takes 101 and 91 CPU-s on those decks, against 90 and 81 CPU-s.
+
+The clean-clone run of `.ci/run` at commit 1dedbfc took 20.0 minutes of wall time on 8 cores (1199 s),
+core and fault runs included. The machine was idle when it started (load average 0.55) and ran no
+other simulation beside it. The spec check of `signoff/frontend.toml` took 13.2 minutes and its two
+faults 4.3 minutes. The run at 449b30a took 38.2 minutes, with two block-bench runs beside it for
+about 18 of them. The function bench now runs 1.0 us at a 5 ps maximum step, about 215 CPU-s a corner
+against 123 to 146 CPU-s at 0.9 us and 20 ps, and the model bench, which runs three of those
+transients beside its mixer block run, takes about 680 CPU-s at ss against 414 CPU-s before. One trim
+run (five tones runs in sequence) took 13.3 minutes at tt in `signoff sim` beside four other runs, so
+the trim bench has 30 minutes.

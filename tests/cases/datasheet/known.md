@@ -40,7 +40,7 @@ A row on the pending list is unmet whatever its figure, and its reason is given 
 | `rejection` | LNA output tone over an equal \| input tone | at least 15 | 15.2 | dB | ss, 1 GHz | extracted LNA | unmet, pending |
 | `bcp` | Blocker 1 dB compression point, on the model | at least -8 | -6.5 | dBm | ss | model | met |
 | `tia_flat_gain` | Phase of the TIA open-loop gain at 5 MHz | at least -20, at most 20 | -11.2 | deg | tt | schematic | met |
-| `offset` | Untrimmed baseband DC offset, sigma. The extracted LNA gives each merged device one mismatch draw with the sigma of a single finger, which the drawn fingers would not share. The LNA is AC coupled to the mixer, so this does not move the offset, which comes from the TIAs' own input offset through the DC gain of the coupled I and Q loop. | no limit | 10.4 | mV | tt, 0.85 GHz | extracted LNA | measured (stretch) |
+| `offset` | Untrimmed baseband DC offset, sigma. It comes from the TIAs' own input offset through the DC gain of the coupled I and Q loop. The LNA is AC coupled to the mixer and does not move it. | no limit | 10.4 | mV | tt, 0.85 GHz | extracted LNA | measured (stretch) |
 
 ### signoff/core.toml
 
