@@ -2,6 +2,8 @@
 # (wiring) is kept apart from what lies inside the kit's device cells (own).
 # Usage: tclsh layout/wirecap.tcl HIERARCHICAL.spice [NET ...]
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] tcl spice.tcl]
+
 proc femto {value} {
     array set scale {a 1e-3 f 1.0 p 1e3 n 1e6 u 1e9}
     if {[regexp {^([-+0-9.eE]+)([afpnu]?)$} $value -> number unit] && [string is double -strict $number]} {
@@ -18,24 +20,26 @@ proc add {table net value} {
 
 # Returns a dict: net -> {wiring own}, for the subcircuit named top.
 proc netcaps {text top} {
-    set lines [split [string map [list "\n+" " "] $text] "\n"]
-    set cell ""
     set cells [dict create]
-    foreach line $lines {
-        set words [regexp -inline -all {\S+} $line]
-        if {[llength $words] == 0} continue
-        set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt"} {
-            set cell [lindex $words 1]
-            dict set cells $cell [dict create ports [lrange $words 2 end] caps {} uses {}]
-        } elseif {$first eq ".ends"} {
-            set cell ""
-        } elseif {$cell ne "" && [string match c* $first] && [llength $words] >= 4} {
-            dict with cells $cell { lappend caps [list [lindex $words 1] [lindex $words 2] [femto [lindex $words 3]]] }
-        } elseif {$cell ne "" && [string match x* $first]} {
-            dict with cells $cell { lappend uses [list [lindex $words end] [lrange $words 1 end-1]] }
+    dict for {name cell} [spice::subckts $text] {
+        set caps {}
+        set uses {}
+        foreach pair [dict get $cell cards] {
+            lassign $pair number line
+            set kind [string tolower [string index $line 0]]
+            if {$kind ni {c x}} continue
+            if {[catch {spice::instance $line} card]} { error "line $number $card: $line" }
+            set nets [dict get $card nets]
+            if {$kind eq "c"} {
+                if {[llength [dict get $card values]] == 0} { error "line $number has no capacitance: $line" }
+                lappend caps [list {*}$nets [femto [lindex [dict get $card values] 0]]]
+            } else {
+                lappend uses [list [string tolower [dict get $card model]] $nets]
+            }
         }
+        dict set cells $name [dict create ports [dict get $cell ports] caps $caps uses $uses]
     }
+    set top [string tolower $top]
     if {![dict exists $cells $top]} { error "no subcircuit $top" }
 
     array set wiring {}
@@ -78,10 +82,7 @@ proc netcaps {text top} {
 
 if {[info script] eq $argv0} {
     if {[llength $argv] < 1} { puts stderr "usage: tclsh layout/wirecap.tcl HIERARCHICAL.spice \[NET ...\]"; exit 2 }
-    set file [open [lindex $argv 0]]
-    set text [read $file]
-    close $file
-    if {[catch {netcaps $text lna} caps]} { puts stderr "wirecap: $caps"; exit 1 }
+    if {[catch {netcaps [spice::read [lindex $argv 0]] lna} caps]} { puts stderr "wirecap: $caps"; exit 1 }
     set nets [lrange $argv 1 end]
     if {[llength $nets] == 0} { set nets [dict keys $caps] }
     puts [format "%-8s %9s %9s" net wiring own]

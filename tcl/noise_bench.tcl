@@ -4,6 +4,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here tones.tcl]
 source [file join $here decks.tcl]
 source [file join $here noise.tcl]
+source [file join $here spice.tcl]
 
 namespace eval noise::bench {
     variable pi 3.14159265358979
@@ -104,53 +105,8 @@ proc noise::bench::roles {path {cell lna}} {
 
 # Cards of one subcircuit as {line text}, with continuation lines joined.
 proc noise::bench::cards {path cell} {
-    set text [noise::bench::slurp $path netlist]
-
-    set cards {}
-    set count 0
-    set inside 0
-    set target none
-    set number 0
-    foreach line [split $text "\n"] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string index $line 0] eq "+"} {
-            if {$target eq "card"} {
-                lset cards end 1 "[lindex $cards end 1] [string range $line 1 end]"
-            }
-            continue
-        }
-        set target none
-        set words [regexp -all -inline {\S+} [string tolower $line]]
-        if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq [string tolower $cell]} {
-            if {$inside} {
-                error "noise: line $number of $path opens $cell inside $cell"
-            }
-            incr count
-            set inside 1
-            continue
-        }
-        if {!$inside} {
-            continue
-        }
-        if {[lindex $words 0] eq ".ends"} {
-            set inside 0
-            continue
-        }
-        lappend cards [list $number $line]
-        set target card
-    }
-    if {$count == 0} {
-        error "noise: $path holds no subcircuit $cell"
-    }
-    if {$count > 1} {
-        error "noise: $path holds the subcircuit $cell $count times"
-    }
-    if {$inside} {
-        error "noise: the subcircuit $cell in $path has no .ends"
+    if {[catch {spice::subckt [spice::read $path] $cell $path} cards]} {
+        error "noise: $cards"
     }
     return $cards
 }
@@ -158,47 +114,12 @@ proc noise::bench::cards {path cell} {
 # One card as {name kind nets}. The kind is empty for a model that no role uses.
 proc noise::bench::device {path number text} {
     variable kinds
-    set line [string tolower $text]
-    regsub {\s+[$;](\s.*)?$} $line {} line
-    if {[regexp -all {'} $line] % 2 || [regexp -all {\{} $line] != [regexp -all {\}} $line]} {
-        error "noise: line $number of $path has an open quote or brace: $text"
+    if {[catch {spice::instance [string tolower $text]} card]} {
+        error "noise: line $number of $path $card: $text"
     }
-    regsub -all {'[^']*'} $line {''} line
-    regsub -all {\{[^{}]*\}} $line {{}} line
-    regsub -all {\s*=\s*} $line {=} line
-    set positional {}
-    foreach word [regexp -all -inline {\S+} $line] {
-        if {[string first = $word] >= 0} {
-            break
-        }
-        if {$word ne "params:"} {
-            lappend positional $word
-        }
-    }
-    set name [lindex $positional 0]
-    if {![regexp {^[a-z]} $name]} {
-        error "noise: line $number of $path is not a device: $text"
-    }
-
-    # subcircuit calls end in their model, MOS cards carry one after four nets
-    switch -- [string index $name 0] {
-        x {
-            set nets [lrange $positional 1 end-1]
-            set model [lindex $positional end]
-        }
-        m {
-            set nets [lrange $positional 1 4]
-            set model [lindex $positional 5]
-        }
-        default {
-            set nets [lrange $positional 1 2]
-            set model ""
-        }
-    }
-    if {[llength $positional] < 3 || ($model eq "" && [string index $name 0] in {x m})} {
-        error "noise: line $number of $path is not a device: $text"
-    }
-
+    set name [dict get $card name]
+    set nets [dict get $card nets]
+    set model [dict get $card model]
     foreach {kind pattern count} $kinds {
         if {[regexp $pattern $model]} {
             if {[llength $nets] != $count} {
