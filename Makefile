@@ -40,23 +40,36 @@ signoff: netlist core
 # Magic draws the LNA and checks it, then the GDS is extracted finger by finger, the fingers are
 # merged, the wiring capacitance of the RF nets is listed, and signoff matches the merged netlist
 # against the schematic. A mismatch is reported but does not stop the build, so that signoff run
-# judges it as an LVS failure.
-core: netlist
+# judges it as an LVS failure. make core always draws again, and the benches that only simulate the
+# merged netlist depend on that file, so they draw only when a layout script or the LNA schematic
+# has changed. The old netlist is removed first, so that a failed draw leaves none to simulate.
+MERGED := build/layout/lna_merged.spice
+CORE_SOURCES := layout/core.tcl layout/extract.tcl layout/merge.tcl tcl/spice.tcl build/xschem/lna.spice
+
+define draw_core
 	@mkdir -p build/layout
+	@rm -f $(MERGED)
 	$(MAGIC) layout/core.tcl > build/layout/core.log 2>&1
 	@grep '^lna: ' build/layout/core.log
 	@grep -q '^lna: DRC errors 0$$' build/layout/core.log || { echo "core: Magic DRC errors, see build/layout/core.log"; exit 1; }
 	$(MAGIC) layout/extract.tcl > build/layout/extract.log 2>&1
-	tclsh layout/merge.tcl build/layout/lna_fingers.spice build/layout/lna_merged.spice
+	tclsh layout/merge.tcl build/layout/lna_fingers.spice $(MERGED)
 	tclsh layout/wirecap.tcl build/layout/lna_hierarchy.spice rfp rfn outp outn gcp gcn csp csn cdp cdn
 	signoff extract signoff/core.toml lna || echo "core: LVS does not match, see the message above"
+endef
+
+core: netlist
+	$(draw_core)
+
+$(MERGED): $(CORE_SOURCES)
+	$(draw_core)
 
 layout-png: core
 	klayout -zz -r layout/png.py
 
 # signoff sim exits 1 on a missed row as well as on a failed run, and 2 when it cannot start. A failed
 # run leaves its rows without figures in the table, which is what tcl/sim_rows.tcl fails on.
-sim: netlist $(if $(filter extracted,$(VIEW)),core)
+sim: netlist $(if $(filter extracted,$(VIEW)),$(MERGED))
 	@rm -f build/sim/spec/table.md
 	signoff sim signoff/frontend.toml tones --corner $(CORNER) --at flo=$(FLO) --at vdd=$(VDD) --at temp=$(TEMP) --samples 0 $(if $(filter schematic,$(VIEW)),--schematic) --out build/sim; \
 	status=$$?; [ $$status -le 1 ] || exit $$status; tclsh tcl/sim_rows.tcl build/sim/spec/table.md
@@ -83,7 +96,7 @@ model-check: build/model/frontend_bb_tb.vvp
 
 # Block runs, three transistor runs with and without a blocker, the fit and the model in Icarus at one corner; the
 # fitted parameters stay in build/model/CORNER/frontend_bb.params.
-model: netlist core
+model: netlist $(MERGED)
 	signoff sim signoff/frontend.toml model --corner $(CORNER) --samples 0 --out build/model/$(CORNER)
 	cp build/model/$(CORNER)/spec/model/$(CORNER)/frontend_bb.params build/model/$(CORNER)/frontend_bb.params
 
@@ -108,17 +121,17 @@ datasheet: plots
 CODES := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
 BLOCKERS := -30,-20,-14,-10,-8,-6,-4,-2
 
-s11-codes: netlist core
+s11-codes: netlist $(MERGED)
 	@mkdir -p build/sweeps
 	-signoff sim signoff/frontend.toml tones --corner tt,ss --at flo=0.85e9 --at code=$(CODES) --samples 0 -j 4 --out build/sweeps/s11_codes > build/sweeps/s11_codes.log 2>&1
 	tclsh tcl/sweep.tcl s11-codes build/sweeps/s11_codes doc/data/s11_codes.csv
 
-zin-sweep: netlist core
+zin-sweep: netlist $(MERGED)
 	@mkdir -p build/sweeps
 	-signoff sim signoff/frontend.toml zin_offset --corner tt --at flo=0.85e9 --at code=8 --samples 0 --out build/sweeps/zin_offset > build/sweeps/zin_offset.log 2>&1
 	tclsh tcl/sweep.tcl zin-sweep build/sweeps/zin_offset doc/data/zin_offset_tt.csv
 
-compression-transistor: netlist core
+compression-transistor: netlist $(MERGED)
 	@mkdir -p build/sweeps
 	-signoff sim signoff/frontend.toml function --corner tt --at flo=0.85e9 --at pblocker=$(BLOCKERS) --samples 0 -j 4 --out build/sweeps/compression > build/sweeps/compression.log 2>&1
 	tclsh tcl/sweep.tcl compression-transistor build/sweeps/compression doc/data/compression_transistor_tt.csv
