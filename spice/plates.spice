@@ -11,9 +11,12 @@ cwire_mixn mixn 0 14f
 * MIM BOTTOM PLATES
 * Each array's met3 plate is its units at 0.84 um spacing with a 0.14 um surround, at 12.37 aF/um2
 * and 40.99 aF/um. The top plates lie over their own bottom plates and carry no estimate.
-* C_AC, 2 x 11 units of 30 um: 338.7 x 61.1 um, 256.1 + 32.8 fF, plus 60 um of wire to the switches, 6 fF
-cplate_cacp xmixer.rfp 0 295f
-cplate_cacn xmixer.rfn 0 295f
+* C_AC, 2 x 11 units of 30 um: 338.7 x 61.1 um, 256.1 + 32.8 fF, plus 90 um of wire along the
+* switch row, 9 fF
+* Each m3_1 unit carries an m3_2 unit in the same footprint. Its met5 top plate is tied to the met3 plate
+* on the switch side, and the met4 between them is the LNA side, shielded from the substrate by the met3.
+cplate_cacp xmixer.rfp 0 298f
+cplate_cacn xmixer.rfn 0 298f
 * C_NP, 2 x 9 units: 277.0 x 61.1 um, 209.4 + 27.7 fF, on the negative node of each pair
 cplate_cnpi xmixer.bb_in 0 237f
 cplate_cnpq xmixer.bb_qn 0 237f

@@ -20,52 +20,59 @@ C {ipin.sym} -800 -360 0 0 {name=p13 lab=bqp}
 C {ipin.sym} -800 -330 0 0 {name=p14 lab=bqn}
 C {iopin.sym} -800 -300 0 1 {name=p15 lab=vss}
 
-T {AC coupling, bottom plate on switch side} -820 -240 0 0 0.2 0.2 {}
+T {AC coupling, 80 pF a side, m3_2 stacked on m3_1} -820 -240 0 0 0.2 0.2 {}
+T {met3 and met5 on the switch side, met4 between on the LNA side} -820 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -700 -150 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=22 spiceprefix=X}
 C {lab_pin.sym} -700 -180 0 0 {name=l1 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -700 -120 0 0 {name=l2 sig_type=std_logic lab=rfp}
+C {sky130_fd_pr/cap_mim_m3_2.sym} -650 -150 0 0 {name=C11 model=cap_mim_m3_2 W=30 L=30 MF=22 spiceprefix=X}
+C {lab_pin.sym} -650 -180 0 0 {name=l208 sig_type=std_logic lab=rfp}
+C {lab_pin.sym} -650 -120 0 0 {name=l209 sig_type=std_logic lab=inp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -600 -150 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=22 spiceprefix=X}
 C {lab_pin.sym} -600 -180 0 0 {name=l3 sig_type=std_logic lab=inn}
 C {lab_pin.sym} -600 -120 0 0 {name=l4 sig_type=std_logic lab=rfn}
+C {sky130_fd_pr/cap_mim_m3_2.sym} -550 -150 0 0 {name=C12 model=cap_mim_m3_2 W=30 L=30 MF=22 spiceprefix=X}
+C {lab_pin.sym} -550 -180 0 0 {name=l210 sig_type=std_logic lab=rfn}
+C {lab_pin.sym} -550 -120 0 0 {name=l211 sig_type=std_logic lab=inn}
 
-T {switches, 8 ohm at tt, 10 ohm at ss} -400 -240 0 0 0.2 0.2 {}
+T {switches, 5.4 ohm at tt, 6.2 ohm at ss} -400 -240 0 0 0.2 0.2 {}
 T {floor of Z_L at LO+100 MHz} -400 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 -150 0 0 {name=M1 L=0.15 W=150 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 -150 0 0 {name=M1 L=0.15 W=225 nf=45 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -380 -180 0 1 {name=l5 sig_type=std_logic lab=rfp}
 C {lab_pin.sym} -420 -150 0 0 {name=l6 sig_type=std_logic lab=g0}
 C {lab_pin.sym} -380 -120 0 1 {name=l7 sig_type=std_logic lab=bb_ip}
 C {lab_pin.sym} -380 -150 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 0 0 0 {name=M2 L=0.15 W=150 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 0 0 0 {name=M2 L=0.15 W=225 nf=45 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -380 -30 0 1 {name=l9 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} -420 0 0 0 {name=l10 sig_type=std_logic lab=g0}
 C {lab_pin.sym} -380 30 0 1 {name=l11 sig_type=std_logic lab=bb_in}
 C {lab_pin.sym} -380 0 0 1 {name=l12 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -250 -150 0 0 {name=M3 L=0.15 W=150 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -250 -150 0 0 {name=M3 L=0.15 W=225 nf=45 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -230 -180 0 1 {name=l13 sig_type=std_logic lab=rfp}
 C {lab_pin.sym} -270 -150 0 0 {name=l14 sig_type=std_logic lab=g90}
 C {lab_pin.sym} -230 -120 0 1 {name=l15 sig_type=std_logic lab=bb_qp}
 C {lab_pin.sym} -230 -150 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -250 0 0 0 {name=M4 L=0.15 W=150 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -250 0 0 0 {name=M4 L=0.15 W=225 nf=45 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -230 -30 0 1 {name=l17 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} -270 0 0 0 {name=l18 sig_type=std_logic lab=g90}
 C {lab_pin.sym} -230 30 0 1 {name=l19 sig_type=std_logic lab=bb_qn}
 C {lab_pin.sym} -230 0 0 1 {name=l20 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 -150 0 0 {name=M5 L=0.15 W=150 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 -150 0 0 {name=M5 L=0.15 W=225 nf=45 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -80 -180 0 1 {name=l21 sig_type=std_logic lab=rfp}
 C {lab_pin.sym} -120 -150 0 0 {name=l22 sig_type=std_logic lab=g180}
 C {lab_pin.sym} -80 -120 0 1 {name=l23 sig_type=std_logic lab=bb_in}
 C {lab_pin.sym} -80 -150 0 1 {name=l24 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 0 0 0 {name=M6 L=0.15 W=150 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 0 0 0 {name=M6 L=0.15 W=225 nf=45 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -80 -30 0 1 {name=l25 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} -120 0 0 0 {name=l26 sig_type=std_logic lab=g180}
 C {lab_pin.sym} -80 30 0 1 {name=l27 sig_type=std_logic lab=bb_ip}
 C {lab_pin.sym} -80 0 0 1 {name=l28 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 50 -150 0 0 {name=M7 L=0.15 W=150 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 50 -150 0 0 {name=M7 L=0.15 W=225 nf=45 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 70 -180 0 1 {name=l29 sig_type=std_logic lab=rfp}
 C {lab_pin.sym} 30 -150 0 0 {name=l30 sig_type=std_logic lab=g270}
 C {lab_pin.sym} 70 -120 0 1 {name=l31 sig_type=std_logic lab=bb_qn}
 C {lab_pin.sym} 70 -150 0 1 {name=l32 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 50 0 0 0 {name=M8 L=0.15 W=150 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 50 0 0 0 {name=M8 L=0.15 W=225 nf=45 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 70 -30 0 1 {name=l33 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 30 0 0 0 {name=l34 sig_type=std_logic lab=g270}
 C {lab_pin.sym} 70 30 0 1 {name=l35 sig_type=std_logic lab=bb_qp}
