@@ -53,8 +53,8 @@ xmix mixp mixn g0 g90 g180 g270 tip tin tqp tqn bip bin bqp bqn 0 mixer
 * TIA PAIR
 ibias vdd nbias 50u
 xmref nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-xtiai tip tin bip bin bip bin cmi cmi vcmbb nbias vdd 0 tia
-xtiaq tqp tqn bqp bqn bqp bqn cmq cmq vcmbb nbias vdd 0 tia
+xtiai tip tin bip bin bip bin cmi cmi c1i c1i vcmbb nbias vdd 0 tia
+xtiaq tqp tqn bqp bqn bqp bqn cmq cmq c1q c1q vcmbb nbias vdd 0 tia
 clip bip 0 2p
 clin bin 0 2p
 clqp bqp 0 2p

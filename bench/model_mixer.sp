@@ -15,8 +15,8 @@ xlo90 lo90 g90 vdd 0 lo_driver
 xlo180 lo180 g180 vdd 0 lo_driver
 xlo270 lo270 g270 vdd 0 lo_driver
 xmixer mixp mixn g0 g90 g180 g270 tip tin tqp tqn bbip bbin bbqp bbqn 0 mixer
-xtiai tip tin bbip bbin bbip bbin cmi cmi vcmbb ibias vdd 0 tia
-xtiaq tqp tqn bbqp bbqn bbqp bbqn cmq cmq vcmbb ibias vdd 0 tia
+xtiai tip tin bbip bbin bbip bbin cmi cmi c1i c1i vcmbb ibias vdd 0 tia
+xtiaq tqp tqn bbqp bbqn bbqp bbqn cmq cmq c1q c1q vcmbb ibias vdd 0 tia
 
 * NORTON LNA
 vnorton nortonmid 0 {vdd/2}

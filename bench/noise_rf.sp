@@ -5,7 +5,7 @@ ariblockerfront noise, RF side: the LNA into the N-path load read at LO+5 MHz, L
 * FRONT END
 * The LNA drives a series R, L, C that equals the N-path load at LO+5 MHz. The mixer inputs are only held.
 xdut rfp rfn lo0 lo90 lo180 lo270 trim0 trim1 trim2 trim3 ibias bbip bbin bbqp bbqn vdd 0
-+ vcg vcg bbip bbin bbqp bbqn cmi cmi cmq cmq lnap lnan mixp mixn frontend_open
++ vcg vcg bbip bbin bbqp bbqn cmi cmi cmq cmq c1i c1i c1q c1q lnap lnan mixp mixn frontend_open
 rholdp mixp 0 1g
 rholdn mixn 0 1g
 

@@ -3,7 +3,7 @@ ariblockerfront stability: loop gains by double injection, LO frozen with phase 
 .include board.spice
 
 xdut rfp rfn lo0 lo90 lo180 lo270 trim0 trim1 trim2 trim3 ibias bbip bbin bbqp bbqn vdd 0
-+ vcgo vcgi fbip fbin fbqp fbqn cmio cmii cmqo cmqi outp outn outp outn frontend_open
++ vcgo vcgi fbip fbin fbqp fbqn cmio cmii cmqo cmqi c1io c1ii c1qo c1qi outp outn outp outn frontend_open
 vemf emf 0 0
 
 * INJECTION AT EACH BREAK
@@ -17,9 +17,12 @@ iinjtiap 0 fbip dc 0 ac 0
 iinjtian 0 fbin dc 0 ac 0
 vinjcm cmii cmio dc 0 ac 0
 iinjcm 0 cmii dc 0 ac 0
+vinjc1 c1ii c1io dc 0 ac 0
+iinjc1 0 c1ii dc 0 ac 0
 vcloseq1 fbqp bbqp 0
 vcloseq2 fbqn bbqn 0
 vcloseq3 cmqi cmqo 0
+vcloseq4 c1qi c1qo 0
 
 .control
 set noaskquit
@@ -64,6 +67,18 @@ alter vinjcm ac = 0
 alter iinjcm ac = 1
 ac dec 40 1k 10g
 let iy = i(vinjcm)
+alter iinjcm ac = 0
 wrdata stability_cm.dat ac5.vx ac5.vy iy
+
+* TIA FIRST-STAGE COMMON-MODE LOOP
+alter vinjc1 ac = 1
+ac dec 40 1k 10g
+let vx = v(c1ii)
+let vy = v(c1io)
+alter vinjc1 ac = 0
+alter iinjc1 ac = 1
+ac dec 40 1k 10g
+let iy = i(vinjc1)
+wrdata stability_c1.dat ac7.vx ac7.vy iy
 .endc
 .end

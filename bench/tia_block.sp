@@ -19,7 +19,7 @@ xmref nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1
 * OPEN-LOOP GAIN AND INPUT IMPEDANCE (inputs forced)
 vap ap 0 dc {vcm} ac 0.5
 van an 0 dc {vcm} ac -0.5
-xa ap an aop aon aop aon acm acm vcmbb nbias vdd 0 tia
+xa ap an aop aon aop aon acm acm ac1 ac1 vcmbb nbias vdd 0 tia
 cal1 aop 0 {cload}
 cal2 aon 0 {cload}
 
@@ -30,7 +30,7 @@ rbp bsp bp {rsrc}
 rbn bsn bn {rsrc}
 cbp bp vcmbb {csrc}
 cbn bn vcmbb {csrc}
-xb bp bn bop bon bop bon bcm bcm vcmbb nbias vdd 0 tia
+xb bp bn bop bon bop bon bcm bcm bc1 bc1 vcmbb nbias vdd 0 tia
 cbl1 bop 0 {cload}
 cbl2 bon 0 {cload}
 
@@ -45,7 +45,7 @@ vdsp dsp 0 {vcm}
 vdsn dsn 0 {vcm}
 cdp dp vcmbb {csrc}
 cdn dn vcmbb {csrc}
-xd dp dn dop don dfp dfn dcm dcm vcmbb nbias vdd 0 tia
+xd dp dn dop don dfp dfn dcm dcm dc1 dc1 vcmbb nbias vdd 0 tia
 cdl1 dop 0 {cload}
 cdl2 don 0 {cload}
 
@@ -58,7 +58,7 @@ vcsp csp 0 {vcm}
 vcsn csn 0 {vcm}
 ccp cp vcmbb {csrc}
 ccn cn vcmbb {csrc}
-xc cp cn cop con cop con ccmo ccmi vcmbb nbias vdd 0 tia
+xc cp cn cop con cop con ccmo ccmi cc1 cc1 vcmbb nbias vdd 0 tia
 ccl1 cop 0 {cload}
 ccl2 con 0 {cload}
 
@@ -69,7 +69,7 @@ rwp wsp wp {rsrc}
 rwn wsn wn {rsrc}
 cwp wp vcmbb {csrc}
 cwn wn vcmbb {csrc}
-xw wp wn wop won wop won wcm wcm vcmbb nbias vdd 0 tia
+xw wp wn wop won wop won wcm wcm wc1 wc1 vcmbb nbias vdd 0 tia
 cwl1 wop 0 {cload}
 cwl2 won 0 {cload}
 
@@ -77,7 +77,7 @@ cwl2 won 0 {cload}
 * The inputs have no DC path but R_F, as behind the mixer, so only the TIA itself can pull them down.
 csp sp vcmbb {csrc}
 csn sn vcmbb {csrc}
-xs sp sn sop son sop son scm scm vcmbb nbias vdd 0 tia
+xs sp sn sop son sop son scm scm sc1 sc1 vcmbb nbias vdd 0 tia
 csl1 sop 0 {cload}
 csl2 son 0 {cload}
 .ic v(sp)={vsup} v(sn)={vsup} v(sop)={vsup} v(son)={vsup}
@@ -89,7 +89,7 @@ irbias rdd rnbias 50u
 xmrref rnbias rnbias 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1
 crp rp rcmbb {csrc}
 crn rn rcmbb {csrc}
-xr rp rn rop ron rop ron rcm rcm rcmbb rnbias rdd 0 tia
+xr rp rn rop ron rop ron rcm rcm rc1 rc1 rcmbb rnbias rdd 0 tia
 crl1 rop 0 {cload}
 crl2 ron 0 {cload}
 

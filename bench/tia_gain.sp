@@ -6,7 +6,7 @@ vsupply vdd 0 {vdd}
 ibench vdd ibias 50u
 xbias ibias pbias vmid vcmbb vdd 0 bias
 
-xtia inp inn outp outn fbp fbn cm cm vcmbb ibias vdd 0 tia
+xtia inp inn outp outn fbp fbn cm cm c1 c1 vcmbb ibias vdd 0 tia
 lbreakp outp fbp 1e6
 lbreakn outn fbn 1e6
 cgroundp fbp 0 1

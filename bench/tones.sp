@@ -13,7 +13,7 @@ ariblockerfront tones: equal tones at LO+5 MHz and LO+100 MHz
 * FRONT END
 * Its loops are closed as in frontend, and the LNA output current is sensed into the mixer.
 xdut rfp rfn lo0 lo90 lo180 lo270 trim0 trim1 trim2 trim3 ibias bbip bbin bbqp bbqn vdd 0
-+ vcg vcg bbip bbin bbqp bbqn cmi cmi cmq cmq lnap lnan mixp mixn frontend_open
++ vcg vcg bbip bbin bbqp bbqn cmi cmi cmq cmq c1i c1i c1q c1q lnap lnan mixp mixn frontend_open
 vsensep lnap mixp 0
 vsensen lnan mixn 0
 

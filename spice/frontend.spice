@@ -4,7 +4,7 @@
 * Each feedback loop, and the LNA output, leaves through a pair of ports (driver side first), so a bench
 * can break or sense it at the same place where frontend closes it.
 .subckt frontend_open rfp rfn lo0 lo90 lo180 lo270 trim0 trim1 trim2 trim3 ibias bbip bbin bbqp bbqn vdd vss
-+ vcgo vcgi fbip fbin fbqp fbqn cmio cmii cmqo cmqi outp outn mixp mixn
++ vcgo vcgi fbip fbin fbqp fbqn cmio cmii cmqo cmqi c1io c1ii c1qo c1qi outp outn mixp mixn
 
 * BIAS
 xbias ibias pbias vmid vcmbb vdd vss bias
@@ -24,8 +24,8 @@ xlo270 lo270 g270 vdd vss lo_driver
 xmixer mixp mixn g0 g90 g180 g270 tip tin tqp tqn fbip fbin fbqp fbqn vss mixer
 
 * TRANSIMPEDANCE AMPLIFIERS
-xtiai tip tin bbip bbin fbip fbin cmio cmii vcmbb ibias vdd vss tia
-xtiaq tqp tqn bbqp bbqn fbqp fbqn cmqo cmqi vcmbb ibias vdd vss tia
+xtiai tip tin bbip bbin fbip fbin cmio cmii c1io c1ii vcmbb ibias vdd vss tia
+xtiaq tqp tqn bbqp bbqn fbqp fbqn cmqo cmqi c1qo c1qi vcmbb ibias vdd vss tia
 
 .include wires.spice
 .ends frontend_open
@@ -33,5 +33,5 @@ xtiaq tqp tqn bbqp bbqn fbqp fbqn cmqo cmqi vcmbb ibias vdd vss tia
 * FRONT END
 .subckt frontend rfp rfn lo0 lo90 lo180 lo270 trim0 trim1 trim2 trim3 ibias bbip bbin bbqp bbqn vdd vss
 xcore rfp rfn lo0 lo90 lo180 lo270 trim0 trim1 trim2 trim3 ibias bbip bbin bbqp bbqn vdd vss
-+ vcg vcg bbip bbin bbqp bbqn cmi cmi cmq cmq outp outn outp outn frontend_open
++ vcg vcg bbip bbin bbqp bbqn cmi cmi cmq cmq c1i c1i c1q c1q outp outn outp outn frontend_open
 .ends frontend

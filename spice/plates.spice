@@ -20,11 +20,6 @@ cplate_cnpq xmixer.bb_qn 0 237f
 * second pole, 1 x 3 units: 92.0 x 30.3 um, 34.4 + 10.0 fF, on the negative TIA input
 cplate_c2i tin 0 44f
 cplate_c2q tqn 0 44f
-* leads across R_C, 1 x 2 units each: 61.1 x 30.3 um, 22.9 + 7.5 fF, on the N-path nodes
-cplate_leadqn xmixer.bb_qn 0 30f
-cplate_leadqp xmixer.bb_qp 0 30f
-cplate_leadip xmixer.bb_ip 0 30f
-cplate_leadin xmixer.bb_in 0 30f
 * TIA C_F, 4 um square: 0.2 + 0.7 fF, on the inputs
 cplate_cfi tip 0 0.9f
 cplate_cfin tin 0 0.9f

@@ -12,6 +12,8 @@ C {ipin.sym} -1400 -540 0 0 {name=p5 lab=fbp}
 C {ipin.sym} -1400 -500 0 0 {name=p6 lab=fbn}
 C {opin.sym} -1340 -460 0 0 {name=p7 lab=cmo}
 C {ipin.sym} -1400 -420 0 0 {name=p8 lab=cmi}
+C {opin.sym} -1340 -400 0 0 {name=p13 lab=c1o}
+C {ipin.sym} -1400 -390 0 0 {name=p14 lab=c1i}
 C {ipin.sym} -1400 -380 0 0 {name=p9 lab=vcmbb}
 C {ipin.sym} -1400 -340 0 0 {name=p10 lab=nbias}
 C {iopin.sym} -1400 -300 0 0 {name=p11 lab=vdd}
@@ -32,56 +34,153 @@ C {lab_pin.sym} -880 -60 0 1 {name=l8 lab=vdd}
 T {own diode, wide for headroom} -860 -20 0 0 0.2 0.2 {}
 
 T {INPUT STAGE} -500 -760 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} -400 -660 0 0 {name=MT L=1 W=480 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -380 -690 0 1 {name=l9 lab=vdd}
-C {lab_pin.sym} -420 -660 0 0 {name=l10 lab=pb}
-C {lab_pin.sym} -380 -630 0 1 {name=l11 lab=tail}
-C {lab_pin.sym} -380 -660 0 1 {name=l12 lab=vdd}
-T {tail 1.2 mA} -360 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -500 -460 0 0 {name=M1P L=1 W=960 nf=64 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -480 -490 0 1 {name=l13 lab=tail}
-C {lab_pin.sym} -520 -460 0 0 {name=l14 lab=inp}
-C {lab_pin.sym} -480 -430 0 1 {name=l15 lab=x1n}
-C {lab_pin.sym} -480 -460 0 1 {name=l16 lab=tail}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -460 0 0 {name=M1N L=1 W=960 nf=64 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -180 -490 0 1 {name=l17 lab=tail}
-C {lab_pin.sym} -220 -460 0 0 {name=l18 lab=inn}
-C {lab_pin.sym} -180 -430 0 1 {name=l19 lab=x1p}
-C {lab_pin.sym} -180 -460 0 1 {name=l20 lab=tail}
-T {lvt, two a side, wide for low noise} -500 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -500 -300 0 0 {name=M1P2 L=1 W=960 nf=64 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -480 -330 0 1 {name=l105 lab=tail}
-C {lab_pin.sym} -520 -300 0 0 {name=l106 lab=inp}
-C {lab_pin.sym} -480 -270 0 1 {name=l107 lab=x1n}
-C {lab_pin.sym} -480 -300 0 1 {name=l108 lab=tail}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -300 0 0 {name=M1N2 L=1 W=960 nf=64 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -180 -330 0 1 {name=l109 lab=tail}
-C {lab_pin.sym} -220 -300 0 0 {name=l110 lab=inn}
-C {lab_pin.sym} -180 -270 0 1 {name=l111 lab=x1p}
-C {lab_pin.sym} -180 -300 0 1 {name=l112 lab=tail}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 -160 0 0 {name=MDP L=1 W=47 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -580 -190 0 1 {name=l21 lab=x1p}
-C {lab_pin.sym} -620 -160 0 0 {name=l22 lab=x1p}
-C {lab_pin.sym} -580 -130 0 1 {name=l23 lab=vss}
-C {lab_pin.sym} -580 -160 0 1 {name=l24 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 -160 0 0 {name=MDN L=1 W=47 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -380 -190 0 1 {name=l25 lab=x1n}
-C {lab_pin.sym} -420 -160 0 0 {name=l26 lab=x1n}
-C {lab_pin.sym} -380 -130 0 1 {name=l27 lab=vss}
-C {lab_pin.sym} -380 -160 0 1 {name=l28 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 -160 0 0 {name=MXP L=1 W=36 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -180 -190 0 1 {name=l29 lab=x1p}
-C {lab_pin.sym} -220 -160 0 0 {name=l30 lab=x1n}
-C {lab_pin.sym} -180 -130 0 1 {name=l31 lab=vss}
-C {lab_pin.sym} -180 -160 0 1 {name=l32 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -160 0 0 {name=MXN L=1 W=36 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 -190 0 1 {name=l33 lab=x1n}
-C {lab_pin.sym} -20 -160 0 0 {name=l34 lab=x1p}
-C {lab_pin.sym} 20 -130 0 1 {name=l35 lab=vss}
-C {lab_pin.sym} 20 -160 0 1 {name=l36 lab=vss}
-T {diode against cross-coupled pair} -600 -100 0 0 0.2 0.2 {}
-T {W ratio 36/47 sets stage gain} -600 -75 0 0 0.2 0.2 {}
-T {Stage 1 carries more of the gain, so the output node can be lower and faster.} -600 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -400 -660 0 0 {name=MT L=1 W=960 nf=96 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -380 -690 0 1 {name=l201 lab=vdd}
+C {lab_pin.sym} -420 -660 0 0 {name=l202 lab=pb}
+C {lab_pin.sym} -380 -630 0 1 {name=l203 lab=tail}
+C {lab_pin.sym} -380 -660 0 1 {name=l204 lab=vdd}
+T {tail 2.4 mA} -360 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -500 -460 0 0 {name=M1P L=0.5 W=960 nf=64 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -480 -490 0 1 {name=l205 lab=tail}
+C {lab_pin.sym} -520 -460 0 0 {name=l206 lab=inp}
+C {lab_pin.sym} -480 -430 0 1 {name=l207 lab=x1n}
+C {lab_pin.sym} -480 -460 0 1 {name=l208 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -460 0 0 {name=M1N L=0.5 W=960 nf=64 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -180 -490 0 1 {name=l209 lab=tail}
+C {lab_pin.sym} -220 -460 0 0 {name=l210 lab=inn}
+C {lab_pin.sym} -180 -430 0 1 {name=l211 lab=x1p}
+C {lab_pin.sym} -180 -460 0 1 {name=l212 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -500 -300 0 0 {name=M1P2 L=0.5 W=960 nf=64 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -480 -330 0 1 {name=l213 lab=tail}
+C {lab_pin.sym} -520 -300 0 0 {name=l214 lab=inp}
+C {lab_pin.sym} -480 -270 0 1 {name=l215 lab=x1n}
+C {lab_pin.sym} -480 -300 0 1 {name=l216 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -300 0 0 {name=M1N2 L=0.5 W=960 nf=64 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -180 -330 0 1 {name=l217 lab=tail}
+C {lab_pin.sym} -220 -300 0 0 {name=l218 lab=inn}
+C {lab_pin.sym} -180 -270 0 1 {name=l219 lab=x1p}
+C {lab_pin.sym} -180 -300 0 1 {name=l220 lab=vdd}
+T {lvt, two a side, L=0.5 at 2.4 mA: same density, half the gate of L=1} -500 -140 0 0 0.2 0.2 {}
+T {Bulk at vdd lifts the tail node by the body effect, for drain headroom at ff, 85 C, 1.62 V.} -500 -115 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -600 40 0 0 {name=MFP L=1 W=180 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -580 10 0 1 {name=l221 lab=x1p}
+C {lab_pin.sym} -620 40 0 0 {name=l222 lab=gf}
+C {lab_pin.sym} -580 70 0 1 {name=l223 lab=sfp}
+C {lab_pin.sym} -580 40 0 1 {name=l224 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -300 40 0 0 {name=MFN L=1 W=180 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -280 10 0 1 {name=l225 lab=x1n}
+C {lab_pin.sym} -320 40 0 0 {name=l226 lab=gf}
+C {lab_pin.sym} -280 70 0 1 {name=l227 lab=sfn}
+C {lab_pin.sym} -280 40 0 1 {name=l228 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} -580 160 0 0 {name=RDP W=5.73 L=4.11 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -580 130 0 1 {name=l229 lab=sfp}
+C {lab_pin.sym} -580 190 0 1 {name=l230 lab=vss}
+C {lab_pin.sym} -600 160 0 0 {name=l231 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} -280 160 0 0 {name=RDN W=5.73 L=4.11 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -280 130 0 1 {name=l232 lab=sfn}
+C {lab_pin.sym} -280 190 0 1 {name=l233 lab=vss}
+C {lab_pin.sym} -300 160 0 0 {name=l234 lab=vss}
+T {fixed sinks, 85 % of the pair current} -600 220 0 0 0.2 0.2 {}
+T {300 ohm degeneration: noise near 4kT/R, not 4kT gamma gm} -600 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -900 40 0 0 {name=MFR L=1 W=7.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -880 10 0 1 {name=l235 lab=gf}
+C {lab_pin.sym} -920 40 0 0 {name=l236 lab=gf}
+C {lab_pin.sym} -880 70 0 1 {name=l237 lab=sfr}
+C {lab_pin.sym} -880 40 0 1 {name=l238 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} -880 160 0 0 {name=RDR W=1.41 L=30.73 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -880 130 0 1 {name=l239 lab=sfr}
+C {lab_pin.sym} -880 190 0 1 {name=l240 lab=vss}
+C {lab_pin.sym} -900 160 0 0 {name=l241 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} -900 -160 0 0 {name=MPF L=1 W=17.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -880 -190 0 1 {name=l242 lab=vdd}
+C {lab_pin.sym} -920 -160 0 0 {name=l243 lab=pb}
+C {lab_pin.sym} -880 -130 0 1 {name=l244 lab=gf}
+C {lab_pin.sym} -880 -160 0 1 {name=l245 lab=vdd}
+T {master 1/24, 7.2 kohm} -1000 220 0 0 0.2 0.2 {}
+T {W 17.5: 5 % over 1/24 for the drain voltage of the sinks} -1000 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 40 0 0 {name=MTP L=1 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 10 0 1 {name=l246 lab=x1p}
+C {lab_pin.sym} -20 40 0 0 {name=l247 lab=c1i}
+C {lab_pin.sym} 20 70 0 1 {name=l248 lab=vss}
+C {lab_pin.sym} 20 40 0 1 {name=l249 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 40 0 0 {name=MTN L=1 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 10 0 1 {name=l250 lab=x1n}
+C {lab_pin.sym} 180 40 0 0 {name=l251 lab=c1i}
+C {lab_pin.sym} 220 70 0 1 {name=l252 lab=vss}
+C {lab_pin.sym} 220 40 0 1 {name=l253 lab=vss}
+T {CM sinks, 6x MAD2} 0 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 40 0 0 {name=MDP L=1 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 10 0 1 {name=l254 lab=x1p}
+C {lab_pin.sym} 380 40 0 0 {name=l255 lab=x1p}
+C {lab_pin.sym} 420 70 0 1 {name=l256 lab=vss}
+C {lab_pin.sym} 420 40 0 1 {name=l257 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 40 0 0 {name=MDN L=1 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 10 0 1 {name=l258 lab=x1n}
+C {lab_pin.sym} 580 40 0 0 {name=l259 lab=x1n}
+C {lab_pin.sym} 620 70 0 1 {name=l260 lab=vss}
+C {lab_pin.sym} 620 40 0 1 {name=l261 lab=vss}
+T {small diodes, 20 uA: they hold the x1 common mode to a few kohm} 400 100 0 0 0.2 0.2 {}
+T {when the CM loop is opened, so the opened TIA cannot latch through R_F.} 400 125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=RSP W=1.41 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 270 0 1 {name=l262 lab=x1p}
+C {lab_pin.sym} 0 330 0 1 {name=l263 lab=x1cm}
+C {lab_pin.sym} -20 300 0 0 {name=l264 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 200 300 0 0 {name=RSN W=1.41 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 200 270 0 1 {name=l265 lab=x1n}
+C {lab_pin.sym} 200 330 0 1 {name=l266 lab=x1cm}
+C {lab_pin.sym} 180 300 0 0 {name=l267 lab=vss}
+T {CM sense, 9.3 kohm, well above the pair ro} 0 360 0 0 0.2 0.2 {}
+T {FIRST-STAGE COMMON-MODE FEEDBACK} -1000 900 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} -900 1000 0 0 {name=MPR L=1 W=15.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -880 970 0 1 {name=l268 lab=vdd}
+C {lab_pin.sym} -920 1000 0 0 {name=l269 lab=pb}
+C {lab_pin.sym} -880 1030 0 1 {name=l270 lab=vref1}
+C {lab_pin.sym} -880 1000 0 1 {name=l271 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -900 1200 0 0 {name=MR2 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -880 1170 0 1 {name=l272 lab=vref1}
+C {lab_pin.sym} -920 1200 0 0 {name=l273 lab=vref1}
+C {lab_pin.sym} -880 1230 0 1 {name=l274 lab=vss}
+C {lab_pin.sym} -880 1200 0 1 {name=l275 lab=vss}
+T {replica of M2N at 1/8: x1 sits where M2 draws 310 uA} -1000 1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -400 1000 0 0 {name=MAT L=1 W=23 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -380 970 0 1 {name=l276 lab=vdd}
+C {lab_pin.sym} -420 1000 0 0 {name=l277 lab=pb}
+C {lab_pin.sym} -380 1030 0 1 {name=l278 lab=atail}
+C {lab_pin.sym} -380 1000 0 1 {name=l279 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -500 1120 0 0 {name=MA1 L=1 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -480 1090 0 1 {name=l280 lab=atail}
+C {lab_pin.sym} -520 1120 0 0 {name=l281 lab=x1cm}
+C {lab_pin.sym} -480 1150 0 1 {name=l282 lab=ad1}
+C {lab_pin.sym} -480 1120 0 1 {name=l283 lab=atail}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 1120 0 0 {name=MA2 L=1 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -280 1090 0 1 {name=l284 lab=atail}
+C {lab_pin.sym} -320 1120 0 0 {name=l285 lab=vref1}
+C {lab_pin.sym} -280 1150 0 1 {name=l286 lab=c1o}
+C {lab_pin.sym} -280 1120 0 1 {name=l287 lab=atail}
+C {sky130_fd_pr/nfet_01v8.sym} -500 1300 0 0 {name=MAD1 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -480 1270 0 1 {name=l288 lab=ad1}
+C {lab_pin.sym} -520 1300 0 0 {name=l289 lab=ad1}
+C {lab_pin.sym} -480 1330 0 1 {name=l290 lab=vss}
+C {lab_pin.sym} -480 1300 0 1 {name=l291 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -300 1300 0 0 {name=MAD2 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -280 1270 0 1 {name=l292 lab=c1o}
+C {lab_pin.sym} -320 1300 0 0 {name=l293 lab=c1o}
+C {lab_pin.sym} -280 1330 0 1 {name=l294 lab=vss}
+C {lab_pin.sym} -280 1300 0 1 {name=l295 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -100 1300 0 0 {name=MM1 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -80 1270 0 1 {name=l296 lab=c1o}
+C {lab_pin.sym} -120 1300 0 0 {name=l297 lab=ad1}
+C {lab_pin.sym} -80 1330 0 1 {name=l298 lab=vss}
+C {lab_pin.sym} -80 1300 0 1 {name=l299 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} -100 1000 0 0 {name=MPO L=1 W=11.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -80 970 0 1 {name=l300 lab=vdd}
+C {lab_pin.sym} -120 1000 0 0 {name=l301 lab=pb}
+C {lab_pin.sym} -80 1030 0 1 {name=l302 lab=c1o}
+C {lab_pin.sym} -80 1000 0 1 {name=l303 lab=vdd}
+T {MAD2 carries 28 uA from MPO plus I(MA2) - I(MA1), so the tail drops out} -500 1410 0 0 0.2 0.2 {}
+T {of the loop when it leaves saturation at ss, 1.62 V, -20 C.} -500 1435 0 0 0.2 0.2 {}
+T {wide lvt pair for headroom at ss, 1.62 V} -500 1360 0 0 0.2 0.2 {}
+T {Low loop gain on purpose: the x1 nodes carry the dominant pole.} -500 1385 0 0 0.2 0.2 {}
 
 T {OUTPUT STAGE} 300 -760 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -460 0 0 {name=MLP L=0.5 W=75 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -95,18 +194,18 @@ C {lab_pin.sym} 580 -460 0 0 {name=l42 lab=cmi}
 C {lab_pin.sym} 620 -430 0 1 {name=l43 lab=outn}
 C {lab_pin.sym} 620 -460 0 1 {name=l44 lab=vdd}
 T {loads set by the CMFB, 6.25x its diode, sized with the second stage} 300 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -160 0 0 {name=M2P L=1 W=43 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -160 0 0 {name=M2P L=1 W=64 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 -190 0 1 {name=l45 lab=outp}
 C {lab_pin.sym} 280 -160 0 0 {name=l46 lab=x1n}
 C {lab_pin.sym} 320 -130 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 320 -160 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -160 0 0 {name=M2N L=1 W=43 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -160 0 0 {name=M2N L=1 W=64 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -190 0 1 {name=l49 lab=outn}
 C {lab_pin.sym} 580 -160 0 0 {name=l50 lab=x1p}
 C {lab_pin.sym} 620 -130 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 620 -160 0 1 {name=l52 lab=vss}
-T {mirror of stage 1, 310 uA} 300 -100 0 0 0.2 0.2 {}
-T {Wide for gain at 5 MHz. A lower TIA input impedance leaves C_NP less of the signal current.} 300 -75 0 0 0.2 0.2 {}
+T {310 uA, held by the first-stage CM loop} 300 -100 0 0 0.2 0.2 {}
+T {Wide for gain at 5 MHz and a low x1 level. A lower TIA input impedance leaves C_NP less of the signal current.} 300 -75 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=MSP L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 70 0 1 {name=l53 lab=outp}
 C {lab_pin.sym} 280 100 0 0 {name=l54 lab=nbias}
