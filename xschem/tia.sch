@@ -109,18 +109,18 @@ C {lab_pin.sym} 180 40 0 0 {name=l251 lab=c1i}
 C {lab_pin.sym} 220 70 0 1 {name=l252 lab=vss}
 C {lab_pin.sym} 220 40 0 1 {name=l253 lab=vss}
 T {CM sinks, 6x MAD2} 0 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 40 0 0 {name=MDP L=1 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 10 0 1 {name=l254 lab=x1p}
-C {lab_pin.sym} 380 40 0 0 {name=l255 lab=x1p}
-C {lab_pin.sym} 420 70 0 1 {name=l256 lab=vss}
-C {lab_pin.sym} 420 40 0 1 {name=l257 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 40 0 0 {name=MDN L=1 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 10 0 1 {name=l258 lab=x1n}
-C {lab_pin.sym} 580 40 0 0 {name=l259 lab=x1n}
-C {lab_pin.sym} 620 70 0 1 {name=l260 lab=vss}
-C {lab_pin.sym} 620 40 0 1 {name=l261 lab=vss}
-T {small diodes, 20 uA: they hold the x1 common mode to a few kohm} 400 100 0 0 0.2 0.2 {}
-T {when the CM loop is opened, so the opened TIA cannot latch through R_F.} 400 125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 500 0 0 {name=MDP L=1 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 470 0 1 {name=l254 lab=x1p}
+C {lab_pin.sym} 280 500 0 0 {name=l255 lab=x1p}
+C {lab_pin.sym} 320 530 0 1 {name=l256 lab=vss}
+C {lab_pin.sym} 320 500 0 1 {name=l257 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 500 0 0 {name=MDN L=1 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 520 470 0 1 {name=l258 lab=x1n}
+C {lab_pin.sym} 480 500 0 0 {name=l259 lab=x1n}
+C {lab_pin.sym} 520 530 0 1 {name=l260 lab=vss}
+C {lab_pin.sym} 520 500 0 1 {name=l261 lab=vss}
+T {small diodes, 20 uA: they hold the x1 common mode to a few kohm} 300 560 0 0 0.2 0.2 {}
+T {when the CM loop is opened, so the opened TIA cannot latch through R_F.} 300 585 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=RSP W=1.41 L=40 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 270 0 1 {name=l262 lab=x1p}
 C {lab_pin.sym} 0 330 0 1 {name=l263 lab=x1cm}
