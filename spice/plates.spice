@@ -17,12 +17,17 @@ cwire_mixn mixn 0 14f
 * on the switch side, and the met4 between them is the LNA side, shielded from the substrate by the met3.
 cplate_cacp xmixer.rfp 0 298f
 cplate_cacn xmixer.rfn 0 298f
-* C_NP, 2 x 9 units: 277.0 x 61.1 um, 209.4 + 27.7 fF, on the negative node of each pair
-cplate_cnpi xmixer.bb_in 0 237f
-cplate_cnpq xmixer.bb_qn 0 237f
+* C_NP, 23 units in a 2 x 12 array: 369 x 61.1 um, 267.6 + 35.2 fF, on the negative node of each pair
+cplate_cnpi xmixer.bb_in 0 303f
+cplate_cnpq xmixer.bb_qn 0 303f
 * second pole, 1 x 3 units: 92.0 x 30.3 um, 34.4 + 10.0 fF, on the negative TIA input
 cplate_c2i tin 0 44f
 cplate_c2q tqn 0 44f
+* leads across R_C, one 21 um square each: 5.5 + 3.4 fF, on the N-path nodes
+cplate_leadqn xmixer.bb_qn 0 9f
+cplate_leadqp xmixer.bb_qp 0 9f
+cplate_leadip xmixer.bb_ip 0 9f
+cplate_leadin xmixer.bb_in 0 9f
 * TIA C_F, 4 um square: 0.2 + 0.7 fF, on the inputs
 cplate_cfi tip 0 0.9f
 cplate_cfin tin 0 0.9f

@@ -78,12 +78,12 @@ C {lab_pin.sym} 30 0 0 0 {name=l34 sig_type=std_logic lab=g270}
 C {lab_pin.sym} 70 30 0 1 {name=l35 sig_type=std_logic lab=bb_qp}
 C {lab_pin.sym} 70 0 0 1 {name=l36 sig_type=std_logic lab=vss}
 
-T {N-path capacitors, 33 pF differential} 200 -240 0 0 0.2 0.2 {}
-T {more raises the TIA noise gain} 200 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 250 -150 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=18 spiceprefix=X}
+T {N-path capacitors, 42 pF differential} 200 -240 0 0 0.2 0.2 {}
+T {more raises the N-path ratio and the I-Q loop margin, and the TIA noise gain} 200 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 250 -150 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=23 spiceprefix=X}
 C {lab_pin.sym} 250 -180 0 0 {name=l37 sig_type=std_logic lab=bb_ip}
 C {lab_pin.sym} 250 -120 0 0 {name=l38 sig_type=std_logic lab=bb_in}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 250 0 0 0 {name=C4 model=cap_mim_m3_1 W=30 L=30 MF=18 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 250 0 0 0 {name=C4 model=cap_mim_m3_1 W=30 L=30 MF=23 spiceprefix=X}
 C {lab_pin.sym} 250 -30 0 0 {name=l39 sig_type=std_logic lab=bb_qp}
 C {lab_pin.sym} 250 30 0 0 {name=l40 sig_type=std_logic lab=bb_qn}
 
@@ -112,22 +112,36 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 580 0 0 0 {name=C6 model=cap_mim_m3_1 W=30 L=3
 C {lab_pin.sym} 580 -30 0 0 {name=l55 sig_type=std_logic lab=tqp}
 C {lab_pin.sym} 580 30 0 0 {name=l56 sig_type=std_logic lab=tqn}
 
-T {complex feedback, I to Q inverted, 9.0 kohm, no lead} 700 -240 0 0 0.2 0.2 {}
+T {complex feedback, I to Q inverted, 5.0 kohm} 700 -240 0 0 0.2 0.2 {}
 T {Into the N-path nodes, ahead of the second pole, so that it cancels C_NP and C_out at LO+5 MHz. Scaled with the TIA gain at 5 MHz. Less R_C leans Z_L inductive at 0.7 GHz and takes the TIA loop margin below 45 degrees at ss.} 700 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 700 -150 0 0 {name=R5 W=5.73 L=161 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 -150 0 0 {name=R5 W=5.73 L=86 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 700 -180 0 0 {name=l57 sig_type=std_logic lab=bip}
 C {lab_pin.sym} 700 -120 0 0 {name=l58 sig_type=std_logic lab=bb_qn}
 C {lab_pin.sym} 680 -150 0 0 {name=l59 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 780 -150 0 0 {name=R6 W=5.73 L=161 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 780 -150 0 0 {name=R6 W=5.73 L=86 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 780 -180 0 0 {name=l60 sig_type=std_logic lab=bin}
 C {lab_pin.sym} 780 -120 0 0 {name=l61 sig_type=std_logic lab=bb_qp}
 C {lab_pin.sym} 760 -150 0 0 {name=l62 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 700 0 0 0 {name=R7 W=5.73 L=161 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 0 0 0 {name=R7 W=5.73 L=86 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 700 -30 0 0 {name=l63 sig_type=std_logic lab=bqp}
 C {lab_pin.sym} 700 30 0 0 {name=l64 sig_type=std_logic lab=bb_ip}
 C {lab_pin.sym} 680 0 0 0 {name=l65 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 780 0 0 0 {name=R8 W=5.73 L=161 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 780 0 0 0 {name=R8 W=5.73 L=86 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 780 -30 0 0 {name=l66 sig_type=std_logic lab=bqn}
 C {lab_pin.sym} 780 30 0 0 {name=l67 sig_type=std_logic lab=bb_in}
 C {lab_pin.sym} 760 0 0 0 {name=l68 sig_type=std_logic lab=vss}
 
+T {lead across R_C, 0.9 pF} 900 -240 0 0 0.2 0.2 {}
+T {Damps the I-Q loop at ff. A larger cap costs rejection, a smaller one noise.} 900 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -150 0 0 {name=C7 model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
+C {lab_pin.sym} 900 -180 0 0 {name=l200 sig_type=std_logic lab=bip}
+C {lab_pin.sym} 900 -120 0 0 {name=l201 sig_type=std_logic lab=bb_qn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 -150 0 0 {name=C8 model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
+C {lab_pin.sym} 980 -180 0 0 {name=l202 sig_type=std_logic lab=bin}
+C {lab_pin.sym} 980 -120 0 0 {name=l203 sig_type=std_logic lab=bb_qp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 -150 0 0 {name=C9 model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1060 -180 0 0 {name=l204 sig_type=std_logic lab=bqp}
+C {lab_pin.sym} 1060 -120 0 0 {name=l205 sig_type=std_logic lab=bb_ip}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 -150 0 0 {name=C10 model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1140 -180 0 0 {name=l206 sig_type=std_logic lab=bqn}
+C {lab_pin.sym} 1140 -120 0 0 {name=l207 sig_type=std_logic lab=bb_in}

@@ -34,12 +34,12 @@ C {lab_pin.sym} -880 -60 0 1 {name=l8 lab=vdd}
 T {own diode, wide for headroom} -860 -20 0 0 0.2 0.2 {}
 
 T {INPUT STAGE} -500 -760 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} -400 -660 0 0 {name=MT L=1 W=960 nf=96 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -400 -660 0 0 {name=MT L=1 W=800 nf=80 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 -690 0 1 {name=l201 lab=vdd}
 C {lab_pin.sym} -420 -660 0 0 {name=l202 lab=pb}
 C {lab_pin.sym} -380 -630 0 1 {name=l203 lab=tail}
 C {lab_pin.sym} -380 -660 0 1 {name=l204 lab=vdd}
-T {tail 2.4 mA} -360 -620 0 0 0.2 0.2 {}
+T {tail 2.0 mA} -360 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -500 -460 0 0 {name=M1P L=0.5 W=960 nf=64 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -480 -490 0 1 {name=l205 lab=tail}
 C {lab_pin.sym} -520 -460 0 0 {name=l206 lab=inp}
@@ -60,7 +60,7 @@ C {lab_pin.sym} -180 -330 0 1 {name=l217 lab=tail}
 C {lab_pin.sym} -220 -300 0 0 {name=l218 lab=inn}
 C {lab_pin.sym} -180 -270 0 1 {name=l219 lab=x1p}
 C {lab_pin.sym} -180 -300 0 1 {name=l220 lab=vdd}
-T {lvt, two a side, L=0.5 at 2.4 mA: same density, half the gate of L=1} -500 -140 0 0 0.2 0.2 {}
+T {lvt, two a side, L=0.5 at 2.0 mA: near the density of L=1 at 1.2 mA, half the gate} -500 -140 0 0 0.2 0.2 {}
 T {Bulk at vdd lifts the tail node by the body effect, for drain headroom at ff, 85 C, 1.62 V.} -500 -115 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -600 40 0 0 {name=MFP L=1 W=180 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -580 10 0 1 {name=l221 lab=x1p}
@@ -80,7 +80,7 @@ C {sky130_fd_pr/res_high_po.sym} -280 160 0 0 {name=RDN W=5.73 L=4.11 model=res_
 C {lab_pin.sym} -280 130 0 1 {name=l232 lab=sfn}
 C {lab_pin.sym} -280 190 0 1 {name=l233 lab=vss}
 C {lab_pin.sym} -300 160 0 0 {name=l234 lab=vss}
-T {fixed sinks, 85 % of the pair current} -600 220 0 0 0.2 0.2 {}
+T {fixed sinks, 90 % of the pair current} -600 220 0 0 0.2 0.2 {}
 T {300 ohm degeneration: noise near 4kT/R, not 4kT gamma gm} -600 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -900 40 0 0 {name=MFR L=1 W=7.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -880 10 0 1 {name=l235 lab=gf}
@@ -91,13 +91,13 @@ C {sky130_fd_pr/res_high_po.sym} -880 160 0 0 {name=RDR W=1.41 L=30.73 model=res
 C {lab_pin.sym} -880 130 0 1 {name=l239 lab=sfr}
 C {lab_pin.sym} -880 190 0 1 {name=l240 lab=vss}
 C {lab_pin.sym} -900 160 0 0 {name=l241 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} -900 -160 0 0 {name=MPF L=1 W=17.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -900 -160 0 0 {name=MPF L=1 W=15.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -880 -190 0 1 {name=l242 lab=vdd}
 C {lab_pin.sym} -920 -160 0 0 {name=l243 lab=pb}
 C {lab_pin.sym} -880 -130 0 1 {name=l244 lab=gf}
 C {lab_pin.sym} -880 -160 0 1 {name=l245 lab=vdd}
 T {master 1/24, 7.2 kohm} -1000 220 0 0 0.2 0.2 {}
-T {W 17.5: 5 % over 1/24 for the drain voltage of the sinks} -1000 245 0 0 0.2 0.2 {}
+T {W 15.4: 5 % over 1/24 for the drain voltage of the sinks} -1000 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 40 0 0 {name=MTP L=1 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 10 0 1 {name=l246 lab=x1p}
 C {lab_pin.sym} -20 40 0 0 {name=l247 lab=c1i}
@@ -108,7 +108,7 @@ C {lab_pin.sym} 220 10 0 1 {name=l250 lab=x1n}
 C {lab_pin.sym} 180 40 0 0 {name=l251 lab=c1i}
 C {lab_pin.sym} 220 70 0 1 {name=l252 lab=vss}
 C {lab_pin.sym} 220 40 0 1 {name=l253 lab=vss}
-T {CM sinks, 6x MAD2} 0 100 0 0 0.2 0.2 {}
+T {CM sinks, 3x MAD2} 0 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 500 0 0 {name=MDP L=1 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 470 0 1 {name=l254 lab=x1p}
 C {lab_pin.sym} 280 500 0 0 {name=l255 lab=x1p}
@@ -157,17 +157,17 @@ C {lab_pin.sym} -280 1090 0 1 {name=l284 lab=atail}
 C {lab_pin.sym} -320 1120 0 0 {name=l285 lab=vref1}
 C {lab_pin.sym} -280 1150 0 1 {name=l286 lab=c1o}
 C {lab_pin.sym} -280 1120 0 1 {name=l287 lab=atail}
-C {sky130_fd_pr/nfet_01v8.sym} -500 1300 0 0 {name=MAD1 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -500 1300 0 0 {name=MAD1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -480 1270 0 1 {name=l288 lab=ad1}
 C {lab_pin.sym} -520 1300 0 0 {name=l289 lab=ad1}
 C {lab_pin.sym} -480 1330 0 1 {name=l290 lab=vss}
 C {lab_pin.sym} -480 1300 0 1 {name=l291 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -300 1300 0 0 {name=MAD2 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -300 1300 0 0 {name=MAD2 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 1270 0 1 {name=l292 lab=c1o}
 C {lab_pin.sym} -320 1300 0 0 {name=l293 lab=c1o}
 C {lab_pin.sym} -280 1330 0 1 {name=l294 lab=vss}
 C {lab_pin.sym} -280 1300 0 1 {name=l295 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -100 1300 0 0 {name=MM1 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -100 1300 0 0 {name=MM1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -80 1270 0 1 {name=l296 lab=c1o}
 C {lab_pin.sym} -120 1300 0 0 {name=l297 lab=ad1}
 C {lab_pin.sym} -80 1330 0 1 {name=l298 lab=vss}
@@ -289,20 +289,20 @@ T {R_F about 17 kohm, Z_in = R_F/(1+A)} -900 630 0 0 0.2 0.2 {}
 T {C_F about 35 fF, trims only above 100 MHz} -900 655 0 0 0.2 0.2 {}
 
 T {MILLER COMPENSATION} 900 400 0 0 0.3 0.3 {}
-T {C_c 0.2 pF, R_z 3.5 kohm} 1000 770 0 0 0.2 0.2 {}
+T {C_c 0.12 pF, R_z 3.5 kohm} 1000 770 0 0 0.2 0.2 {}
 T {R_z above 1/gm2 puts the zero in the left half plane.} 1000 795 0 0 0.2 0.2 {}
 T {C_c is kept small because every fF of it lags the I-Q loop near 10 MHz.} 1000 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 560 0 0 {name=RZP W=1.41 L=13 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 530 0 1 {name=l113 lab=outp}
 C {lab_pin.sym} 1000 590 0 1 {name=l114 lab=mzp}
 C {lab_pin.sym} 980 560 0 0 {name=l115 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 700 0 0 {name=CCP model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 700 0 0 {name=CCP model=cap_mim_m3_1 W=7.75 L=7.75 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 670 0 1 {name=l116 lab=mzp}
 C {lab_pin.sym} 1000 730 0 1 {name=l117 lab=x1n}
 C {sky130_fd_pr/res_high_po.sym} 1300 560 0 0 {name=RZN W=1.41 L=13 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1300 530 0 1 {name=l118 lab=outn}
 C {lab_pin.sym} 1300 590 0 1 {name=l119 lab=mzn}
 C {lab_pin.sym} 1280 560 0 0 {name=l120 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 700 0 0 {name=CCN model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 700 0 0 {name=CCN model=cap_mim_m3_1 W=7.75 L=7.75 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1300 670 0 1 {name=l121 lab=mzn}
 C {lab_pin.sym} 1300 730 0 1 {name=l122 lab=x1p}
