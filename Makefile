@@ -15,6 +15,10 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 .PHONY: netlist
 netlist: $(NETLISTS)
 
+# xschem exits non-zero on a shorted or overlapped pin but still writes the netlist, so a failed
+# netlist is removed rather than left for a later simulation.
+.DELETE_ON_ERROR:
+
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build/xschem $(HOME)/.xschem
 	$(XSCHEM) -o build/xschem --netlist_filename $*.spice $<
