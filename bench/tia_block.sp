@@ -204,7 +204,11 @@ let cm_r = (v(rop)+v(ron))/2
 meas tran cm_s_end find cm_s at=6u
 meas tran cm_r_end find cm_r at=6u
 meas tran rcmbb_end find v(rcmbb) at=6u
-meas tran t_s_settle when cm_s=0.6 fall=last
+* Settled means within 100 mV of vcmbb, the margin of the start row. A fixed level missed the
+* 0.55 V vcmbb of 1.98 V.
+let settle_level = $vcmstr + 0.1
+set settlestr = "$&settle_level"
+meas tran t_s_settle when cm_s=$settlestr fall=last
 let err_r = cm_r - v(rcmbb)
 meas tran err_r_max max err_r from=3u to=6u
 meas tran err_r_min min err_r from=3u to=6u
