@@ -73,14 +73,15 @@ xw wp wn wop won wop won wcm wcm wc1 wc1 vcmbb nbias vdd 0 tia
 cwl1 wop 0 {cload}
 cwl2 won 0 {cload}
 
-* START-UP FROM INPUTS AND OUTPUTS AT VDD
+* START-UP WITH THE INPUTS, OUTPUTS, BOTH LOOPS AND THE FIRST STAGE AT VDD
 * The inputs have no DC path but R_F, as behind the mixer, so only the TIA itself can pull them down.
 csp sp vcmbb {csrc}
 csn sn vcmbb {csrc}
 xs sp sn sop son sop son scm scm sc1 sc1 vcmbb nbias vdd 0 tia
 csl1 sop 0 {cload}
 csl2 son 0 {cload}
-.ic v(sp)={vsup} v(sn)={vsup} v(sop)={vsup} v(son)={vsup}
+.ic v(sp)={vsup} v(sn)={vsup} v(sop)={vsup} v(son)={vsup} v(sc1)={vsup} v(scm)={vsup}
+.ic v(xs.x1p)={vsup} v(xs.x1n)={vsup} v(xs.x1cm)={vsup} v(xs.gf)={vsup} v(xs.vref1)={vsup} v(xs.ad1)={vsup} v(xs.atail)={vsup} v(xs.pb)={vsup} v(xs.tail)={vsup} v(xs.cms)={vsup}
 
 * START-UP ON A SUPPLY RAMP (1 us here, 1 ms in the second run)
 vrdd rdd 0 pwl(0 0 1u {vsup})
