@@ -319,8 +319,9 @@ The budget work was read against the TIA, mixer and LNA schematics, the top leve
 the kit's MIM and MOS model cards, the function bench's waveforms and eqs. 9 and 14 to 21 of the
 reference. Neither row was shown out of reach, and X1 to X7 came out of that reading. X1 and X4 to X7
 are answered on the LNA's output load (doc/notes.rst, Estimated plates and the baseline, LNA output
-load, N-path ratio budget, Merged netlist, Settled compression). X2 and X3 belong to the TIA's first
-stage, which is rebuilt next. Figures are single ``signoff sim`` runs with the LNA extracted unless a
+load, N-path ratio budget, Merged netlist, Settled compression). X2 and X3 are answered on the TIA's
+first stage (doc/notes.rst, TIA first stage, R_C, its lead and C_NP on the new TIA, Noise split on the
+final design). Figures are single ``signoff sim`` runs with the LNA extracted unless a
 CI run is named.
 
 .. list-table::
@@ -344,14 +345,23 @@ CI run is named.
    * - X2
      - The TIA's first-stage loads make noise as the sum of their transconductances.
      - nf row
-     - Open. The loads carry 1.03 of the noise factor at tt, 1.0 GHz on the baseline. The TIA's first
-       stage is rebuilt next.
-     - nf row; signoff/pending
+     - Closed. The loads are nfet_01v8 sinks with 300 ohm of degeneration for 90 % of the pair current,
+       with small common-mode sinks driven by a first-stage common-mode loop that holds x1 at a
+       replica of the second stage's Vgs. The loads carry 0.29 of the noise factor at tt, 1.0 GHz in
+       the CI run at 02c9ed8, against about 0.51 on the baseline with the LNA load changes; the
+       undegenerated common-mode sinks are a third of that. The loop's margin is a row (pm_tia_c1,
+       87 to 112 degrees) and the start from vdd is in the TIA block bench at every crossing.
+     - pm_tia_c1 row; nf shares; TIA block bench at the corners and crossings
    * - X3
      - The TIA pair was scaled alone, and its gate loads the TIA input like the second-pole capacitor.
      - nf row
-     - Open, with X2 (0.85 of the noise factor at tt, 1.0 GHz on the baseline).
-     - nf row; signoff/pending
+     - Closed. The pair keeps its width at L=0.5 with the bulk at vdd, at 1.67 times the old current
+       (2.0 mA of tail, which the power row allows with the stacked C_AC: 49.4 mW at tt). Its term is
+       0.23 of the noise factor at tt, 1.0 GHz against about 0.42. The second-pole capacitor was not
+       topped up; the blocker at the TIA input rose 1 to 2 mV (21.9, 16.4, 28.4 mV) and the model's
+       compression point stays at -4.5 to -5.7 dBm. The noise row is still missed (7.53 to 8.17 dB,
+       signoff/pending).
+     - nf row; power; function bench's blocker at the TIA; bcp; offset sigma (11.4 mV)
    * - X4
      - C_out was held fixed, and it sets both rows.
      - rejection, nf

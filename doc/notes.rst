@@ -2176,34 +2176,887 @@ The same model bench on the shuffled netlist (``signoff sim`` with the copied co
 --corner ss --samples 0``, 682 s) read every figure the same to the printed digits: bcp_dbm -2.926,
 drops 0.0207 and 0.2988 dB, gain_error_db 0.7626.
 
+TIA first stage
+---------------
+
+The first stage of each TIA was rebuilt for noise (design review X2 and X3). The pair runs at a
+higher current with half the gate, and the diode and cross-coupled loads gave way to degenerated
+current sinks with a common-mode loop of their own. The second stage, the output common-mode loop,
+R_F, C_F and the nulling resistor are unchanged.
+
+==============  ==========================================  ===========  =============================================
+device          size                                        current      purpose
+==============  ==========================================  ===========  =============================================
+MT              pfet_01v8 W=800 L=1                         2.0 mA       tail, 40 times the 50 uA of MPB
+M1P, M1P2       pfet_01v8_lvt W=960 L=0.5 (two a side)      1.0 mA       pair, bulk at vdd
+M1N, M1N2
+MFP, MFN        nfet_01v8 W=180 L=1, 300 ohm (RDP, RDN)     0.88 mA      fixed sinks, about 90 % of the pair current
+MFR, RDR        nfet_01v8 W=7.5 L=1, 7.2 kohm               37 uA        master of the fixed sinks, 1/24
+MPF             pfet_01v8 W=15.4 L=1                        37 uA        master current from pb
+MTP, MTN        nfet_01v8 W=12 L=1                          60-80 uA     common-mode sinks, gates on c1i
+MDP, MDN        nfet_01v8_lvt W=3 L=1, diode                10 uA        hold x1's common mode with the loop open
+RSP, RSN        res_high_po 9.3 kohm                                     sense of x1's common mode (x1cm)
+MPR, MR2        pfet_01v8 W=15.5 / nfet_01v8_lvt W=8 L=1    37.5 uA      replica of M2N at 1/8 (vref1)
+MAT             pfet_01v8 W=23 L=1                          57 uA        amplifier tail
+MA1, MA2        pfet_01v8_lvt W=40 L=1                      28 uA        amplifier pair, x1cm against vref1
+MAD1, MM1       nfet_01v8 W=4 L=1                           28 uA        mirror of MA1's current out of c1o
+MPO             pfet_01v8 W=11.2 L=1                        28 uA        standing current into c1o
+MAD2            nfet_01v8 W=4 L=1                           28 uA        output diode at c1o
+M2P, M2N        nfet_01v8_lvt W=64 L=1                      270-300 uA   second stage, gate on x1
+CCP, CCN        cap_mim_m3_1 W=L=7.75                                    C_c 0.12 pF (was 0.2 pF)
+==============  ==========================================  ===========  =============================================
+
+The common-mode loop compares the midpoint of the two sense resistors with vref1, the gate voltage of
+a replica of the second-stage device at 1/8 of its width and current. It holds x1 at the level where
+M2P and M2N draw 8 times the replica's 37.5 uA, so the second stage's current is a width ratio, as
+it was with the diode loads. The amplifier's output c1o carries MPO's standing current plus the
+difference of MA2's and MA1's currents, so a change of its tail current does not reach the loop.
+The loop drives the small sinks alone, and the fixed sinks take a fixed share of the pair current
+set by width ratios of pb's mirrors. That share stays within 0.3 % between tt, ss, ff and the ff
+crossing at 1.62 V (block bench), so the loop only trims a few percent.
+
+The stage's gain now comes from its node resistance, which is mostly the pair's own output
+resistance (about 1.4 kohm a side at L=0.5). The first-stage gain rose from about 7 to about 15.
+
+The loop leaves the cell through the ports c1o and c1i, and ``frontend`` ties them as it does the
+other loops, so the stability bench breaks it and reports its margin as ``pm_tia_c1`` (a project row,
+45 degrees or more).
+
+Predictions
+~~~~~~~~~~~
+
+Written before the first front-end run, from the budget table and the block bench's operating point
+(tt):
+
+- Loads: the diode and cross-coupled pair gave 4kT gamma (gm_d + gm_x), about 4.4 mS at 0.6 mA a side,
+  and would give about 9 mS at twice the current. Sinks with 300 ohm give about 3 to 4 mS at 1.2 mA,
+  near 4kT/R. Referred to the input through a pair gm of about 13.7 mS against 6.85 mS, the loads'
+  term falls to about 0.2 of today's, and the pair's own term to about 0.5.
+- Noise at tt, 1.0 GHz: the baseband from 2.16 to about 1.6 of the noise factor, 8.18 to about 7.8 dB.
+  At ff, 0.7 GHz the LNA's terms alone are near 7.4 dB, so that point stays above 7 dB.
+- The TIA's gain at 5 MHz rises with the first-stage gain, by about 6 dB, and its input impedance
+  falls by about half. With R_C held, A/R_C doubles and the I-Q loop loses its damping, so R_C must
+  scale with A (about 10 kohm) and the lead inversely (about 1.8 pF).
+- Power +4.3 mW at 2.4 mA of tail current, from the review.
+- Offset (stated before the mismatch run of CI): the pair's Vth mismatch rises by the square root of 2
+  with half the gate area, and the degenerated sinks mismatch less than the diode loads did, so the
+  untrimmed offset's sigma rises from 12.2 mV to about 13 to 14 mV.
+
+Block figures
+~~~~~~~~~~~~~
+
+TIA block bench, tt (``ngspice -b bench/tia_block.sp``), schematic:
+
+=========================  ===================  =============================  ========================
+figure                     old first stage      first cut (2.4 mA, no diodes)  final (2.0 mA)
+=========================  ===================  =============================  ========================
+open-loop gain, 5 MHz      29.4 dB, -11.0 deg   36.2 dB, -9.7 deg              34.6 dB, -8.7 deg
+input impedance, 5 MHz     552 ohm              256 ohm                        305 ohm
+differential loop margin   113 deg              79 deg                         87 deg
+output CM loop margin      61 deg               69 deg                         62 deg
+output common mode         0.521 V              0.525 V                        0.539 V
+current of one TIA         1.72 mA              2.81 mA                        2.47 mA
+=========================  ===================  =============================  ========================
+
+The front-end figures of the final design are in the tables of the next section and in Rows still
+missed. Against the predictions:
+
+- The TIA's gain at 5 MHz rose by 5 to 7 dB and its input impedance fell by 45 to 55 %, as predicted.
+  The first front-end run with R_C and the lead unchanged gave pm_tia 0.9 degrees at tt (T1 below).
+- With R_C 10.5 kohm and a 1.8 pF lead, the noise estimate at tt, 1.0 GHz was 7.50 dB against the
+  7.8 dB predicted, on the old mixer. The final design reads 7.53 dB there, after the lean and the
+  larger C_NP that the rejection row needed.
+- The split by device (next section) puts the TIA's first-stage loads at 0.29 and its pair at 0.23 of
+  the noise factor at tt, 1.0 GHz. On the baseline with the LNA load changes (scaled from the plate
+  baseline) they were about 0.51 and 0.42, so the loads fell to 0.55 of their term, not 0.2. The
+  common-mode sinks MTP and MTN, undegenerated, make as much noise as the fixed sinks with their
+  resistors (0.09 against 0.16).
+- Offset: the CI mismatch run gave a sigma of 11.4 mV against 12.2 mV before, so the predicted rise
+  did not appear. Which device sets the offset now was not examined.
+- The second-pole capacitor was not topped up for the smaller gate (X3). The blocker at the TIA input
+  in the CI run is 21.9, 16.4 and 28.4 mV at tt, ss and ff against 20.7, 16.0 and 26.4 mV before, and
+  the compression 0.33, 0.39 and 0.45 dB against 0.30, 0.38 and 0.43 dB (function bench, 0.85 GHz).
+  The model's compression point is -4.5, -4.8 and -5.7 dBm against -2.9, -4.0 and -4.6 dBm, still above
+  the -6 dBm that the budget allows the noise to spend.
+- Power: the 2.4 mA tail gave 50.80 mW at tt, 0.9 GHz with the stacked C_AC and the wider switches,
+  over the 50 mW row, so the tail is 2.0 mA (1.67 times the old current). The final design reads
+  49.43 mW there.
+
+Failures met
+~~~~~~~~~~~~
+
+- First plan, loads with their gates on the sensed common mode and no amplifier: x1 then sits at the
+  load's Vgs plus the 0.24 to 0.36 V across the degeneration, 0.86 to 0.99 V, and the pair at L=0.5
+  (bulk at its source) went into triode at every corner, with Vsd 0.05 to 0.15 V (block bench). The
+  amplifier and the replica fix x1 at the second stage's Vgs, about 0.65 V, which the degeneration
+  no longer adds to.
+- At ff, 85 C and 1.62 V the pair's Vsg falls to 0.36 V and its Vsd to 0.09 V. The pair's bulk was
+  moved to vdd, which raised its Vsg there by 0.13 V.
+- With fixed sinks at 85 % by plain width ratios, the common-mode amplifier had to carry a 5 %
+  error of the sinks' drain voltage and sat 35 to 56 mV off balance. The second stage then drew 385 to
+  440 uA instead of 310 uA and the output common mode fell 50 to 130 mV below vcmbb. MPF was widened
+  for the sinks' drain voltage, which put the share within 0.3 % at every corner.
+- The stability bench read the first-stage loop at ss as positive feedback ("the loop gain starts at
+  -180 degrees"), while tt and ff were normal. A DC sweep with the loop opened at c1 found a second
+  equilibrium with the TIA outputs near ground: with the loop open, x1's common mode had only the
+  sinks' and pair's output resistance (about 33 kohm), and the tail's output conductance with R_F
+  closed a positive loop through the input common mode. Making the amplifier's output the difference
+  of its two halves (MM1, MPO) did not change this, and a tail at L=2 made the output common-mode
+  loop read the same way at ss, so it was undone. The small diodes MDP and MDN (10 uA) hold x1's
+  common mode to a few kohm when the loop is opened, and every corner then reads normally.
+- The diodes were first drawn on top of the output stage's sink, so outn was shorted to vss. xschem
+  reported the short and exited with status 10, but the netlist was written, and runs made while
+  the exit status was not read used it. Those runs (T11) are void. The Makefile now deletes a netlist
+  whose xschem run failed (``.DELETE_ON_ERROR``).
+- After the tail went to 2.0 mA the first-stage loop crossed at 110 to 124 MHz with 43 to 55 degrees at
+  ss, against the pole at c1o. The common-mode sinks now take 3 times MAD2's current instead of 6
+  times, which halves the loop gain, and the loop crosses at 56 MHz with 87 to 92 degrees.
+- A planted fault with the two Miller capacitors crossed to the other half's first-stage node was
+  meant to replace the lead's fault while the design had no lead. It is not caught: pm_tia rose to
+  59.5 degrees at tt and 51.2 at ff, tia_flat_gain read -7.2 degrees and the power-up rows did not
+  move, because the crossed capacitors bootstrap the second stage instead of closing a positive loop.
+  It stays in the configuration as a listed miss (``signoff/pending``).
+
+R_C, its lead and C_NP on the new TIA
+-------------------------------------
+
+The TIA's higher gain changes A/R_C, so R_C, its lead and then the N-path levers of the N-path ratio
+budget were worked again. Each attempt is one ``signoff sim signoff/frontend.toml`` run per figure
+(tones at ss, 1.0 GHz for the rejection, noise at tt, 1.0 GHz, stability at the corner named), LNA
+extracted, the other blocks as schematics with the plate and wire estimates. From T12 on, the mixer
+carries the stacked C_AC and the wider switches. Before the grid, only the direction was written
+down: less R_C and less lead lean Z_NP further, which raises the rejection and costs loop margin.
+
+=====  ==========================================================  ==========  ===========  =====================
+run    change                                                      rejection   noise tt     pm_tia (corner)
+=====  ==========================================================  ==========  ===========  =====================
+T1     2.4 mA first cut, R_C 5.0 kohm, lead 3.6 pF (as before)     14.67 dB                 0.9 deg (tt)
+T2     R_C 10.5 kohm, lead 1.8 pF                                  12.29 dB    7.50 dB      66.3 deg (tt)
+T3     R_C 7.6 kohm, lead 1.8 pF                                   12.66 dB                 62.0 deg (tt)
+T4     R_C 5.0 kohm, lead 1.8 pF                                   12.91 dB                 46.6 deg (tt)
+T5     R_C 10.5 kohm, no lead                                      13.53 dB                 75.6 deg (tt)
+T6     R_C 7.6 kohm, no lead                                       14.19 dB                 50.0 deg (tt)
+T7     R_C 5.5 kohm, no lead                                       14.63 dB                 21.8 deg (tt)
+T8     R_C 9.0 kohm, no lead                                       13.82 dB                 63.7 (tt), ss void
+T12    T8 with the diodes and the stacked C_AC                     14.01 dB    8.23 dB      73.7 / 81.4 / 67.7
+T13a   2.0 mA tail, R_C 9.0 kohm, no lead                          13.42 dB    8.41 dB      77.0 deg (ss)
+T13b   2.0 mA, R_C 10.5 kohm, lead 1.8 pF                          12.64 dB    7.65 dB      78.2 deg (ss)
+T13c   2.0 mA, R_C 7.5 kohm, lead 0.9 pF                           13.67 dB    7.73 dB      86.6 deg (ss)
+T14d   first-stage loop gain halved, R_C 6.0 kohm, lead 0.9 pF     14.14 dB    7.41 dB      71.3 deg (ss)
+T14e   R_C 6.0 kohm, no lead                                       14.40 dB    7.59 dB      45.8 deg (ss)
+T15f   R_C 5.0 kohm, lead 0.9 pF                                   14.93 dB    7.08 dB      58.2 / 50.8 / 44.7
+T15g   R_C 5.0 kohm, lead 1.35 pF                                  14.57 dB    7.10 dB      63.8 deg (ss)
+T15h   R_C 4.2 kohm, lead 0.9 pF                                   15.07 dB    7.04 dB      42.6 deg (ss)
+T16i   T15f with C_c 0.12 pF                                       14.89 dB                 53.7 (tt), 46.9 (ff)
+T16j   R_C 4.6 kohm, lead 1.35 pF                                  14.67 dB                 52.2 (tt), 46.0 (ff)
+T16k   T16i with R_C 4.6 kohm                                      14.98 dB                 46.5 (tt), 40.6 (ff)
+T17l   T16i with C_NP 23 units (from 18)                           15.17 dB    7.53 dB      54.8 / 63.7 / 47.7
+T17m   T17l with R_C 4.2 kohm                                      15.45 dB                 35.8 deg (ff)
+T17n   T16i with C_NP 21 units and R_C 4.6 kohm                    15.23 dB                 41.3 deg (ff)
+=====  ==========================================================  ==========  ===========  =====================
+
+Three margins are tt / ss / ff. T11 (the diodes while outn was shorted) is left out, and T9 and T10
+are the failures above. T17l is the design. Its noise estimate at ff, 0.7 GHz is 8.11 dB against 8.03
+dB for T15f, and T13b gave the lowest noise at the worst rejection.
+
+- The lead damps the I-Q loop at ff and costs rejection at ss. Without the TIA's phase to spare,
+  the faster TIA bought it back: the loop now holds 47.7 degrees at ff with a quarter of the old
+  lead.
+- The margin at ff and the rejection at ss, 1.0 GHz trade almost one for one through R_C: T15f, T16k
+  and T17m stand 0.1 to 0.3 dB from 15 dB or 2 to 9 degrees from 45.
+- More C_NP (T17l) moved the rejection at ss, 1.0 GHz by 0.28 dB and added 0.45 dB of noise at tt,
+  1.0 GHz, as the N-path budget found on the old design (cnp23). It also held the margin at ff.
+- The smaller Miller capacitor (T16i) gave 2 to 3 degrees at tt and ff, and its block-bench margin
+  stays near 86 degrees.
+
+Stacked C_AC and the wider switches
+-----------------------------------
+
+The combination combo2b of the N-path ratio budget is now in the mixer: C_AC doubled in the same
+footprint as stacked MIM, the eight switches 1.5 times wider (W=225, nf=45), the LO driver's last
+stage 1.5 times wider (M7 W=180, M8 W=90, nf=9) and its third-stage pull-down at W=14.5. Every front-end figure in this section is on the old TIA, with R_C 5.0 kohm, its 3.6 pF lead and
+C_NP of 18 units. The TIA's first stage and those three were changed afterwards (TIA first stage,
+and R_C, its lead and C_NP on the new TIA).
+
+Each side of C_AC is 22 ``sky130_fd_pr__cap_mim_m3_1`` units with 22 ``sky130_fd_pr__cap_mim_m3_2``
+units stacked over them. The kit gives both devices the same model in the combined library (2.0 fF/um2
+nominal, 2.23 fF/um2 at high C, ``sw_cap_mim_ca`` with the same width bias), and the same symbol
+(pins c0 and c1). In Magic's extraction c0 is the device layer (capm or cap2m, the top plate, reached
+through via3 to met4 or via4 to met5) and c1 the bottom plate (met3 or met4). The stack is therefore
+wired as follows:
+
+- met4 is the top plate of the lower unit and the bottom plate of the upper one, and is the LNA side
+  (``inp``, ``inn``);
+- met3 (bottom of the lower unit) and met5 (top of the upper unit) are tied together on the switch
+  side (``rfp``, ``rfn``).
+
+So the met3 plate stays on the switch side, as the schematic had it, and the met4 between the two is
+shielded from the substrate by the met3 beneath it. ``spice/plates.spice`` keeps its met3 estimate on
+``xmixer.rfp`` and ``xmixer.rfn``, now 298 fF a side, since the wire along the switch row grows from 60
+to 90 um with the wider switches (6 to 9 fF). The LNA side gets no plate term.
+
+The stack was not drawn, and the kit's generators do not draw it as they stand. Each generator brings
+both of its plates up to its own top metal, the bottom plate through a strap of vias beside the
+plate (via3 to met4 for ``sky130_fd_pr__cap_mim_m3_1``, via4 to met5 for
+``sky130_fd_pr__cap_mim_m3_2``). One unit of each, w=30 l=30, placed at the same origin and
+flattened in Magic, has zero errors in Magic's full DRC style, with the two contact areas overlapping
+in plan, but it extracts as the upper unit alone: the lower unit's two terminals land on one net,
+because the upper unit's met4 plate covers the lower unit's met4 strap. The upper unit flipped
+sideways in place still shorts the lower one and adds eight DRC errors (cap2m.8 against the via3
+strap, via4 width). A stacked unit therefore needs its own drawing, with the lower unit's bottom-plate
+strap kept clear of the upper unit's met4, and its footprint is somewhat larger than the 31.9 um of
+met3 of one m3_1 unit. The plate estimate assumes the met3 outline of the present array.
+
+Predictions
+~~~~~~~~~~~
+
+Written before the runs, from the previous design's CI figures at 1dedbfc (LNA extracted):
+
+- Rejection. On the old LNA, combo2b moved Z_NP(+100) by -1.98 dB and the N-path ratio by +0.17 dB,
+  and the rejection by +1.18 dB at ss 1.0 (+1.51 ss 0.7, combo2 +1.15 tt 1.0, +0.79 ff 1.0). The part
+  above the ratio's own change scales with how much the LNA output dilutes Z_NP at LO+5 MHz, which
+  fell from 3.44 dB (15.24 - 11.80) to 2.4 dB (15.5 - 13.10) with X4 and X5. Scaled by 0.70:
+  ss 1.0 13.98 dB, ss 0.7 14.8 dB, tt 1.0 15.0 dB, ff 1.0 15.35 dB, ff 0.7 15.7 dB.
+  A plain eq. 9 with a fixed C_out and the measured Z_NP of the old probe gives only +0.1 to +0.3 dB
+  (it gave +0.11 dB on the old LNA against 1.18 measured), so that is the low bound.
+- Power at tt 0.9: 46.4 mW (driver and switches only, +3.8 mW as on the old LNA).
+- Noise: +0.05 to +0.1 dB, tt 1.0 8.25 dB, ff 0.7 8.62 dB.
+- pm_tia (frozen LO): +11 to +14 deg, tt 64, ss 62, ff 65 deg. pm_tia_cm and pm_lna_cm within 3 deg
+  of previous (ss 66.3 / ff 73.2, and pm_lna_cm 57.6 worst at tt).
+- Function ss 0.85: compression falls with \|Z_L(+100)\|, 0.38 to about 0.27 dB; blocker at the TIA
+  input unchanged at 16 mV.
+- Gain within 0.3 dB of the previous design, Re(Zin) at code 8 down 1 to 3 ohm, so S11 at code 8 a little worse
+  at 1.0 GHz.
+- LO block: 9.9 / 3.1 ps dead at ss cold 1.0 / 0.7 GHz, 7.0 ps at ff high RC 1.0 GHz, no overlap
+  (the combo2b probe's figures). Mixer block ratio: 6.1 to 6.5 at ss cold and about 7.8 at ff high RC
+  (previous design 6.1 and 7.6), written after that run had started and before it was read.
+
+LO driver and mixer block benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``tclsh tcl/crossings.tcl POINT lo_block`` at the four crossings, on the new driver and switches
+(schematic):
+
+============  ======  =========  ============  ==============  ==========
+crossing      LO      dead time  overlap       conduction min  power
+============  ======  =========  ============  ==============  ==========
+ss_cold       0.7     3.07 ps    0             24.78 %         8.33 mW
+ss_cold       0.9     6.30 ps    0             24.41 %         10.65 mW
+ss_cold       1.0     9.90 ps    0             24.00 %         11.73 mW
+ff_high_rc    0.7     6.21 ps    0             24.55 %         14.53 mW
+ff_high_rc    0.9     6.53 ps    0             24.39 %         18.66 mW
+ff_high_rc    1.0     7.00 ps    0             24.30 %         20.70 mW
+ss_low_rc     0.7     2.68 ps    0             24.81 %         8.29 mW
+ss_low_rc     1.0     9.47 ps    0             24.04 %         11.68 mW
+ff_hot_low    0.7     16.86 ps   0             23.81 %         8.92 mW
+ff_hot_low    1.0     19.67 ps   0             23.03 %         12.65 mW
+============  ======  =========  ============  ==============  ==========
+
+Predicted from the combo2b probe: 9.9 and 3.1 ps at ss_cold, 1.0 and 0.7 GHz, 7.0 ps at ff_high_rc,
+1.0 GHz, no overlap. Measured the same. The smallest gap is 2.68 ps at ss_low_rc, 0.7 GHz. The previous
+driver gave 7.1 ps at ss_cold and 4.4 ps at ff_high_rc, 1.0 GHz.
+
+``tclsh tcl/crossings.tcl POINT mixer_block`` (0.85 GHz LO, the bench's 1.5 kohm and 0.6 pF stand-in
+for the LNA, no plate estimates, the old TIA):
+
+============  ==============  ===============  ========  ================  =========  ===============
+crossing      zl5             zl100            ratio     znp5 / znp100     gain I     blocker at TIA
+============  ==============  ===============  ========  ================  =========  ===============
+ss_cold       100.5 ohm -31   13.71 ohm -50    7.33      123.6 / 14.34     -2.53 dB   44.1 mV
+ff_high_rc    94.5 ohm -54    11.86 ohm -60    7.97      130.0 / 12.36     -0.91 dB   45.6 mV
+============  ==============  ===============  ========  ================  =========  ===============
+
+The previous design read ratios of 6.1 and 7.6 at these crossings. The prediction (6.1 to 6.5, about 7.8) was
+low at ss_cold by 1.0 dB.
+
+Front-end figures
+~~~~~~~~~~~~~~~~~
+
+Every figure below is one ``signoff sim signoff/frontend.toml BENCH --corner C [--at flo=F] --samples
+0`` on commit d6ea82a (LNA extracted from ``make core``, the other blocks as schematics with the wire
+and plate estimates, the old TIA). The previous design's figures are from the clean-clone CI run at 1dedbfc and the
+final-state tables of the LNA output load notes. Tones run at code 8.
+
+=========  ==========  ==========  ==========  =========  ===============  ================  ================
+point      rejection   predicted   before      change     zl5              zl100             \|Zin\| LO+100
+=========  ==========  ==========  ==========  =========  ===============  ================  ================
+ss, 1.0    14.16 dB    13.98 dB    13.10 dB    +1.06 dB   92.8 ohm -28     15.39 ohm -45     22.05 (22.98) ohm
+ss, 0.7    15.37 dB    14.8 dB     13.83 dB    +1.54 dB   103.4 ohm -10    14.35 ohm -51     21.43 (22.46) ohm
+tt, 1.0    15.35 dB    15.0 dB     14.18 dB    +1.17 dB   103.9 ohm -13    13.41 ohm -57     22.03 (22.93) ohm
+ff, 1.0    15.39 dB    15.35 dB    14.75 dB    +0.64 dB   105.0 ohm -3     13.86 ohm -60     23.18 (23.78) ohm
+ff, 0.7    16.35 dB    15.7 dB     15.03 dB    +1.32 dB   126.0 ohm -12    14.97 ohm -64     23.45 (23.49) ohm
+tt, 0.9    15.69 dB                                       102.1 ohm -14    13.52 ohm -56     21.93 ohm
+=========  ==========  ==========  ==========  =========  ===============  ================  ================
+
+\|Zin\| at LO+100 MHz on the previous design is given in parentheses. The previous design's Z_NP at LO+5 MHz was 113.2, 113.1, 106.8, 125.7 and 136.6 ohm at the five points, in the
+order of the table.
+
+=========  ============================  =================  ================  ==============
+point      gain (before)                 Re(Zin), Im(Zin)   S11 at code 8     power
+=========  ============================  =================  ================  ==============
+ss, 1.0    34.87 dB (35.1)               40.4, -6.6 ohm     -17.85 dB         38.46 mW
+ss, 0.7    35.65 dB                      41.2, +14.1 ohm    -14.87 dB         35.04 mW
+tt, 1.0    34.13 dB (34.4)               44.0, -3.3 ohm     -22.79 dB         47.48 mW
+ff, 1.0    32.15 dB (32.5)               46.9, -4.7 ohm     -24.76 dB         58.00 mW
+ff, 0.7    33.05 dB                      46.3, +20.5 ohm    -13.49 dB         51.82 mW
+tt, 0.9    34.41 dB                      46.1, +2.2 ohm     -26.67 dB         46.39 mW
+=========  ============================  =================  ================  ==============
+
+The power row (tt, 0.9 GHz, 50 mW) reads 46.39 mW against 42.64 mW on the previous design, as predicted (46.4 mW).
+The 58.0 mW at ff, 1.0 GHz is no row, though ``signoff sim`` applies the limit at every corner it is
+asked for and so exits 1 there.
+
+(prediction for tt 0.7 GHz, written as its run started: about +1.4 dB from the ss and ff changes at
+0.7 GHz, 16.0 dB against the previous design's 14.61 dB. Trim at ss, written before its run: Re(Zin) at 0.85 GHz
+falls 2 to 4 ohm with Z_L at LO+5 MHz, about 1.8 ohm a code, so code 11 or 12 against the previous design's 10, inside
+the 1 to 14 row, and S11 after trim within 1 dB of the previous design's -14.1 / -28.2 / -21.2 dB.)
+
+tt, 0.7 GHz (``tones --corner tt --at flo=0.7e9``): 16.05 dB of rejection against 14.61 dB on the previous design
+(+1.44 dB, predicted 16.0 dB), zl5 109.9 ohm -8, zl100 14.06 ohm -59, gain 34.99 dB, Re(Zin) 42.3 ohm,
+S11 at code 8 -13.49 dB, \|Zin\| at LO+100 MHz 21.62 ohm.
+
+So the rejection row is met at five of its six points, and ss, 1.0 GHz misses by 0.84 dB.
+
+Noise, ``noise --corner C --at flo=F``:
+
+=========  ==========  ==========  ==========  ==================  ===============================
+point      nf          predicted   before      in-band load        shares: CS, load, mixer, TIA
+=========  ==========  ==========  ==========  ==================  ===============================
+tt, 1.0    8.20 dB     8.25 dB     8.18 dB     101.2 - j23.4 ohm   35.9, 12.2, 13.1, 20.0 %
+ff, 0.7    8.81 dB     8.62 dB     8.55 dB     123.1 - j26.8 ohm   36.7, 11.7, 10.3, 21.0 %
+=========  ==========  ==========  ==========  ==================  ===============================
+
+The noise is unchanged at tt, 1.0 GHz, but rose 0.26 dB at ff, 0.7 GHz, the row's worst point. There
+the in-band load fell from 136.6 to about 126 ohm and turned capacitive, so the baseband terms are
+referred through a smaller load.
+
+Loop margins, ``stability --corner C`` (LO frozen, phase 0 conducting):
+
+======  ===================  ===================  ===================
+corner  pm_tia (before)       pm_tia_cm (before)   pm_lna_cm (before)
+======  ===================  ===================  ===================
+tt      63.8 deg (53.2)      67.9 deg             57.5 deg (57.6)
+ss      60.3 deg (48.3)      66.8 deg (66.3)      64.3 deg (64.4)
+ff      61.9 deg (54.5)      73.5 deg (73.2)      57.7 deg (57.9)
+======  ===================  ===================  ===================
+
+Predicted: pm_tia 64, 62 and 65 degrees, the others within 3 degrees of the previous design. The frozen LO ties
+the LNA's output conductance to the I nodes through C_AC, and the doubled C_AC ties it twice as hard
+at the loop's crossover (7 to 11 MHz), which is where the 7 to 12 degrees come from. A running LO
+shares that conductance among four nodes, so this margin is the bench's until a running-LO check
+confirms it, and it must not be spent on R_C or the lead before then.
+
+Function, ``function --corner ss --at flo=0.85e9``: compression 0.356 dB (predicted 0.27 dB, previous
+0.37 dB in the final-state table, 0.38 dB in CI), 16.04 mV of blocker at the TIA input (predicted 16 mV, previous 16.0 mV), blocked gain 34.83
+dB (previous design 35.03 dB), drift 0.11 mV/us. The compression fell less than \|Z_L(+100)\| predicted, so the
+LNA output's own nonlinearity at the blocker is not the whole term.
+
+The previous design at ss, 1.0 GHz was run once more beside these (``tones --corner ss --at flo=1e9`` on a
+plain copy of 1dedbfc's sources with this build's extracted LNA) for the figures the CI tables do not
+give. It repeats the CI rejection (13.104 dB) and reads zl5 113.2 ohm -11, zl100 18.92 ohm -42, gain
+35.07 dB, Re(Zin) 44.3 ohm, S11 at code 8 -21.07 dB and 34.95 mW at ss. Against it, combo2b takes
+3.9 ohm off Re(Zin) at code 8 (40.4 ohm) and 3.2 dB off S11 at code 8 (-17.85 dB), and lowers
+\|Z_NP\| by 1.73 dB at LO+5 MHz and by 1.81 dB at LO+100 MHz, so the N-path's own ratio moved only
+0.08 dB. The rejection gained 1.06 dB because the LNA output still dilutes Z_NP at LO+5 MHz and much
+less at LO+100 MHz (eq. 9 of the reference, Section 5.1).
+
+Probe at LO+100 MHz
+~~~~~~~~~~~~~~~~~~~
+
+One probe on a scratch copy of d6ea82a (not committed): the switches 2 times the previous design's width (W=300,
+nf=60) with the driver scaled to match. The driver needed its stages 2 and 3 scaled too. The LO
+driver block bench (``tclsh tcl/crossings.tcl POINT lo_block`` on the copy) gave, at ss_cold and
+0.7 / 1.0 GHz, then ff_high_rc at 0.7 / 1.0 GHz:
+
+======================================================  ====================  ====================
+driver (switches W=300)                                 ss_cold 0.7 / 1.0     ff_high_rc 0.7 / 1.0
+======================================================  ====================  ====================
+M7 240, M8 120, stage 3 as combo2b (M5 39, M6 14.5)     1.29 ps overlap /     7.0 / 9.6 ps dead
+                                                        15.4 ps dead
+stage 3 x4/3 (M5 52, M6 19.33, nf=4)                    14.0 / 26.0 ps dead   9.2 / 10.7 ps dead
+stage 2 x4/3 too (M3 16, M4 8)                          3.0 ps overlap /      5.8 / 6.4 ps dead
+                                                        4.8 ps dead
+and M6 18 (kept)                                        3.5 / 11.7 ps dead    8.6 / 9.4 ps dead
+======================================================  ====================  ====================
+
+The kept driver also leaves 3.1 / 11.2 ps at ss_low_rc and 18.6 / 21.5 ps at ff_hot_low, with no
+overlap anywhere.
+
+Prediction, written before its front-end runs. The probe sw300 has the switches W=300 nf=60, driver M7
+W=240 and M8 W=120 (nf=12), stage 3 M5 W=52 and M6 W=18 (nf=4), stage 2 M3 W=16 and M4 W=8. Predicted
+from the budget's fitted R_SW (1.14 R_SW + 4.7 ohm, R_SW 4.7 ohm at W=300 against 6.2 ohm): the real
+part of Z_NP(+100) falls 1.7 ohm (10.9 to 9.2 ohm), \|Z_NP(+100)\| by 0.66 dB, and about a third of that
+is lost in band to the larger harmonic shunt, so rejection at ss 1.0 GHz +0.45 dB, 14.6 dB. Power at tt
+0.9 GHz about 50.3 mW (the LO block's +3.3 mW at ss_cold, 0.9 GHz, scaled to 1.8 V), so the power row is
+expected to miss by a few tenths of a mW.
+
+Front-end figures of the probe (``tones``, LNA extracted):
+
+====================  =================  ==================  ======================
+figure                combo2b            sw300, predicted    sw300, measured
+====================  =================  ==================  ======================
+rejection, ss 1.0     14.16 dB           14.6 dB             14.55 dB
+zl5 / zl100, ss 1.0   92.8 / 15.39 ohm                       87.3 / 13.04 ohm
+power, tt 0.9         46.39 mW           about 50.3 mW       50.43 mW (row missed)
+rejection, tt 0.9     15.69 dB                               15.43 dB
+====================  =================  ==================  ======================
+
+The wider switches buy 0.39 dB at ss, 1.0 GHz, short of the 0.84 dB the row needs, and miss the power
+row by 0.43 mW. They also cost 0.26 dB of rejection at tt, 0.9 GHz, where Z_NP at LO+5 MHz fell by 8 %
+with the larger harmonic shunt. The probe was not kept. A switch width between the two (about 1.75
+times the previous design's) would fit under 50 mW by about 1.6 mW for about 0.2 dB, but the TIA rebuild is likely
+to need that power, so it was not run. No other mixer-side lever at LO+100 MHz is left that costs
+neither power nor noise: the kit has only two MIM layers, so C_AC cannot grow again in the same
+footprint, and C_AC in a larger footprint brings its met3 plate into the harmonic shunt (probe
+cac2plate of the N-path ratio budget).
+
+(prediction for function at ff, 0.85 GHz, written before its run: compression 0.41 dB against the previous design's
+0.43 dB, as at ss, and the blocker at the TIA input unchanged at 26.4 mV)
+
+Function at ff, 0.85 GHz (``function --corner ff --at flo=0.85e9``): compression 0.375 dB (predicted
+0.41 dB, previous 0.41 dB in the final-state table, 0.43 dB in CI), 26.39 mV of blocker at the TIA input
+(predicted 26.4 mV, previous 26.3 and 26.4 mV), blocked gain 32.15 dB, drift 0.21 mV/us.
+
+Trim at ss (``signoff sim signoff/frontend.toml trim --corner ss --samples 0``):
+
+=======  =========  ==========================  ====================================
+state    code       Re(Zin) at 0.85 GHz (ohm)   S11 after trim at 0.7 / 0.85 / 1.0 GHz
+=======  =========  ==========================  ====================================
+before   10         50.65                       -14.13 / -28.24 / -21.24 dB
+combo2b  12         49.67 (code 13: 50.96)      -15.04 / -34.85 / -18.62 dB
+=======  =========  ==========================  ====================================
+
+The code moved by 2 as predicted and stays inside the 1 to 14 row with two codes to spare. S11 after
+trim is 2.6 dB worse than previous at 1.0 GHz and better at 0.7 and 0.85 GHz, so the prediction of
+"within 1 dB" held only at 0.7 GHz. Every S11 row keeps at least 7 dB of margin at ss. The slope is
+about 1.4 ohm a code between codes 12 and 14 (1.7 to 1.9 ohm on the previous design), since Z_L at LO+5 MHz is lower.
+
+Summary against the previous design
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Rejection +0.64 to +1.54 dB at the six row points. The row is met at five of them and misses at ss,
+  1.0 GHz (14.16 dB, 0.84 dB short). It was 13.10 dB there on the previous design.
+- Power 46.39 mW at tt, 0.9 GHz (+3.75 mW), 3.6 mW under the row.
+- Noise estimate unchanged at tt, 1.0 GHz (8.20 dB) and 0.26 dB worse at ff, 0.7 GHz (8.81 dB), the
+  row's worst point. The noise row was missed on the previous design too.
+- Loop margins: pm_tia up 7 to 12 degrees on the frozen-LO bench, the common-mode loops unchanged.
+- Compression and the blocker at the TIA input unchanged or slightly better at ss and ff.
+- Trim code at ss 12 against 10, S11 at 1.0 GHz after trim -18.6 dB against -21.2 dB.
+
+The rejection gained a little less at ss, 1.0 GHz (+1.06 dB) than on the old LNA (+1.18 dB) and about
+the same at ss, 0.7 GHz (+1.54 against +1.51 dB). The predictions, which scaled the old probe's gain by
+the in-band dilution, came out 0.04 to 0.65 dB low at every point.
+
+Failures met
+~~~~~~~~~~~~
+
+- The first driver for the sw300 probe (M7 W=240, M8 W=120, earlier stages as combo2b) overlapped
+  adjacent gates by 1.29 ps at ss_cold, 0.7 GHz, and left 15.4 ps of dead time at 1.0 GHz, because
+  its third stage now drove a third more gate. Scaling the third stage alone by 4/3 left 14 to 26 ps
+  of dead time at ss_cold, since the second stage then slowed. Scaling the second and third stages
+  together overlapped by 3.0 ps at ss_cold, 0.7 GHz. Backing the third-stage pull-down from W=19.33 to
+  W=18 gave 3.5 to 11.7 ps at ss_cold and no overlap at any crossing. Each step was one pair of LO
+  block runs on the probe's copy.
+- The kit's two MIM generators overlaid at one origin pass Magic's DRC but short the lower unit (see
+  the stack above), so Magic's DRC alone does not show that a stack is right. The extraction did.
+- The sw300 probe missed the power row (50.43 mW) and was not kept.
+- A plain eq. 9 with a fixed C_out and the old probe's measured Z_NP predicted +0.11 dB of rejection
+  for combo2b on the old LNA, against 1.18 dB measured, because a fixed capacitive C_out adds to the
+  capacitive swing of Z_NP at LO+5 MHz. The predictions above scaled the old probe's measured change
+  with the in-band dilution instead.
+- The trim bench at ss took 352 s of CPU in 293 s of wall time, so its points overlapped for part of
+  the run, while the function run at ff was going too.
+
+Not run
+~~~~~~~
+
+- pm_tia with a running LO. Every margin above is the frozen-LO bench's.
+- Trim at tt and ff, noise at ss and at tt and ss, 0.7 GHz, function at tt, the stability, noise and
+  function benches at the crossings, and the model bench (model_agreement and the compression point).
+- The mixer block bench at the corners and at ss_low_rc and ff_hot_low, and the TIA and LNA block
+  benches.
+- A second probe (switches about 1.75 times the previous design's width, about 0.2 dB for about 2 mW).
+- The stacked unit and array in layout (see the stack above: the kit's two generators overlaid short
+  the lower unit).
+- Every figure is on the old TIA, with R_C 5.0 kohm and its 3.6 pF lead.
+- ``spice/wires.spice`` keeps 10 fF on each switch gate line, although the gate
+  row is 1.5 times longer.
+
+Crossings on the rebuilt TIA
+----------------------------
+
+Every block bench ran again at the four crossings on the final design (commit 02c9ed8,
+``make netlist core`` then ``make -k crossings``, one ngspice run at a time, logs in
+``build/crossings``). The block benches simulate schematics, and the mixer and LO driver benches
+carry their own estimated plates. Fifteen of the sixteen runs passed at first. The TIA block bench at
+ff with high R and C failed on its start-up measure (see Start-up below), which was mended in the
+bench and run again.
+
+LNA, LO driver and mixer
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+All from ``make -k crossings`` (schematic block benches).
+
+===========================  ==========  ===========  ==========  ==========
+figure                       ss, 1.62 V  ff, 1.62 V   ss, 1.62 V  ff, 1.98 V
+                             -20 C       85 C         -20 C       85 C
+                             high R, C   low R, C     low R, C    high R, C
+===========================  ==========  ===========  ==========  ==========
+LNA CG current               4.64 mA     5.01 mA      4.86 mA     5.25 mA
+LNA CS current               1.66 mA     1.80 mA      1.74 mA     1.94 mA
+LNA CM loop margin           68.2 deg    68.4 deg     66.2 deg    69.2 deg
+LNA CM settling              1.47 us     1.22 us      1.39 us     1.20 us
+LO overlap, 0.7 to 1.0 GHz   0           0            0           0
+LO conduction, least         24.0 %      23.1 %       24.1 %      24.3 %
+LO dead time, 0.7 / 1.0 GHz  2.6 / 9.7   16.2 / 19.0  2.1 / 9.3   6.0 / 7.0
+                             ps          ps           ps          ps
+LO driver power, 1.0 GHz     11.8 mW     12.7 mW      11.7 mW     20.7 mW
+mixer Z_L(LO+5 MHz)          109.1 ohm   119.4 ohm    116.5 ohm   106.8 ohm
+mixer Z_L(LO+100 MHz)        12.4 ohm    15.1 ohm     14.1 ohm    10.6 ohm
+mixer load ratio             8.77        7.91         8.27        10.12
+===========================  ==========  ===========  ==========  ==========
+
+The LO driver never overlaps, and its dead time is longest at ff with 1.62 V, as before. The mixer
+block's load ratio is 7.9 to 10.1, against 6.1 to 7.6 on the earlier mixer, with the stacked C_AC and
+the W=225 switches.
+
+TIA block bench
+~~~~~~~~~~~~~~~
+
+Figures from ``make -k crossings`` (schematic), the last row from the direct run. The bench loads the
+TIA with 2 pF and R_F only. At every crossing its own loop-gain fixture now finds
+a unity crossing (fixture loop gain 5.8 to 11.0 dB at DC), so the old gap at ff with 1.62 V is closed.
+
+============================  ========  ========  =======  =========  ========  ===================
+crossing                      A, 5 MHz  phase     Zin      pm_d       pm_c      start-up, 1 us ramp
+============================  ========  ========  =======  =========  ========  ===================
+ss, 1.62 V, -20 C, high R, C  36.6 dB   -9.8 deg  268 ohm  81.0 deg   62.1 deg  1.65 us
+ff, 1.62 V, 85 C, low R, C    29.6 dB   -7.3 deg  475 ohm  109.3 deg  76.2 deg  0.81 us
+ss, 1.62 V, -20 C, low R, C   34.1 dB   -7.6 deg  268 ohm  84.2 deg   60.5 deg  1.32 us
+ff, 1.98 V, 85 C, high R, C   34.1 dB   -9.9 deg  383 ohm  95.3 deg   66.3 deg  measure failed
+============================  ========  ========  =======  =========  ========  ===================
+
+Operating point
+~~~~~~~~~~~~~~~
+
+``ngspice -b bench/tia_block.sp`` on copies of the deck in ``build/tb`` with the ``.lib`` section,
+``vsup`` and ``.temp`` replaced (schematic, instance xa, from the ``show all`` of the operating point).
+Note that the ``.lib`` sections keep R and C typical. The last column is the crossing run above.
+
+====================================  =========  ==========  ==========  ==========  ==========
+figure                                tt, 1.8 V  ss, 1.62 V  ff, 1.98 V  ff, 1.62 V  ff, 1.98 V
+                                      27 C       -20 C       85 C        85 C        85 C, high
+                                                                                     R and C
+====================================  =========  ==========  ==========  ==========  ==========
+x1p / vref1 (V)                       0.649 /    0.679 /     0.612 /     0.614 /     0.614 /
+                                      0.658      0.688       0.624       0.618       0.624
+x1p - vref1                           -8.3 mV    -8.6 mV     -11.3 mV    -4.1 mV     -9.7 mV
+pair Vsd / Vdsat (V)                  0.458 /    0.507 /     0.401 /     0.268 /     0.399 /
+                                      0.097      0.077       0.122       0.127       0.122
+fixed sink Vds / Vdsat (V)            0.380 /    0.433 /     0.325 /     0.342 /     0.288 /
+                                      0.183      0.153       0.216       0.210       0.217
+fixed sink share of the pair current  90.6 %     90.6 %      90.8 %      90.2 %      90.7 %
+CM sink (MTP) current                 78.9 uA    74.2 uA     79.8 uA     80.5 uA     80.9 uA
+diode (MDP) current                   11.8 uA    10.5 uA     12.4 uA     12.6 uA     12.6 uA
+second stage (M2P) current            273 uA     251 uA      279 uA      280 uA      283 uA
+output CM / vcmbb (V)                 0.539 /    0.477 /     0.610 /     0.486 /     0.607 /
+                                      0.500      0.450       0.550       0.450       0.550
+output CM - vcmbb                     +38.7 mV   +26.8 mV    +60.4 mV    +35.6 mV    +56.9 mV
+tail current                          1.93 mA    1.81 mA     2.00 mA     1.91 mA     2.00 mA
+a_db_5m                               34.6 dB    35.6 dB     33.1 dB     30.8 dB     34.1 dB
+a_deg_5m                              -8.7 deg   -8.8 deg    -8.8 deg    -8.3 deg    -9.9 deg
+zin_5m                                305 ohm    264 ohm     375 ohm     488 ohm     383 ohm
+pm_d                                  87.3 deg   81.6 deg    95.8 deg    109.0 deg   95.3 deg
+pm_c                                  62.4 deg   61.1 deg    65.7 deg    76.1 deg    66.3 deg
+cm_s_end (start from vdd)             0.544 V    0.482 V     0.619 V     0.493 V     0.615 V
+t_s_settle                            0.99 us    1.51 us     failed      0.90 us     failed
+err_r, 1 us ramp, 3 to 6 us           43.8 to    31.3 to     68.7 to     42.6 to     64.0 to
+                                      44.2 mV    32.1 mV     69.2 mV     43.8 mV     64.7 mV
+err_max, 1 ms ramp                    44.2 mV    32.1 mV     69.2 mV     43.8 mV     64.7 mV
+====================================  =========  ==========  ==========  ==========  ==========
+
+The CM loop of the first stage holds x1 4 to 11 mV below the replica, so the second stage runs at 251
+to 283 uA rather than eight times MR2 (282 to 310 uA). The pair keeps at least 0.14 V over Vdsat
+(ff with 1.62 V) and the fixed sink at least 71 mV (ff with 1.98 V and high R and C).
+
+Start-up
+~~~~~~~~
+
+The output common mode of the block bench settles 27 to 69 mV above vcmbb, largest at 1.98 V. The
+start-up measure ``t_s_settle`` waited for a fall through a fixed 0.6 V, and at 1.98 V the output
+settles at 0.615 to 0.619 V (vcmbb 0.55 V), so the measure found no crossing and ngspice failed the
+run at ff with high R and C (and the ff corner run of the deck). The start itself completed (the 1 us
+ramp's error stays flat within 0.7 mV from 3 to 6 us). The bench now measures the settling against
+vcmbb plus 100 mV, the margin of the tia_start_high row, which is the old 0.6 V at 1.8 V. Run again
+(``tclsh tcl/crossings.tcl ff_high_rc tia_block``), the TIA settles in 1.21 us to 0.615 V there.
+
+Front end at the crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim`` with a configuration under ``build/xcfg`` that includes ``signoff/frontend.toml`` and
+adds the three crossings as corners (``ss_low_rc``, ``ff_hot_low``, ``ff_high_rc``), for example
+``signoff sim build/xcfg/frontend_crossings.toml stability --corner ss_low_rc --samples 0 --out
+build/fe_ss_low_rc_stab`` and the same for ``tones --at flo=1.0e9``. The LNA is extracted, the other
+blocks are schematics with estimated plates and wires.
+
+===========================  ========  =========  =========  =========  =======  =========  =========  ===========  =======
+crossing                     pm_tia    pm_tia_cm  pm_tia_c1  pm_lna_cm  gain     rejection  zin_block  zl5 / zl100  power
+===========================  ========  =========  =========  =========  =======  =========  =========  ===========  =======
+ss, 1.62 V, -20 C, low R, C  50.6 deg  71.2 deg   85.0 deg   64.1 deg   37.1 dB  14.65 dB   22.5 ohm   104 / 16.3   42.0 mW
+ff, 1.62 V, 85 C, low R, C   47.2 deg  89.1 deg   112.0 deg  65.6 deg   34.6 dB  14.59 dB   25.0 ohm   122 / 16.4   43.9 mW
+ff, 1.98 V, 85 C, high R, C  56.2 deg  75.9 deg   130.6 deg  55.9 deg   38.0 dB  17.15 dB   22.7 ohm   105 / 11.2   61.1 mW
+===========================  ========  =========  =========  =========  =======  =========  =========  ===========  =======
+
+Every loop keeps its margin, and ff with 1.62 V is now the lowest point for pm_tia (47.2 degrees,
+crossing at 7.0 MHz), 2.2 degrees over the row. Rejection misses by about 0.4 dB at both 1.62 V
+crossings and is met at 1.98 V.
+
+The rejection misses 15 dB by about 0.4 dB at the two crossings with the kit's low R and C models at
+1.62 V. The cause was not examined. These are single runs outside CI, and the misses stand in
+``signoff/pending`` under ``crossings``.
+
+The power row is judged at tt with a 0.9 GHz LO only, as the specification states it. For reference,
+``signoff sim signoff/frontend.toml tones --corner ff --at flo=0.9e9 --samples 0`` reads 59.2 mW at
+ff (1.98 V, 85 C) and the tt run 49.4 mW. At 1.98 V the LO drivers take about 19 mW at 0.9 GHz (LO
+block bench, ff with high R and C), the LNA about 29 mW and the two TIAs about 10 mW.
+
+Noise split on the final design
+-------------------------------
+
+The noise bench's shares in the clean-clone CI run of the final design (see Rows still missed), as
+parts of the noise factor, at tt, 1.0 GHz, at ss, 1.0 GHz (the row's worst point) and at ff, 0.7 GHz
+(the worst point of the previous design). The baseband groups are split further by device from the
+bench's baseband .noise listing in proportion to each device's output noise at 5 MHz, as on the
+baseline.
+
+===============================  =============  =============  =============
+term (noise factor)              tt, 1.0 GHz    ss, 1.0 GHz    ff, 0.7 GHz
+===============================  =============  =============  =============
+source                           1              1              1
+source and choke, 3-7 LO         0.09           0.09           0.22
+CG pair                          0.10           0.10           0.34
+CS pair                          2.36           2.11           2.91
+PMOS loads                       0.80           0.77           0.95
+cascodes and the rest            0.05           0.06           0.06
+LNA, sum                         3.29           3.03           4.26
+series resistor (260 ohm)        0.41           0.87           0.28
+R_C                              0.08           0.13           0.07
+switches                         0.01           0.02           0.01
+TIA input pair                   0.23           0.42           0.18
+TIA first-stage loads            0.29           0.54           0.22
+of which common-mode sinks       0.09           0.18           0.06
+TIA second stage                 0.09           0.16           0.07
+R_F                              0.07           0.13           0.06
+TIA first-stage CM loop          0.05           0.09           0.05
+TIA output CM loop and tail      0.05           0.08           0.05
+baseband, sum                    1.28           2.44           0.98
+total F                          5.66           6.57           6.46
+noise figure                     7.53 dB        8.17 dB        8.11 dB
+baseband allowed for 7 dB        0.63           0.89           none
+===============================  =============  =============  =============
+
+- At ff, 0.7 GHz the source and the LNA alone come to 5.48 (7.4 dB), so no baseband change reaches
+  7 dB there. The CS pair's term (2.91) is largest at that point.
+- At ss, 1.0 GHz the baseband carries 2.44, nearly twice its share at tt. The lean of R_C and the
+  larger C_NP that take the rejection there to 15 dB narrow the in-band load (98.8 - j41.9 ohm), so
+  every baseband term is referred through less gain. The series resistor is the largest term.
+- The TIA's first stage (pair, loads and its CM loop) went from about 1.0 of the noise factor at
+  tt, 1.0 GHz on the baseline with the LNA load changes to 0.57. The undegenerated common-mode sinks
+  are a third of the loads' term and the next lever in the TIA.
+- The TIA's common-mode parts (first-stage loop, output loop, tail) still show 0.10 to 0.17. Their
+  noise is common to both halves of a TIA, so this was not expected, and its cause was not examined.
+
+SPICE card reader
+-----------------
+
+The noise bench, the finger merge and the wiring capacitance list read netlists through one reader,
+``tcl/spice.tcl`` (namespace ``spice``). Each script sources it by a path taken from its own location, so it
+works from any working folder. The reader handles text, and
+``spice::read`` is the only part that opens a file.
+
+=====================================  =====================================================================
+Procedure                              Returns
+=====================================  =====================================================================
+``spice::read PATH``                   the file's text, or an error ``no netlist PATH``
+``spice::lines TEXT ?SOURCE?``         every line as {number text}, continuations joined, comments kept
+``spice::cards TEXT ?SOURCE?``         the cards alone, trimmed, as {number text}
+``spice::subckts TEXT ?SOURCE?``       a dict by lower-case name with ports, line and cards
+``spice::subckt TEXT CELL ?SOURCE?``   the cards of one subcircuit
+``spice::instance CARD``               a dict with name, nets, model, values and parameters
+=====================================  =====================================================================
+
+A continuation line is added to the last card above it as one space and the text after its ``+``,
+past any comment or blank line between them. That is the rule the noise bench already used, and
+for Magic's netlists, which put ``+`` in the first column and no comment before a continuation, it
+gives exactly the text of the old ``"\n+"`` replacement in the merge and the wiring list. Comment and
+blank lines stay in place, because the merge writes the netlist's own header out again.
+
+Every instance card is split the way the noise bench split it. Text after ``$`` or ``;`` is a
+comment, spaces around ``=`` are dropped, and quoted or braced expressions stay whole. A subcircuit
+call ends in its model, a MOS card has four nets and a model, and other cards take two nets and keep
+the rest as values. Parameter names come back in lower case and everything else as written.
+
+We checked that nothing changed on the real inputs:
+
+- ``make core`` writes a merged netlist byte-identical to the one built before the reader, and
+  ``layout/merge.tcl`` on the saved finger netlist of that build gives the same bytes.
+- ``layout/wirecap.tcl`` prints the same table for the ten RF nets and for every net.
+- The noise bench's LNA roles are unchanged for the merged netlist, ``build/extracted/lna.spice``,
+  the schematic netlist, the test netlists and the nine ``cells.spice`` of the noise and model runs
+  of the last clean-clone CI run.
+- ``make unit`` passes all 212 earlier tests with their expectations unchanged, and 20 new ones.
+
+The reader is stricter than the old copies on input that Magic and signoff never write, and each of
+these now fails with an error:
+
+- a continuation line with no card above it,
+- a subcircuit opened inside another, an ``.ends`` with no subcircuit open, or one name defined twice,
+- a positional word after the parameters of an instance, or a parameter without a value,
+- a capacitor without a value in the wiring list (it was skipped before),
+- a transistor call in the merge with other than four nets (it was kept as a plain device before).
+
+A ``+`` line with spaces in front of it is now a continuation, and a continuation after a comment
+now continues the card rather than the comment. Subcircuit names and the models of calls are
+matched without regard to case, as SPICE does.
+
+The reader's tests (``tests/spice.test``) read a known netlist with two cells, a continuation on a
+``.subckt`` card, a comment between a card and its continuation, an indented card, a quoted
+expression, spaces around ``=`` and an inline comment, and compare every card and every split
+exactly. A truncated netlist, a continuation with no card, a nested cell, a second ``.ends``, a name
+defined twice, a missing cell, an empty text, a missing file and four kinds of garbled instance
+card must each fail with their own message.
+
+Merged netlist as a make target
+-------------------------------
+
+``build/layout/lna_merged.spice`` is a file target. Its prerequisites are the layout scripts
+(``layout/core.tcl``, ``layout/extract.tcl``, ``layout/merge.tcl``), the card reader and the LNA's
+schematic netlist (``build/xschem/lna.spice``). The recorded sweeps (``s11-codes``, ``zin-sweep``,
+``compression-transistor``), ``model`` and ``sim`` with the extracted view depend on that file, since
+they need the core only for the netlist that signoff simulates. A second sweep after a build no
+longer draws the core again, and a change to a layout script or to the LNA schematic does.
+
+``make core`` stays phony and runs the same recipe every time: draw, Magic's DRC, extraction, merge,
+the wiring capacitance list and LVS through ``signoff extract``. ``make test`` is unchanged. The recipe
+now removes the old merged netlist first, so that a draw that fails leaves no netlist behind for a
+sweep to simulate. The GDS is written by the same recipe but is not a target of its own.
+
+We checked with ``make -n`` that ``s11-codes`` right after a build runs no Magic, that
+``zin-sweep``, ``compression-transistor``, ``model`` and ``sim`` run none either, that
+``-W layout/core.tcl``, ``-W tcl/spice.tcl`` and ``-W xschem/lna.sch`` each bring the draw back, that
+``-W xschem/tia.sch`` only renews the TIA netlist, and that ``make -n test`` still draws once. The
+file target was also built for real, and gave the same merged netlist.
+
+Note that ``make -j core s11-codes`` on a stale netlist can start two draws in one folder. The two
+commands should be given one after the other.
+
+CI wall times
+-------------
+
+The previous design's clean-clone CI run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+
+The run is the clean-clone CI run at fd84f08 (1140 s in all). signoff logs no time for a single
+run, so each run's wall time below is the span from the first to the last file written in its own
+folder (``build/signoff/CONFIG/spec/BENCH/RUN`` of that clone), which holds the deck, the simulator's
+log, its data and the post script's output. The check totals are the ones signoff printed in the CI
+log. The runs shared 8 cores with ``-j 8``, and the model bench runs four simulators at once and
+the trim bench two in its last stage, so these are times under load, not the time of a run alone.
+
+Front end (``signoff run signoff/frontend.toml``), in seconds:
+
+=====================================  =======  =======  =======  =======
+Bench and point                        tt       ss       ff       sum
+=====================================  =======  =======  =======  =======
+tones, 0.7 GHz                         63.7     57.6     63.3     184.6
+tones, 1.0 GHz                         83.3     65.9     82.1     231.3
+tones, 0.9 GHz (power)                 157.7    --       --       157.7
+tones, 0.85 GHz, 8 mismatch samples    661.7    --       --       661.7
+noise, 0.7 GHz                         68.0     62.9     83.7     214.6
+noise, 1.0 GHz                         105.6    87.0     173.5    366.1
+trim                                   609.6    486.7    605.5    1701.8
+model                                  407.2    403.0    392.3    1202.5
+function                               345.1    324.3    239.9    909.3
+stability                              1.8      2.7      2.6      7.1
+powerup, three ramps                   8.9      8.9      9.0      26.8
+tia_gain                               0.2      0.2      0.3      0.7
+all runs                               2512.8   1499.2   1652.2   5664.2
+=====================================  =======  =======  =======  =======
+
+The eight mismatch samples took 74.9 to 91.9 s each, and the three power-up runs 2.8 to 3.2 s
+each. The runs fill 5664 s of simulator time in a window of 727 s (01:37:17 to 01:49:24), which the
+CI log gives as 731 s for the spec check.
+
+Other checks of the same run, in seconds:
+
+==============================================  =====  =====  =====  ======  ====================
+Check                                           tt     ss     ff     all     source
+==============================================  =====  =====  =====  ======  ====================
+core, tones at 0.85 GHz                         75.4   62.3   73.9   211.6   run folders
+core, spec check                                                     80      CI log
+core, DRC                                                            9       CI log
+core, LVS                                                            4       CI log
+core, extraction                                                     4       CI log
+core, fault cs_gates_swapped                                         18      CI log
+front end, fault lead_polarity (stability)      1.8    2.7    1.8    6.3     run folders
+front end, fault q_feedback_crossed (model)     250.1  246.6  245.2  741.9   run folders
+front end, faults check                                              255     CI log
+unit tests (01:34:40 to 01:35:20)                                    40      CI log
+whole CI run                                                         1140    CI log
+==============================================  =====  =====  =====  ======  ====================
+
+The trim bench is the longest single run (609.6 s at tt). Its four search steps run one after
+another, as they must, and its last stage already runs its points side by side
+(``trim::bench::measure`` passes every point of a stage to ``decks::run``, which starts them all and
+waits). In the CI run the two band-end points started together at every corner (01:45:16 at tt,
+01:43:11 at ss and 01:46:42 at ff). When a neighbour of the crossing was not yet run at 0.85 GHz,
+that point goes in the same stage beside the band ends.
+
+Several transistor runs were repeated in the one CI run. Each pair below gave byte-identical data
+files, so they are the same deck at the same corner with the same parameters:
+
+- The noise bench's own tones run at code 8 (``noise/*/tones``) repeats the tones bench's run at the
+  same corner and LO, at all six points (567 s of the noise bench's 581 s).
+- The model bench's run with the -8 dBm blocker (``model/*/blocker_8``) repeats the function bench at
+  the same corner (378.8 to 387.4 s each, about 1148 s in all).
+- The trim bench's first step (code 8 at 0.85 GHz) repeats the core configuration's tones run at the
+  same corner (60.3 to 78.9 s each). This pair spans two configurations.
+- At tt the trim settled on code 8, so its band-end points repeat the tones bench at 0.7 and 1.0 GHz
+  (104.7 and 129.5 s). This holds only while the trimmed code is 8.
+- The baseband ``.noise`` run of the noise bench gives the same print at both LOs of a corner and in
+  the model bench, but its deck carries another ``flo`` and it takes under a second.
+
+Together the repeats above hold about 1950 s of the 5664 s of simulator time in the front end's spec
+check, and 213 s more against the core's. Because signoff shares no results between benches, a
+repeat can only be removed by changing what a bench runs, and none was changed here.
+
 Rows still missed
 -----------------
 
-Each row below stands in ``signoff/pending`` with its figure. Figures are from the clean-clone run of
-``.ci/run`` at 1dedbfc (``signoff run signoff/frontend.toml`` at tt, ss and ff, LNA extracted, the
-other blocks as schematics with the wire and plate estimates).
+Each item below stands in ``signoff/pending`` with its figure. Figures are from the clean-clone run of
+``.ci/run`` at 02c9ed8 (``signoff run signoff/frontend.toml`` at tt, ss and ff, LNA extracted, the
+other blocks as schematics with the wire and plate estimates), against the one at 1dedbfc before the
+TIA rebuild. The rejection row is met at every corner and band end in that run and left the list.
 
-==========  ====  ==========  ============  =========  ============
-corner      LO    rejection   on baseline   noise      on baseline
-==========  ====  ==========  ============  =========  ============
-tt          0.7   14.61 dB    13.11 dB      8.12 dB    8.61 dB
-tt          1.0   14.18 dB    12.72 dB      8.18 dB    9.14 dB
-ss          0.7   13.83 dB    12.54 dB      7.98 dB    8.53 dB
-ss          1.0   13.10 dB    11.80 dB      7.78 dB    8.62 dB
-ff          0.7   15.03 dB    13.38 dB      8.55 dB    9.23 dB
-ff          1.0   14.75 dB    13.10 dB      8.48 dB    9.43 dB
-==========  ====  ==========  ============  =========  ============
+======  ====  ==========  ==========  =========  =========
+corner  LO    rejection   before      noise      before
+======  ====  ==========  ==========  =========  =========
+tt      0.7   17.21 dB    14.61 dB    7.98 dB    8.12 dB
+tt      1.0   16.57 dB    14.18 dB    7.53 dB    8.18 dB
+ss      0.7   16.65 dB    13.83 dB    8.01 dB    7.98 dB
+ss      1.0   15.17 dB    13.10 dB    8.17 dB    7.78 dB
+ff      0.7   17.04 dB    15.03 dB    8.11 dB    8.55 dB
+ff      1.0   16.49 dB    14.75 dB    7.92 dB    8.48 dB
+======  ====  ==========  ==========  =========  =========
 
-- Rejection: 13.10 dB at ss, 1.0 GHz, and 15.03 dB at ff, 0.7 GHz, the only point that meets 15 dB.
-  The LNA's load gave 1.3 to 1.65 dB at every point. The N-path's own ratio at ss, 1.0 GHz is 15.5 dB,
-  and the LNA's load still takes 2.4 dB off it. The N-path ratio budget places the rest in the harmonic
-  shunt (2.9 dB in band), the lead across R_C (about 1.8 dB in band) and the floor at LO+100 MHz. Its
-  best mixer change (combo2b) adds about 1.2 dB, and the lean that 15 dB needs is bounded by the I-Q
-  loop margin, 48.2 degrees at ss, until the TIA is faster. The row is not called out of reach.
-- Noise figure estimate: 7.78 to 8.55 dB, worst at ff, 0.7 GHz, 0.49 to 0.96 dB below the plate
-  baseline at each point (0.49 dB at tt, 0.7 GHz, and 0.64 to 0.96 dB at each corner's worst LO). The
-  noise factor is 6.6 at tt, 1.0 GHz and 7.2 at ff, 0.7 GHz against 5.0 for 7 dB. The CS pair carries
-  2.4 and 2.8 of it, the mixer and TIAs 2.2 and 2.0, the PMOS loads 0.8 and 0.9 and the CG 0.1 and 0.3.
-  The TIA's first-stage loads and its pair are the largest baseband terms (design review X2 and X3),
-  and at ff, 0.7 GHz the baseband alone cannot close the gap, so the CS pair's term, which rose 1.5
-  times with gm2, must fall too. The row is not called out of reach.
+- Noise figure estimate: 7.53 to 8.17 dB, worst at ss, 1.0 GHz. The attempts on the levers of the
+  design review are recorded above: the TIA's first stage (X2, X3), R_C, its lead, C_NP and C_c
+  (T1 to T17), and before them C_out and gm2 (X4, X5). On the final split, the baseband needs to fall
+  from 2.44 to 0.89 of the noise factor at ss, 1.0 GHz, where the lean that meets the rejection row
+  narrows the in-band load, and at ff, 0.7 GHz the source and LNA terms alone come to 7.4 dB. The
+  levers left are the LNA's own terms (the CS/CG split and bias) and the TIA's undegenerated
+  common-mode sinks. The row is not called out of reach.
+- The crossed-Miller fault is not caught by any row (TIA first stage, Failures met).
+- The rejection misses 15 dB by about 0.4 dB at the two crossings with the low R and C models at
+  1.62 V, in single runs outside CI (Crossings on the rebuilt TIA).

@@ -24,9 +24,9 @@ Input-Impedance Matching for Blocker Resilient Receivers" (Sections 4 to 7).
 | `lna` | xschem, drawn in Magic | CG pair (nfet_01v8 W=250 L=0.25, 5.0 mA), CS pair (W=180, 1.9 mA, gm2 Rs near 0.9) with W=100 cascodes, lvt PMOS loads (W=400 L=0.5) with 39 ohm source resistors, C2 0.86 pF, C1 fixed 44 fF and 4-bit bank (25 to 204 fF bits of 51 fF MIM units, switches between series MIM pairs), CM sense |
 | `lna_cmfb` | xschem | lvt NMOS error amplifier from the output common mode to the CG gate bias |
 | `bias` | xschem | 50 uA NMOS diode at `ibias`, PMOS diode, vmid = vdd/2 and vcmbb = 0.28 vdd from one res_high_po divider |
-| `lo_driver` | xschem | four skewed inverters from one LO phase to two switch gates, 7 ps dead time at ss and a 3 ps gap at ff (1.0 GHz) |
-| `mixer` | xschem | C_AC 40 pF a side, eight nfet_01v8_lvt switches (W=150, 8 ohm at tt), C_NP 33 pF per pair, second pole 260 ohm and 5.4 pF differential, R_C 5.0 kohm with a 3.6 pF lead across each, both into the N-path nodes |
-| `tia` | xschem | two-stage fully differential Miller op-amp with an lvt PMOS pair (7.7 mS a side), a second stage of 310 uA a side, 0.2 pF Miller capacitors with 3.5 kohm nulling resistors, a flat open-loop gain (30.2 dB and -11.5 deg at 5 MHz at tt, 26.4 to 32.0 dB over the corners, tia_gain bench), its own CMFB and start-up sinks, R_F 16.7 kohm, C_F 35 fF |
+| `lo_driver` | xschem | four skewed inverters from one LO phase to two switch gates, last stage W=180/90, 9.9 ps dead time at ss and 7.0 ps at ff (1.0 GHz), no overlap at any crossing |
+| `mixer` | xschem | C_AC 80 pF a side (cap_mim_m3_2 stacked on cap_mim_m3_1), eight nfet_01v8_lvt switches (W=225, 5.4 ohm at tt), C_NP 42 pF per pair, second pole 260 ohm and 5.4 pF differential, R_C 5.0 kohm with a 0.9 pF lead across each, both into the N-path nodes |
+| `tia` | xschem | two-stage fully differential Miller op-amp: lvt PMOS pair at L=0.5 (2.0 mA tail, bulk at vdd) into degenerated current sinks (300 ohm) with a first-stage common-mode loop that holds x1 at a replica of the second stage's Vgs, a second stage of 250 to 285 uA a side, 0.12 pF Miller capacitors with 3.5 kohm nulling resistors, a flat open-loop gain (34.6 dB and -8.7 deg at 5 MHz at tt, TIA block bench), its own output CMFB and start-up sinks, R_F 16.7 kohm, C_F 35 fF |
 | `frontend` | SPICE | `spice/frontend.spice`, with estimated wire loads in `spice/wires.spice` outside the drawn LNA and the MIM bottom plates of the mixer and TIAs in `spice/plates.spice` |
 
 | Port | Direction | Function |
@@ -40,58 +40,60 @@ Input-Impedance Matching for Blocker Resilient Receivers" (Sections 4 to 7).
 
 ## Results
 
-From `signoff run signoff/frontend.toml` in the run of `.ci/run` on a clean clone at commit 1dedbfc (`make test`), at
+From `signoff run signoff/frontend.toml` in the run of `.ci/run` on a clean clone at commit 02c9ed8 (`make test`), at
 tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C) and ff (1.98 V, 85 C, low R and C). The LNA is
-simulated from its extracted layout with merged fingers, and the other blocks from their schematics
-with estimated wire loads and MIM bottom plates. The worst corner is shown. The noise figure is a DSB
-estimate from .noise with one switch phase frozen and the 25 % folding applied. The compression point
-and the IIP3 come from the baseband model, fitted at each corner in the same run. `doc/datasheet.md`
-(`make datasheet`) gives every row with its description and source, and the plots.
+simulated from its extracted layout with merged fingers, and the other blocks (the mixer, the LO
+drivers, the TIAs and the bias) from their schematics with estimated wire loads and MIM bottom plates.
+The worst corner is shown. The noise figure is a DSB estimate from .noise with one switch phase frozen
+and the 25 % folding applied. The compression point and the IIP3 come from the baseband model, fitted
+at each corner in the same run. `doc/datasheet.md` (`make datasheet`) gives every row with its
+description and source, and the plots.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| gain (5 MHz IF, mid code) | >= 12 dB | 32.5 dB | ff, 1.0 GHz | met |
-| S11 at 0.7 GHz after trim | <= -8 dB | -12.5 dB | tt | met |
-| S11 at 0.85 GHz after trim | <= -8 dB | -21.0 dB | ff | met |
-| S11 at 1.0 GHz after trim | <= -8 dB | -21.2 dB | ss | met |
-| \|Zin\| at LO+100 MHz | <= 35 ohm | 23.8 ohm | ff, 1.0 GHz | met |
-| rejection at the LNA output | >= 15 dB | 13.1 dB | ss, 1.0 GHz | missed, pending (15.0 dB at ff, 0.7 GHz) |
-| noise figure (estimate) | <= 7 dB | 8.5 dB | ff, 0.7 GHz | missed, pending (7.8 to 8.5 dB) |
-| blocker 1 dB compression (model) | >= -8 dBm | -4.6 dBm | ff | met (-2.9 dBm at tt, -4.0 dBm at ss) |
-| power at 0.9 GHz | <= 50 mW | 42.6 mW | tt | met |
-| gain with a -8 dBm blocker | >= 11 dB | 32.4 dB | ff | met |
-| compression by a -8 dBm blocker | <= 1 dB | 0.30 dB | tt | met |
-| model agreement | <= 1 dB | 0.76 dB | ss | met (0.41 dB at tt, 0.19 dB at ff) |
-| out-of-band IIP3 (model) | >= +5 dBm | +15.8 dBm | ss | stretch, met |
-| TIA differential phase margin | >= 45 deg | 48.2 deg | ss | met |
-| TIA common-mode phase margin | >= 45 deg | 66.3 deg | ss | met |
-| LNA common-mode phase margin | >= 45 deg | 57.6 deg | tt | met |
-| gain over 8 mismatch samples | >= 12 dB | 34.7 dB | tt | met |
-| offset, sigma of 8 samples | reported | 12.2 mV | tt | stretch |
-| I/Q gain mismatch, sigma of 8 samples | reported | 0.06 dB | tt | stretch |
-| power-up settling (own row) | <= 5 us | 0.82 us | ss | met |
-| TIA start from vdd (own row) | <= 100 mV | 33.2 mV | ff | met |
-| TIA gain phase at 5 MHz (own row) | within 20 deg | -12.4 deg | ss | met |
-| trimmed code off the end codes (own row) | 1 to 14 | 10 | ss | met (8, 10 and 6 at tt, ss and ff) |
+| gain (5 MHz IF, mid code) | >= 12 dB | 36.5 dB | ff, 1.0 GHz | met |
+| S11 at 0.7 GHz after trim | <= -8 dB | -9.7 dB | ff | met |
+| S11 at 0.85 GHz after trim | <= -8 dB | -15.5 dB | ff | met |
+| S11 at 1.0 GHz after trim | <= -8 dB | -20.8 dB | ss | met |
+| \|Zin\| at LO+100 MHz | <= 35 ohm | 23.7 ohm | ff, 0.7 GHz | met |
+| rejection at the LNA output | >= 15 dB | 15.2 dB | ss, 1.0 GHz | met (16.5 to 17.2 dB elsewhere) |
+| noise figure (estimate) | <= 7 dB | 8.2 dB | ss, 1.0 GHz | missed, pending (7.5 to 8.2 dB) |
+| blocker 1 dB compression (model) | >= -8 dBm | -5.7 dBm | ff | met (-4.5 dBm at tt, -4.8 dBm at ss) |
+| power at 0.9 GHz | <= 50 mW | 49.4 mW | tt | met |
+| gain with a -8 dBm blocker | >= 11 dB | 36.3 dB | ff | met |
+| compression by a -8 dBm blocker | <= 1 dB | 0.33 dB | tt | met |
+| model agreement | <= 1 dB | 0.66 dB | ss | met (0.39 dB at tt, 0.21 dB at ff) |
+| out-of-band IIP3 (model) | >= +5 dBm | +17.4 dBm | ss | stretch, met |
+| TIA differential phase margin | >= 45 deg | 47.7 deg | ff | met |
+| TIA common-mode phase margin | >= 45 deg | 71.0 deg | ss | met |
+| LNA common-mode phase margin | >= 45 deg | 57.4 deg | tt | met |
+| gain over 8 mismatch samples | >= 12 dB | 38.1 dB | tt | met |
+| offset, sigma of 8 samples | reported | 11.4 mV | tt | stretch |
+| I/Q gain mismatch, sigma of 8 samples | reported | 0.16 dB | tt | stretch |
+| power-up settling (own row) | <= 5 us | 1.25 us | ss | met |
+| TIA start from vdd (own row) | <= 100 mV | 67.1 mV | ff | met |
+| TIA gain phase at 5 MHz (own row) | within 20 deg | -10.3 deg | ss | met |
+| trimmed code off the end codes (own row) | 1 to 14 | 9 | every corner | met |
+| TIA first-stage common-mode margin (own row) | >= 45 deg | 87.1 deg | ss | met |
 
-The function bench ramps the -8 dBm blocker in over 200 ns and reads settled windows, and reads 0.30,
-0.38 and 0.43 dB of compression at tt, ss and ff, with 20.7, 16.0 and 26.4 mV of 100 MHz blocker at
-the TIA input. The merged LNA netlist is written in a fixed order, so builds of the same sources are
-identical, and a netlist with its capacitances shuffled repeats the compression at ss to the fifth
-digit (`doc/notes.rst`, Settled compression). The offset comes from the TIAs' own input offset
-through the DC gain of the coupled I and Q loop (`doc/notes.rst`, Baseband offset). The planted
-faults are caught: `tests/faults/lead_polarity.patch` by the TIA loop margin, and
-`tests/faults/q_feedback_crossed.patch` by model_agreement. The verdict of that run is SIGNOFF OPEN:
-every failure is on the pending list, and nothing is signed off.
+The function bench ramps the -8 dBm blocker in over 200 ns and reads settled windows, and reads 0.33,
+0.39 and 0.45 dB of compression at tt, ss and ff, with 21.9, 16.4 and 28.4 mV of 100 MHz blocker at
+the TIA input. The offset comes from the TIAs' own input offset through the DC gain of the coupled I
+and Q loop (`doc/notes.rst`, Baseband offset). The planted faults `tests/faults/lead_polarity.patch`
+(caught by the TIA loop margin) and `tests/faults/q_feedback_crossed.patch` (caught by
+model_agreement) are caught. `tests/faults/miller_crossed.patch`, the two Miller capacitors crossed
+to the other half, is caught by no row and stands in the pending list as a listed miss. The verdict
+of that run is SIGNOFF OPEN: every failure is on the pending list, and nothing is signed off.
 
-The LNA's output load carries both missed rows. With the MIM bottom plates of the mixer and TIAs
-estimated, the rejection read 11.8 to 13.4 dB and the noise 8.5 to 9.4 dB (single runs). Scaling C1,
-its bank and C2 down at the same beta and moving 0.8 mA a side from the CG to the CS at the same power
-raised the rejection by 1.3 to 1.65 dB and lowered the noise by 0.5 to 1.0 dB at every corner and band
-end in the CI run. The rejection row still needs about 2 dB of the N-path's own ratio, which the
-budget places in the harmonic shunt, the lead across R_C and the I-Q loop margin, and the noise row
-needs the TIA's first stage rebuilt (`doc/notes.rst`, Noise split on the baseline, LNA output load
-and N-path ratio budget).
+The TIA's first stage was rebuilt for noise: the pair runs at 1.67 times the current with half the
+gate, and its loads are degenerated current sinks with a common-mode loop of their own. With the
+faster TIA, R_C keeps 5.0 kohm with a quarter of the old lead, and with the stacked C_AC, the wider
+switches and 23 units of C_NP the rejection row is met at every corner and band end (15.17 dB worst,
+13.10 dB before). The noise estimate is 7.53 to 8.17 dB (7.78 to 8.55 dB before). At ss, 1.0 GHz the
+lean that meets the rejection narrows the in-band load, and at ff, 0.7 GHz the LNA's own terms come to
+7.4 dB (`doc/notes.rst`, TIA first stage, R_C, its lead and C_NP on the new TIA, Noise split on the
+final design). The rejection misses by about 0.4 dB at two crossings with the low R and C models at
+1.62 V, outside CI (`doc/notes.rst`, Crossings on the rebuilt TIA).
 
 `signoff/pending` lists every row that is missed or not built yet, with its figure and reason. The design
 notes in `doc/notes.rst` give the causes, and `doc/design_review.rst` the review findings.
@@ -101,13 +103,13 @@ notes in `doc/notes.rst` give the causes, and `doc/design_review.rst` the review
 The LNA and its C1 bank are drawn by `layout/core.tcl` in Magic, with the CG and CS pairs as ABBA rows
 between dummies in the middle and each side's load, bank and gate feeds in a mirrored cluster beside
 them (`doc/lna_layout.png`). The bank is built from columns of 4.86 um MIM units. Every bench of
-`signoff/frontend.toml` simulates its extraction with merged fingers (`make core`). In the CI run at 1dedbfc
+`signoff/frontend.toml` simulates its extraction with merged fingers (`make core`). In the CI run at 02c9ed8
 `signoff run signoff/core.toml` ended in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in
 Magic's full rules, an LVS match, and the gain row met on the extracted LNA.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| gain at 0.85 GHz, extracted LNA | >= 12 dB | 34.8 dB | 35.4 dB | 32.9 dB |
+| gain at 0.85 GHz, extracted LNA | >= 12 dB | 38.4 dB | 39.2 dB | 36.9 dB |
 
 The extraction (`make core`) puts 56 and 64 fF of wiring on outp and outn, 44 and 47 fF on the CG
 gates and 21 to 23 fF on each input, on top of the devices' own 145, 107 and 123 fF (MIM plate edges and
@@ -145,7 +147,7 @@ where the model's block runs do not see it, and model_agreement catches it.
 | `make model CORNER=ss` | the baseband model bench at one corner: block runs, three transistor runs with and without a blocker, the fit, then the model in Icarus; the fitted parameters stay in `build/model/CORNER/frontend_bb.params` |
 | `make model-check` | the model's self-checking bench on the known-answer cases in `tests/cases/model_case_*.params` (also run by `make unit`) |
 | `make datasheet` | `doc/datasheet.md` and its plots from the last `signoff run` and the records in `doc/data` (`DOC=build/doc` writes elsewhere, as CI does) |
-| `make s11-codes`, `make zin-sweep`, `make compression-transistor`, `make compression-model` | the recorded sweeps behind the plots, outside CI (32, 1, 8 tones or function runs, and one model run) |
+| `make s11-codes`, `make zin-sweep`, `make compression-transistor`, `make compression-model` | the recorded sweeps behind the plots, outside CI (32, 1, 8 tones or function runs, and one model run); they depend on `build/layout/lna_merged.spice`, so the core is drawn again only when its sources change |
 | `make layout-png` | `doc/lna_layout.png`, the metal and MIM layers of the drawn LNA |
 | `make trim CORNER=ss` | the production trim procedure, keeping its record in `build/trim/CORNER` |
 
@@ -161,7 +163,7 @@ and prints no code when any run fails.
 | `signoff` | the project's sign-off. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the pending list |
 | ngspice 45 | every simulation, one thread a run |
 | xschem | netlists of the leaf cells, with the kit's xschemrc |
-| Tcl 8.6 with tcltest | benches' measurement code, trim and noise procedures, unit tests |
+| Tcl 8.6 with tcltest | benches' measurement code, trim and noise procedures, the SPICE card reader (`tcl/spice.tcl`), unit tests |
 | SKY130 (sky130A under `PDK_ROOT`) | device models and xschem symbols |
 | Magic | the drawn core from the kit's device generators, its DRC and extraction |
 | netgen | LVS of the drawn core, through `signoff` |
