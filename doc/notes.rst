@@ -2222,6 +2222,14 @@ The loop leaves the cell through the ports c1o and c1i, and ``frontend`` ties th
 other loops, so the stability bench breaks it and reports its margin as ``pm_tia_c1`` (a project row,
 45 degrees or more).
 
+The TIA block bench starts one TIA with its inputs, outputs, x1 nodes, sense midpoint, replica,
+amplifier nodes, tail, pb and both loops' nodes at vdd (``.ic``). It settles to within 100 mV of
+vcmbb in 0.95, 1.61 and 1.13 us at tt, ss and ff (``ngspice -b`` on copies of ``bench/tia_block.sp``
+with the corner's ``.lib``, supply and temperature). At the crossings, run before the first stage and
+the loops were added to the ``.ic`` (inputs and outputs at vdd only), it settled in 0.81 to 1.65 us. The
+pair keeps 0.27 V of Vsd over 0.13 V of Vdsat at ff, 85 C, 1.62 V and 0.40 over 0.12 V at ff, 85 C,
+1.98 V (Crossings on the rebuilt TIA).
+
 Predictions
 ~~~~~~~~~~~
 
@@ -2865,6 +2873,30 @@ baseband allowed for 7 dB        0.63           0.89           none
   are a third of the loads' term and the next lever in the TIA.
 - The TIA's common-mode parts (first-stage loop, output loop, tail) still show 0.10 to 0.17. Their
   noise is common to both halves of a TIA, so this was not expected, and its cause was not examined.
+
+Recorded sweeps on the final design
+-----------------------------------
+
+The four records behind the datasheet's plots were made again on commit 60e7cdc (``make s11-codes``,
+``make zin-sweep``, ``make compression-transistor``, ``make model CORNER=tt`` then ``make
+compression-model``), LNA extracted, the other blocks as schematics, 0.85 GHz LO. The predictions were
+written before the runs.
+
+- S11 against code, tt and ss. Predicted: Re(Zin) crosses 50 ohm between codes 8 and 10 at both
+  corners, best S11 near -18 dB at tt and -25 dB at ss at code 9, about 1.5 ohm a code. Measured: the
+  crossing lies between codes 9 and 10 at both (49.59 and 51.38 ohm at tt, 49.86 and 51.81 ohm at ss),
+  -25.5 dB at code 9 at ss, -18.4 dB at code 8 and -18.3 dB at code 9 at tt, where Im(Zin) of 11.8 to
+  12.2 ohm holds S11 up, and 1.6 to 1.9 ohm a code. Every code keeps S11 below -12.9 dB at this LO.
+- \|Zin\| against offset, tt, code 8. Predicted about 22 ohm at LO+100 MHz and near 45 ohm of Re(Zin)
+  at LO+5 MHz. Measured 22.1 and 21.8 ohm at LO+105 MHz, 49.7 and 49.4 ohm of \|Zin\| at LO+5 MHz, and
+  19.9 to 22.3 ohm from 45 MHz out on both sides.
+- Compression on transistors, tt. Predicted 0.33 dB at -8 dBm and the 1 dB point between -5 and -3
+  dBm. Measured 0.33 dB at -8 dBm, 0.71 dB at -6 dBm and 1.88 dB at -4 dBm, so the 1 dB point lies near
+  -5.4 dBm, against about -2.2 dBm before. The drop grows faster than third order above -8 dBm.
+- Compression on the model, tt. Predicted a 1 dB point near -4.5 dBm. Measured -4.49 dBm, the CI
+  figure. The model's cubic fit is 0.9 dB optimistic against the transistor sweep at its 1 dB point,
+  because the fit uses the -20 and -8 dBm runs only. Both lie above the -8 dBm of the row, which is
+  judged on the model.
 
 SPICE card reader
 -----------------
