@@ -35,9 +35,15 @@ test: unit netlist core signoff
 unit:
 	tclsh tests/all.tcl
 
+# The core's run uses three simulators for most of its time, so it goes beside the front end's. Its
+# report is printed when both have ended, and either failing fails the target.
 signoff: netlist core
-	signoff run signoff/core.toml -j $(or $(JOBS),8)
-	signoff run signoff/frontend.toml -j $(or $(JOBS),8)
+	@mkdir -p build
+	signoff run signoff/core.toml -j $(or $(JOBS),8) > build/signoff_core.log 2>&1 & core=$$!; \
+	signoff run signoff/frontend.toml -j $(or $(JOBS),8); frontend=$$?; \
+	wait $$core; core_status=$$?; \
+	echo "== signoff run signoff/core.toml"; cat build/signoff_core.log; \
+	[ $$frontend -eq 0 ] && [ $$core_status -eq 0 ]
 	@echo "== signoff/pending"; cat signoff/pending
 
 # DRAWN CORE

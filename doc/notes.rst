@@ -2985,6 +2985,43 @@ commands should be given one after the other.
 CI wall times
 -------------
 
+The final design's clean-clone CI run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clean-clone run of ``.ci/run`` at b1b020e took 1809 s (30.2 minutes) on 8 cores, with the machine
+idle at its start (load average 0.01) and nothing else running beside it. The front end's spec check
+took 1017 s, its three faults 560 s and the core's configuration about 190 s, one after the other.
+Each run's wall time below is the span from the first to the last file written in its folder, as
+before. The spec check ran up to 17 simulators at once on the 8 cores (the model bench runs four),
+so these are times under load.
+
+=====================================  =======  =======  =======
+Bench and point (front end)            tt       ss       ff
+=====================================  =======  =======  =======
+tones, 0.7 GHz                         96.9     84.3     93.6
+tones, 1.0 GHz                         113.2    90.9     122.8
+tones, 0.9 GHz (power)                 253.9
+tones, 0.85 GHz, 8 mismatch samples    943.0
+noise, 0.7 GHz                         93.2     80.1     116.0
+noise, 1.0 GHz                         115.7    92.6     244.2
+trim                                   837.6    631.6    860.2
+model                                  580.4    579.2    579.2
+function                               457.7    424.3    358.0
+stability                              2.2      2.3      1.9
+powerup, three runs                    12.9     12.9     14.0
+tia_gain                               0.3      0.3      0.3
+=====================================  =======  =======  =======
+
+The eight mismatch samples took 99 to 122 s each. The faults took 9.4 s (lead_polarity), 10.8 s
+(miller_crossed) and 558.4 s (q_feedback_crossed, the model bench at three corners). The trim bench at ff is the longest run and ended 944 s into the check,
+and the last mismatch samples ended at 1013 s. Against the previous run (731 s for the spec check),
+every tones-type run is 30 to 50 % longer with the larger TIA and mixer netlists, and the model
+bench's three function-bench transients at 5 ps take about 550 s each.
+
+The core's configuration uses three simulators for most of its 190 s, so ``make signoff`` now starts it
+beside the front end's and prints its report when both have ended. This was changed after the run
+above, and the closing clean-clone run gives its effect.
+
 The previous design's clean-clone CI run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -3066,8 +3103,9 @@ repeat can only be removed by changing what a bench runs, and none was changed h
 Rows still missed
 -----------------
 
-Each item below stands in ``signoff/pending`` with its figure. Figures are from the clean-clone run of
-``.ci/run`` at 02c9ed8 (``signoff run signoff/frontend.toml`` at tt, ss and ff, LNA extracted, the
+Each item below stands in ``signoff/pending`` with its figure. Figures are from the clean-clone runs of
+``.ci/run`` at 02c9ed8 and b1b020e, which gave identical figures (``signoff run
+signoff/frontend.toml`` at tt, ss and ff, LNA extracted, the
 other blocks as schematics with the wire and plate estimates), against the one at 1dedbfc before the
 TIA rebuild. The rejection row is met at every corner and band end in that run and left the list.
 

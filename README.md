@@ -40,7 +40,8 @@ Input-Impedance Matching for Blocker Resilient Receivers" (Sections 4 to 7).
 
 ## Results
 
-From `signoff run signoff/frontend.toml` in the run of `.ci/run` on a clean clone at commit 02c9ed8 (`make test`), at
+From `signoff run signoff/frontend.toml` in the runs of `.ci/run` on clean clones at commits 02c9ed8 and b1b020e
+(`make test`), which gave identical figures, at
 tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C) and ff (1.98 V, 85 C, low R and C). The LNA is
 simulated from its extracted layout with merged fingers, and the other blocks (the mixer, the LO
 drivers, the TIAs and the bias) from their schematics with estimated wire loads and MIM bottom plates.
@@ -83,7 +84,7 @@ and Q loop (`doc/notes.rst`, Baseband offset). The planted faults `tests/faults/
 (caught by the TIA loop margin) and `tests/faults/q_feedback_crossed.patch` (caught by
 model_agreement) are caught. `tests/faults/miller_crossed.patch`, the two Miller capacitors crossed
 to the other half, is caught by no row and stands in the pending list as a listed miss. The verdict
-of that run is SIGNOFF OPEN: every failure is on the pending list, and nothing is signed off.
+of the run at b1b020e is SIGNOFF OPEN: every failure is on the pending list, and nothing is signed off.
 
 The TIA's first stage was rebuilt for noise: the pair runs at 1.67 times the current with half the
 gate, and its loads are degenerated current sinks with a common-mode loop of their own. With the
@@ -180,12 +181,10 @@ a CI run. With the first drawn LNA, before the baseband rework was joined, one `
 132 CPU-s at tt and 115 CPU-s at ss, against 103 and 88 CPU-s with `--schematic` (signoff's own work
 included). ngspice alone takes 101 and 91 CPU-s on those decks, against 90 and 81 CPU-s.
 
-The clean-clone run of `.ci/run` at commit 1dedbfc took 20.0 minutes of wall time on 8 cores (1199 s),
-core and fault runs included. The machine was idle when it started (load average 0.55) and ran no
-other simulation beside it. The spec check of `signoff/frontend.toml` took 13.2 minutes and its two
-faults 4.3 minutes. The run at 449b30a took 38.2 minutes, with two block-bench runs beside it for
-about 18 of them. The function bench now runs 1.0 us at a 5 ps maximum step, about 215 CPU-s a corner
-against 123 to 146 CPU-s at 0.9 us and 20 ps, and the model bench, which runs three of those
-transients beside its mixer block run, takes about 680 CPU-s at ss against 414 CPU-s before. One trim
-run (five tones runs in sequence) took 13.3 minutes at tt in `signoff sim` beside four other runs, so
-the trim bench has 30 minutes.
+The clean-clone run of `.ci/run` at commit b1b020e took 30.2 minutes of wall time on 8 cores (1809 s),
+core and fault runs included, with the machine idle when it started (load average 0.01) and no other
+simulation beside it. The spec check of `signoff/frontend.toml` took 17.0 minutes and its three faults
+9.3 minutes. The longest single run is the trim bench at ff (860 s), and the model bench, which runs
+three function-bench transients at a 5 ps step beside its mixer block run, takes about 580 s a corner.
+The core's configuration now runs beside the front end's in `make signoff`; `doc/notes.rst` (CI wall
+times) lists every run's wall time.
