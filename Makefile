@@ -29,21 +29,23 @@ BLOCK_BENCHES := lna_block lo_block mixer_block tia_block
 CROSSING_LOGS := $(foreach point,$(CROSSINGS),$(foreach bench,$(BLOCK_BENCHES),build/crossings/$(point)/$(bench).log))
 
 .PHONY: test unit signoff sim trim model core layout-png crossings clean datasheet plots zin-sweep s11-codes compression-transistor compression-model
-test: unit netlist core signoff
+# The unit tests take one core for about 40 s, so they run beside the sign-off and print when both
+# have ended; either failing fails the target.
+test: netlist
+	@mkdir -p build
+	$(MAKE) unit > build/unit.log 2>&1 & unit=$$!; \
+	$(MAKE) signoff; signoff_status=$$?; \
+	wait $$unit; unit_status=$$?; \
+	echo "== make unit"; cat build/unit.log; \
+	[ $$unit_status -eq 0 ] && [ $$signoff_status -eq 0 ]
 	$(MAKE) datasheet DOC=build/doc
 
 unit:
 	tclsh tests/all.tcl
 
-# The core's run uses three simulators for most of its time, so it goes beside the front end's. Its
-# report is printed when both have ended, and either failing fails the target.
 signoff: netlist core
-	@mkdir -p build
-	signoff run signoff/core.toml -j $(or $(JOBS),8) > build/signoff_core.log 2>&1 & core=$$!; \
-	signoff run signoff/frontend.toml -j $(or $(JOBS),8); frontend=$$?; \
-	wait $$core; core_status=$$?; \
-	echo "== signoff run signoff/core.toml"; cat build/signoff_core.log; \
-	[ $$frontend -eq 0 ] && [ $$core_status -eq 0 ]
+	signoff run signoff/core.toml -j $(or $(JOBS),8)
+	signoff run signoff/frontend.toml -j $(or $(JOBS),8)
 	@echo "== signoff/pending"; cat signoff/pending
 
 # DRAWN CORE

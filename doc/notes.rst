@@ -3018,9 +3018,11 @@ and the last mismatch samples ended at 1013 s. Against the previous run (731 s f
 every tones-type run is 30 to 50 % longer with the larger TIA and mixer netlists, and the model
 bench's three function-bench transients at 5 ps take about 550 s each.
 
-The core's configuration uses three simulators for most of its 190 s, so ``make signoff`` now starts it
-beside the front end's and prints its report when both have ended. This was changed after the run
-above, and the closing clean-clone run gives its effect.
+The core's configuration uses three simulators for most of its 190 s, so ``make signoff`` was changed
+to start it beside the front end's. The clean-clone run at aa87b21 then took 2070 s: the front end's
+spec check took 1319 s and its faults 694 s, since the spec check is bound by the 8 cores and not by
+its longest run. That change was undone. ``make test`` now runs the unit tests (about 40 s on one
+core) beside the sign-off instead, and the closing clean-clone run gives the effect of that.
 
 The previous design's clean-clone CI run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -140,7 +140,7 @@ where the model's block runs do not see it, and model_agreement catches it.
 
 | Command | What it does |
 |---|---|
-| `make test` | unit tests of the measurement code, netlists, the drawn core, then `signoff run` on every configuration; this is what CI runs |
+| `make test` | netlists, the drawn core and `signoff run` on every configuration, with the unit tests of the measurement code beside them, then the datasheet into `build/doc`; this is what CI runs |
 | `make unit` | the tcltest files in `tests/` |
 | `make netlist` | xschem netlists of the leaf cells into `build/xschem` |
 | `make core` | draws the LNA in Magic (`layout/core.tcl`), checks Magic's DRC, extracts the GDS, merges the fingers, lists the wiring capacitance of the RF nets (`layout/wirecap.tcl`) and runs LVS through `signoff extract` |
@@ -186,5 +186,5 @@ core and fault runs included, with the machine idle when it started (load averag
 simulation beside it. The spec check of `signoff/frontend.toml` took 17.0 minutes and its three faults
 9.3 minutes. The longest single run is the trim bench at ff (860 s), and the model bench, which runs
 three function-bench transients at a 5 ps step beside its mixer block run, takes about 580 s a corner.
-The core's configuration now runs beside the front end's in `make signoff`; `doc/notes.rst` (CI wall
-times) lists every run's wall time.
+`make test` now runs the unit tests beside the sign-off; `doc/notes.rst` (CI wall times) lists every
+run's wall time.
