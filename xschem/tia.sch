@@ -97,7 +97,7 @@ C {lab_pin.sym} -920 -160 0 0 {name=l243 lab=pb}
 C {lab_pin.sym} -880 -130 0 1 {name=l244 lab=gf}
 C {lab_pin.sym} -880 -160 0 1 {name=l245 lab=vdd}
 T {master 1/24, 7.2 kohm} -1000 220 0 0 0.2 0.2 {}
-T {W 15.4: 5 % over 1/24 for the drain voltage of the sinks} -1000 245 0 0 0.2 0.2 {}
+T {W 15.4: 3 % over 1/24 for the drain voltage of the sinks} -1000 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 40 0 0 {name=MTP L=1 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 10 0 1 {name=l246 lab=x1p}
 C {lab_pin.sym} -20 40 0 0 {name=l247 lab=c1i}
@@ -119,7 +119,7 @@ C {lab_pin.sym} 520 470 0 1 {name=l258 lab=x1n}
 C {lab_pin.sym} 480 500 0 0 {name=l259 lab=x1n}
 C {lab_pin.sym} 520 530 0 1 {name=l260 lab=vss}
 C {lab_pin.sym} 520 500 0 1 {name=l261 lab=vss}
-T {small diodes, 20 uA: they hold the x1 common mode to a few kohm} 300 560 0 0 0.2 0.2 {}
+T {small diodes, about 10 uA: they hold the x1 common mode to a few kohm} 300 560 0 0 0.2 0.2 {}
 T {when the CM loop is opened, so the opened TIA cannot latch through R_F.} 300 585 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=RSP W=1.41 L=40 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 270 0 1 {name=l262 lab=x1p}
@@ -141,7 +141,7 @@ C {lab_pin.sym} -880 1170 0 1 {name=l272 lab=vref1}
 C {lab_pin.sym} -920 1200 0 0 {name=l273 lab=vref1}
 C {lab_pin.sym} -880 1230 0 1 {name=l274 lab=vss}
 C {lab_pin.sym} -880 1200 0 1 {name=l275 lab=vss}
-T {replica of M2N at 1/8: x1 sits where M2 draws 310 uA} -1000 1260 0 0 0.2 0.2 {}
+T {replica of M2N at 1/8: x1 sits where M2 draws about 300 uA} -1000 1260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -400 1000 0 0 {name=MAT L=1 W=23 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 970 0 1 {name=l276 lab=vdd}
 C {lab_pin.sym} -420 1000 0 0 {name=l277 lab=pb}
@@ -204,7 +204,7 @@ C {lab_pin.sym} 620 -190 0 1 {name=l49 lab=outn}
 C {lab_pin.sym} 580 -160 0 0 {name=l50 lab=x1p}
 C {lab_pin.sym} 620 -130 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 620 -160 0 1 {name=l52 lab=vss}
-T {310 uA, held by the first-stage CM loop} 300 -100 0 0 0.2 0.2 {}
+T {250 to 285 uA, held by the first-stage CM loop} 300 -100 0 0 0.2 0.2 {}
 T {Wide for gain at 5 MHz and a low x1 level. A lower TIA input impedance leaves C_NP less of the signal current.} 300 -75 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=MSP L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 70 0 1 {name=l53 lab=outp}
