@@ -43,9 +43,16 @@ test: netlist
 unit:
 	tclsh tests/all.tcl
 
+# The crossing of ss devices with the low R and C models is three function runs, which go beside the
+# front end's sign-off to fill the cores that its long trim and fault runs leave idle.
 signoff: netlist core
 	signoff run signoff/core.toml -j $(or $(JOBS),8)
-	signoff run signoff/frontend.toml -j $(or $(JOBS),8)
+	@mkdir -p build
+	signoff run signoff/ss_low_rc.toml -j 3 > build/ss_low_rc.log 2>&1 & crossing=$$!; \
+	signoff run signoff/frontend.toml -j $(or $(JOBS),8); frontend_status=$$?; \
+	wait $$crossing; crossing_status=$$?; \
+	echo "== signoff run signoff/ss_low_rc.toml"; cat build/ss_low_rc.log; \
+	[ $$frontend_status -eq 0 ] && [ $$crossing_status -eq 0 ]
 	@echo "== signoff/pending"; cat signoff/pending
 
 # DRAWN CORE

@@ -1,0 +1,3 @@
+* The cells of bench function
+* lna, extracted by the project
+* lna
