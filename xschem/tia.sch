@@ -62,12 +62,12 @@ C {lab_pin.sym} -180 -270 0 1 {name=l219 lab=x1p}
 C {lab_pin.sym} -180 -300 0 1 {name=l220 lab=vdd}
 T {lvt, two a side, L=0.5 at 2.0 mA: near the density of L=1 at 1.2 mA, half the gate} -500 -140 0 0 0.2 0.2 {}
 T {Bulk at vdd lifts the tail node by the body effect, for drain headroom at ff, 85 C, 1.62 V.} -500 -115 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -600 40 0 0 {name=MFP L=1 W=180 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -600 40 0 0 {name=MFP L=1 W=360 nf=36 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -580 10 0 1 {name=l221 lab=x1p}
 C {lab_pin.sym} -620 40 0 0 {name=l222 lab=gf}
 C {lab_pin.sym} -580 70 0 1 {name=l223 lab=sfp}
 C {lab_pin.sym} -580 40 0 1 {name=l224 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -300 40 0 0 {name=MFN L=1 W=180 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -300 40 0 0 {name=MFN L=1 W=360 nf=36 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 10 0 1 {name=l225 lab=x1n}
 C {lab_pin.sym} -320 40 0 0 {name=l226 lab=gf}
 C {lab_pin.sym} -280 70 0 1 {name=l227 lab=sfn}
@@ -81,8 +81,9 @@ C {lab_pin.sym} -280 130 0 1 {name=l232 lab=sfn}
 C {lab_pin.sym} -280 190 0 1 {name=l233 lab=vss}
 C {lab_pin.sym} -300 160 0 0 {name=l234 lab=vss}
 T {fixed sinks, 90 % of the pair current} -600 220 0 0 0.2 0.2 {}
+T {W 360 for a low Vdsat, so x1 can swing down under the 100 MHz residue} -600 270 0 0 0.2 0.2 {}
 T {300 ohm degeneration: noise near 4kT/R, not 4kT gamma gm} -600 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -900 40 0 0 {name=MFR L=1 W=7.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -900 40 0 0 {name=MFR L=1 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -880 10 0 1 {name=l235 lab=gf}
 C {lab_pin.sym} -920 40 0 0 {name=l236 lab=gf}
 C {lab_pin.sym} -880 70 0 1 {name=l237 lab=sfr}
@@ -136,7 +137,7 @@ C {lab_pin.sym} -880 970 0 1 {name=l268 lab=vdd}
 C {lab_pin.sym} -920 1000 0 0 {name=l269 lab=pb}
 C {lab_pin.sym} -880 1030 0 1 {name=l270 lab=vref1}
 C {lab_pin.sym} -880 1000 0 1 {name=l271 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -900 1200 0 0 {name=MR2 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -900 1200 0 0 {name=MR2 L=1 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -880 1170 0 1 {name=l272 lab=vref1}
 C {lab_pin.sym} -920 1200 0 0 {name=l273 lab=vref1}
 C {lab_pin.sym} -880 1230 0 1 {name=l274 lab=vss}
@@ -194,18 +195,19 @@ C {lab_pin.sym} 580 -460 0 0 {name=l42 lab=cmi}
 C {lab_pin.sym} 620 -430 0 1 {name=l43 lab=outn}
 C {lab_pin.sym} 620 -460 0 1 {name=l44 lab=vdd}
 T {loads set by the CMFB, 6.25x its diode, sized with the second stage} 300 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -160 0 0 {name=M2P L=1 W=64 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -160 0 0 {name=M2P L=1 W=96 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 -190 0 1 {name=l45 lab=outp}
 C {lab_pin.sym} 280 -160 0 0 {name=l46 lab=x1n}
 C {lab_pin.sym} 320 -130 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 320 -160 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -160 0 0 {name=M2N L=1 W=64 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -160 0 0 {name=M2N L=1 W=96 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -190 0 1 {name=l49 lab=outn}
 C {lab_pin.sym} 580 -160 0 0 {name=l50 lab=x1p}
 C {lab_pin.sym} 620 -130 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 620 -160 0 1 {name=l52 lab=vss}
 T {250 to 285 uA, held by the first-stage CM loop} 300 -100 0 0 0.2 0.2 {}
 T {Wide for gain at 5 MHz and a low x1 level. A lower TIA input impedance leaves C_NP less of the signal current.} 300 -75 0 0 0.2 0.2 {}
+T {W 96 sets x1 about 30 mV lower than W 64, which the pair needs as Vsd under the 100 MHz residue.} 300 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=MSP L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 70 0 1 {name=l53 lab=outp}
 C {lab_pin.sym} 280 100 0 0 {name=l54 lab=nbias}
@@ -218,16 +220,16 @@ C {lab_pin.sym} 620 130 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 620 100 0 1 {name=l60 lab=vss}
 T {Fixed 50 uA sinks pull the outputs down when the input pair is off.} 300 160 0 0 0.2 0.2 {}
 T {The CMFB then shuts the loads off, so the TIA cannot latch at vdd.} 300 185 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 -300 0 0 {name=RLP W=1.41 L=6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 900 -300 0 0 {name=RLP W=1.41 L=4.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 -330 0 1 {name=l61 lab=outp}
 C {lab_pin.sym} 900 -270 0 1 {name=l62 lab=cms}
 C {lab_pin.sym} 880 -300 0 0 {name=l63 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1100 -300 0 0 {name=RLN W=1.41 L=6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1100 -300 0 0 {name=RLN W=1.41 L=4.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1100 -330 0 1 {name=l64 lab=outn}
 C {lab_pin.sym} 1100 -270 0 1 {name=l65 lab=cms}
 C {lab_pin.sym} 1080 -300 0 0 {name=l66 lab=vss}
 T {CM sense, also the load} 900 -240 0 0 0.2 0.2 {}
-T {1.9 kohm, output pole above 30 MHz with 2 pF} 900 -215 0 0 0.2 0.2 {}
+T {1.3 kohm, which keeps the gain at 5 MHz with the wider M2P and M2N} 900 -215 0 0 0.2 0.2 {}
 
 T {COMMON-MODE FEEDBACK} 1400 -760 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -660 0 0 {name=MCT L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -236,7 +238,7 @@ C {lab_pin.sym} 1480 -660 0 0 {name=l68 lab=pb}
 C {lab_pin.sym} 1520 -630 0 1 {name=l69 lab=ctail}
 C {lab_pin.sym} 1520 -660 0 1 {name=l70 lab=vdd}
 T {40 uA} 1540 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -460 0 0 {name=MC1 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -460 0 0 {name=MC1 L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 -490 0 1 {name=l71 lab=ctail}
 C {lab_pin.sym} 1380 -460 0 0 {name=l72 lab=cms}
 C {lab_pin.sym} 1420 -430 0 1 {name=l73 lab=cd1}
@@ -246,10 +248,11 @@ C {lab_pin.sym} 1720 -490 0 1 {name=l75 lab=ctail}
 C {lab_pin.sym} 1680 -460 0 0 {name=l76 lab=vcmbb}
 C {lab_pin.sym} 1720 -430 0 1 {name=l77 lab=cd2}
 C {lab_pin.sym} 1720 -460 0 1 {name=l78 lab=ctail}
-T {long, low gm for phase margin} 1400 -400 0 0 0.2 0.2 {}
+T {MC1 is 10 against 8 so that the output common mode stays about 40 mV over vcmbb,} 1400 -400 0 0 0.2 0.2 {}
+T {where the diode-loaded amplifier held it.} 1400 -375 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -160 0 0 {name=MCD1 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -190 0 1 {name=l79 lab=cd1}
-C {lab_pin.sym} 1380 -160 0 0 {name=l80 lab=cd1}
+C {lab_pin.sym} 1380 -160 0 0 {name=l80 lab=cd2}
 C {lab_pin.sym} 1420 -130 0 1 {name=l81 lab=vss}
 C {lab_pin.sym} 1420 -160 0 1 {name=l82 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 -160 0 0 {name=MCD2 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -263,6 +266,17 @@ C {lab_pin.sym} 1380 100 0 0 {name=l88 lab=cd1}
 C {lab_pin.sym} 1420 130 0 1 {name=l89 lab=vss}
 C {lab_pin.sym} 1420 100 0 1 {name=l90 lab=vss}
 T {x3} 1440 140 0 0 0.2 0.2 {}
+T {MCD1 mirrors MCD2, so cd1 is a high-gain node. RZC and CZC give it back the diode's} 1400 200 0 0 0.2 0.2 {}
+T {4 kohm above 10 MHz, and the loop keeps its crossing. The 44 to 58 dB at DC holds the} 1400 225 0 0 0.2 0.2 {}
+T {output common mode when the 100 MHz residue raises the mean current of M2P and M2N.} 1400 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 400 0 0 {name=RZC W=1.41 L=16.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2000 370 0 1 {name=l123 lab=cd1}
+C {lab_pin.sym} 2000 430 0 1 {name=l124 lab=cdz}
+C {lab_pin.sym} 1980 400 0 0 {name=l125 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 560 0 0 {name=CZC model=cap_mim_m3_1 W=44 L=44 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2000 530 0 1 {name=l126 lab=cdz}
+C {lab_pin.sym} 2000 590 0 1 {name=l127 lab=vss}
+T {bottom plate on vss} 2040 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 100 0 0 {name=MCP L=0.5 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 70 0 1 {name=l91 lab=vdd}
 C {lab_pin.sym} 1680 100 0 0 {name=l92 lab=cmo}
