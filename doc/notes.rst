@@ -3102,6 +3102,189 @@ Together the repeats above hold about 1950 s of the 5664 s of simulator time in 
 check, and 213 s more against the core's. Because signoff shares no results between benches, a
 repeat can only be removed by changing what a bench runs, and none was changed here.
 
+TIA under a blocker
+-------------------
+
+A -8 dBm blocker at LO+100 MHz compressed the desired output by more than 1 dB at three crossings of
+the supply and temperature ranges (1.73 dB at ff, 1.62 V, 85 C, 0.85 GHz). We traced the loss to the
+TIA's output common-mode loop and to the first stage's headroom, and mended both inside the TIA.
+
+Cause as measured
+~~~~~~~~~~~~~~~~~
+
+We copied the run folder of ``signoff sim signoff/frontend.toml function --corner ff --at vdd=1.62
+--at code=8`` (0.85 GHz, 85 C, commit 4c22cbb, LNA extracted, other blocks schematic) and saved the
+I TIA's internal nodes and drain currents as well. The copy read 1.69 dB. Before and after the blocker
+is ramped in:
+
+=====================================  ===============  ====================
+node or device                         before           after
+=====================================  ===============  ====================
+output common mode                     0.490 V          0.455 V
+tail                                   0.911 V          0.892 V
+x1p, 100 MHz amplitude                 0                101 mV
+M2P drain current, mean (min to max)   280 uA           308 uA (63 to 634)
+MLP drain current, mean                328 uA           353 uA
+pair current M1P, min to max           453 to 503 uA    409 to 545 uA
+=====================================  ===============  ====================
+
+The chain is this:
+
+- The 100 MHz residue swings x1 by about 0.1 V a side. M2P and M2N are convex, so their mean current
+  rises by about 30 uA a side.
+- The output common-mode loop had 18.7 dB of gain at DC (stability bench, ff). To raise the loads by
+  30 uA it let the output common mode fall by 35 mV, and the inputs and the tail followed through R_F.
+- The pair (L=0.5) then ran with less Vsd while x1 swung toward the tail, and its output conductance
+  rose by about 40 % on average. The first stage's gain, which comes from that node, fell by about
+  2 dB. Averaged over the blocker's cycle, the pair gave 0.36 mS of the 0.40 mS added at x1 (fixture
+  below, same point).
+- At ss with the low R and C models (1.62 V, -20 C) the pair keeps 0.53 V of Vsd, and the loss is in
+  the second stage instead. On the fixture the outputs fell by 88 mV and M2N's troughs reached
+  triode, where its average output conductance rose from 37 to 377 uS.
+
+For quick comparisons we used a block fixture outside CI: both TIAs with the mixer's baseband network
+(C_NP, second pole, R_C and lead), the plate and wire estimates, 2 pF loads, and the downconverted
+tones as Norton currents into the N-path nodes with 150 ohm across each pair. Its blocker current
+was set for the TIA-input blocker of the front end (28 to 33 mV). It ran in 7 s and read 1.86, 1.64
+and 2.0 dB at ff 1.62 V 85 C, ff 1.98 V -20 C and ss low R and C, against 1.69, 1.07 (0.85 GHz,
+code 15) and 1.94 dB in the front end. It ranks changes but does not replace the function bench.
+
+Budget
+~~~~~~
+
+Written before the front-end runs, from hand figures and the fixture:
+
+- The output common-mode error is the mean current step over the loop's transconductance,
+  dI R_cm / (1 + T). With T = 8.6 and dI = 30 uA a side this gives the 35 to 44 mV seen. Holding it
+  needs T near 300 at DC (R_cm about 13 kohm), while the crossing near 40 MHz must stay where it
+  is. A mirror-loaded amplifier gives the gain at DC, and a series RC at its output (4 kohm, 4 pF,
+  zero at 10 MHz) gives back the diode's impedance above the zero, at the cost of some phase at the
+  crossing.
+- With the common mode held, the fixture predicts 1.10, 0.56 and 0.85 dB at the three crossings.
+- Between the tail and the sinks' sources the first stage has 0.68 V at ff, 1.62 V, 85 C. It must
+  hold the pair's Vdsat (0.13 V), the sinks' Vdsat (0.21 V) and 0.24 V peak to peak of x1. Sinks twice as wide take their
+  Vdsat to about 0.16 V, and M2 1.5 times as wide puts x1 about 30 mV lower (the replica MR2 scales
+  with it). The wider M2 adds about 1.4 dB of gain, which a smaller output load (RL 1.3 kohm) takes
+  back, so the op-amp's gain and phase at 5 MHz, and with them the I-Q loop, stay where they were.
+- Expected in the front end: about 0.8 dB at ff, 1.62 V, 85 C, 1.0 GHz and below 1 dB elsewhere.
+  Power does not change, since the replica keeps M2 at eight times its current.
+- A class-AB output was weighed and tried on the fixture. It halves the common-mode step, but it
+  raises the op-amp's gain at 100 MHz, so the residue at the outputs nearly doubles (788 mV at ff,
+  1.98 V, -20 C), and x1 swings as before.
+
+Attempts
+~~~~~~~~
+
+Fixture figures are at the three crossings in the order above. Front-end figures are ``signoff sim``
+runs, function bench, LNA extracted, other blocks schematic.
+
+====  ==================================================  ==================  ====================================  ==========
+run   change                                              prediction          figure                                kept
+====  ==================================================  ==================  ====================================  ==========
+B1    class-AB loads, 1 pF from x1 and 20 kohm from cmi   CM step halved      fixture 1.20 / 1.31 / latched         undone
+B2    sinks W=360 alone                                   Vdsat 0.16 V        fixture 1.55 / 1.52 / 1.90            in B5
+B3    mirror-loaded CM amplifier with 4 kohm and 4 pF     fixture near the    fixture 1.35 / 0.82 / 1.22, output    changed
+                                                          ideal hold          common mode 40 mV lower               in B4
+B4    B3 with MC1 W=10 against MC2 W=8                    same common mode    fixture 1.05 / 0.64 / 0.97; front     yes
+                                                          as before           end 1.01 dB (ff, 1.62 V, 85 C,
+                                                                              0.85 GHz) and 0.82 dB (ss low R and
+                                                                              C, 1.0 GHz), copies of run folders
+B5    B4 with M2 W=96, MR2 W=12, RL 1.3 kohm, sinks       about 0.8 dB at     0.65 dB at ff, 1.62 V, 85 C, 1.0      yes
+      W=360 and MFR W=15                                  the worst point     GHz; every crossing below
+====  ==================================================  ==================  ====================================  ==========
+
+B4 was run on copies of the function run folders with the TIA edited in ``cells.spice``. B5 is the
+committed design, and every figure below comes from it.
+
+Design failures met
+~~~~~~~~~~~~~~~~~~~
+
+- The class-AB loads (B1) latched at ss with the low R and C models, with both outputs at 1.42 V. The
+  AC-coupled gates start at cmi, and with the first stage slow to come up, the loads hold the outputs
+  high. It was not pursued because the residue at the outputs also nearly doubled.
+- A standard-threshold pair (pfet_01v8) was tried on the fixture for more tail voltage. Its threshold
+  at ff, 85 C, L=0.5 is 0.88 V, and the first stage never started. The pair stays lvt.
+- The mirror-loaded amplifier (B3) held the output common mode at vcmbb, 40 mV lower than the
+  diode-loaded one, which had a systematic offset. The first stage lost that much headroom and gave
+  back half of the gain. MC1 at W=10 against W=8 restores the old level within 5 mV at the three
+  crossings, which also keeps the N-path DC level and the switch drive where the rejection row was
+  set.
+- Longer CMFB diodes (L=2, W=1, for gain) made the fixture worse at every crossing (4.7 dB at ff,
+  1.62 V, 85 C). The output common mode moved by 90 mV before the blocker. The cause was not examined
+  and the change was dropped in favour of B3.
+
+Figures after the change
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Function bench (``signoff sim``, LNA extracted, other blocks schematic) at the crossings. The earlier
+figures are from the same commands at 4c22cbb, except ff, 1.62 V, 85 C at 0.7 GHz, which was
+not run before.
+
+===========================  ====  ====  ==================  ===========  =================
+point                        LO    code  compression before  compression  TIA-input blocker
+===========================  ====  ====  ==================  ===========  =================
+ff, 1.62 V, 85 C             0.7   8     not run             0.49 dB      27.0 mV
+ff, 1.62 V, 85 C             0.85  8     1.73 dB             0.58 dB      26.9 mV
+ff, 1.62 V, 85 C             1.0   8     1.81 dB             0.65 dB      26.7 mV
+ff, 1.98 V, -20 C            0.7   15    0.69 dB             -0.04 dB     33.6 mV
+ff, 1.98 V, -20 C            0.85  15    1.07 dB             0.13 dB      33.4 mV
+ff, 1.98 V, -20 C            1.0   15    1.40 dB             0.29 dB      33.1 mV
+ss, low R, C, 1.62 V, -20 C  0.7   9     1.31 dB             0.16 dB      30.6 mV
+ss, low R, C, 1.62 V, -20 C  0.85  9     1.76 dB             0.37 dB      30.5 mV
+ss, low R, C, 1.62 V, -20 C  1.0   9     1.94 dB             0.56 dB      30.2 mV
+===========================  ====  ====  ==================  ===========  =================
+
+At the main corners, with the same benches and configuration (tones and noise at the LO named,
+function at 0.85 GHz, power at 0.9 GHz), against the clean-clone CI figures of the previous design:
+
+===============================  =====================  =====================
+row                              tt / ss / ff           before
+===============================  =====================  =====================
+gain 0.7 / 1.0 GHz (dB)          39.02 / 39.81 / 37.56  38.8 / 39.6 / 37.3
+                                 38.19 / 39.02 / 36.74  38.0 / 38.8 / 36.5
+Zin at LO+100 MHz 0.7 GHz (ohm)  21.8 / 21.5 / 23.7     21.8 / 21.5 / 23.7
+Zin at LO+100 MHz 1.0 GHz (ohm)  22.1 / 22.4 / 23.2     22.1 / 22.3 / 23.4
+rejection 0.7 GHz (dB)           17.03 / 16.44 / 16.88  17.21 / 16.65 / 17.04
+rejection 1.0 GHz (dB)           16.54 / 15.07 / 16.48  16.57 / 15.17 / 16.49
+noise estimate 0.7 GHz (dB)      7.95 / 7.90 / not run  7.98 / 8.01 / 8.11
+noise estimate 1.0 GHz (dB)      7.41 / 7.96 / not run  7.53 / 8.17 / 7.92
+power at 0.9 GHz, tt (mW)        49.48                  49.43
+blocked gain (dB)                38.39 / 39.10 / 37.01  37.95 / 38.78 / 36.31
+compression (dB)                 0.06 / 0.21 / -0.08    0.33 / 0.39 / 0.45
+pm_tia (deg)                     56.6 / 66.4 / 48.5     54.8 / 63.7 / 47.7
+pm_tia_cm (deg)                  64.3 / 61.2 / 67.9     72.7 / 71.0 / 77.5
+pm_lna_cm (deg)                  57.5 / 64.6 / 57.7     57.4 / 64.5 / 57.6
+pm_tia_c1 (deg)                  95.7 / 87.3 / 122.8    91.5 / 87.1 / 111.9
+powerup settle (us)              0.17 / 0.51 / 0.09     0.79 / 1.25 / 0.62
+TIA start from vdd (mV)          33.3 / 27.7 / 42.9     44.0 / 29.0 / 67.1
+TIA gain phase at 5 MHz (deg)    -8.8 / -9.8 / -7.8     -9.2 / -10.3 / -8.1
+===============================  =====================  =====================
+
+- The output common-mode loop gives up 9 to 10 degrees, as the zero at 10 MHz costs, and keeps 61
+  degrees at ss. Its gain at DC is 52, 58 and 44 dB at tt, ss and ff, against 21, 25 and 19 dB.
+- The rejection fell by 0.03 to 0.21 dB, and ss at 1.0 GHz now stands 0.07 dB over 15 dB. The op-amp's
+  gain at 5 MHz moved by less than 0.2 dB and its phase by 0.4 degrees, so the N-path centring hardly
+  changed. We did not separate the remaining part, which may be the output common mode at ss.
+- The noise estimate fell by 0.03 to 0.21 dB at tt and ss. The ff noise run was not made.
+- Power rose by 0.05 mW. The replica keeps the second stage at eight times its current, and the
+  wider sinks keep their share of the pair current.
+- S11 after trim, the trimmed code, the model rows and the mismatch rows were not run on this change.
+
+TIA block bench at the crossings (``tclsh tcl/crossings.tcl POINT tia_block``, schematic), against
+Crossings on the rebuilt TIA:
+
+============================  ========  =========  =======  =========  ========  ===================
+crossing                      A, 5 MHz  phase      Zin      pm_d       pm_c      start-up, 1 us ramp
+============================  ========  =========  =======  =========  ========  ===================
+ss, 1.62 V, -20 C, high R, C  36.8 dB   -9.5 deg   262 ohm  80.5 deg   55.2 deg  0.35 us
+ff, 1.62 V, 85 C, low R, C    30.6 dB   -7.2 deg   424 ohm  104.0 deg  65.9 deg  0.39 us
+ss, 1.62 V, -20 C, low R, C   34.3 dB   -7.5 deg   261 ohm  83.4 deg   55.7 deg  0.46 us
+ff, 1.98 V, 85 C, high R, C   34.6 dB   -9.8 deg   362 ohm  93.1 deg   60.9 deg  0.21 us
+============================  ========  =========  =======  =========  ========  ===================
+
+The block's common-mode margin (pm_c) fell by 6 to 10 degrees, as in the front end, and start-up is
+now two to four times faster because the loop no longer waits on the diode-loaded amplifier.
+
 Rows still missed
 -----------------
 

@@ -38,3 +38,4 @@ cplate_ccip xtiai.x1p 0 3f
 cplate_ccin xtiai.x1n 0 3f
 cplate_ccqp xtiaq.x1p 0 3f
 cplate_ccqn xtiaq.x1n 0 3f
+* The TIA's common-mode amplifier capacitor (CZC, 44 um square) has its met3 plate on vss and carries none.

@@ -207,7 +207,7 @@ C {lab_pin.sym} 620 -130 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 620 -160 0 1 {name=l52 lab=vss}
 T {250 to 285 uA, held by the first-stage CM loop} 300 -100 0 0 0.2 0.2 {}
 T {Wide for gain at 5 MHz and a low x1 level. A lower TIA input impedance leaves C_NP less of the signal current.} 300 -75 0 0 0.2 0.2 {}
-T {W 96 sets x1 about 30 mV lower than W 64, which the pair needs as Vsd under the 100 MHz residue.} 300 -50 0 0 0.2 0.2 {}
+T {W 96 keeps x1 low, which leaves the pair Vsd for the 100 MHz residue.} 300 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=MSP L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 70 0 1 {name=l53 lab=outp}
 C {lab_pin.sym} 280 100 0 0 {name=l54 lab=nbias}
@@ -248,8 +248,8 @@ C {lab_pin.sym} 1720 -490 0 1 {name=l75 lab=ctail}
 C {lab_pin.sym} 1680 -460 0 0 {name=l76 lab=vcmbb}
 C {lab_pin.sym} 1720 -430 0 1 {name=l77 lab=cd2}
 C {lab_pin.sym} 1720 -460 0 1 {name=l78 lab=ctail}
-T {MC1 is 10 against 8 so that the output common mode stays about 40 mV over vcmbb,} 1400 -400 0 0 0.2 0.2 {}
-T {where the diode-loaded amplifier held it.} 1400 -375 0 0 0.2 0.2 {}
+T {MC1 is 10 against 8, which holds the output common mode about 40 mV over vcmbb.} 1400 -400 0 0 0.2 0.2 {}
+T {The N-path level and the first stage's headroom were set there.} 1400 -375 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -160 0 0 {name=MCD1 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -190 0 1 {name=l79 lab=cd1}
 C {lab_pin.sym} 1380 -160 0 0 {name=l80 lab=cd2}
@@ -266,8 +266,8 @@ C {lab_pin.sym} 1380 100 0 0 {name=l88 lab=cd1}
 C {lab_pin.sym} 1420 130 0 1 {name=l89 lab=vss}
 C {lab_pin.sym} 1420 100 0 1 {name=l90 lab=vss}
 T {x3} 1440 140 0 0 0.2 0.2 {}
-T {MCD1 mirrors MCD2, so cd1 is a high-gain node. RZC and CZC give it back the diode's} 1400 200 0 0 0.2 0.2 {}
-T {4 kohm above 10 MHz, and the loop keeps its crossing. The 44 to 58 dB at DC holds the} 1400 225 0 0 0.2 0.2 {}
+T {MCD1 mirrors MCD2, so cd1 is a high-gain node. RZC and CZC give it a diode's 4 kohm} 1400 200 0 0 0.2 0.2 {}
+T {above 10 MHz, so the loop keeps its crossing. The gain at DC holds the} 1400 225 0 0 0.2 0.2 {}
 T {output common mode when the 100 MHz residue raises the mean current of M2P and M2N.} 1400 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2000 400 0 0 {name=RZC W=1.41 L=16.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 370 0 1 {name=l123 lab=cd1}
