@@ -3102,6 +3102,196 @@ Together the repeats above hold about 1950 s of the 5664 s of simulator time in 
 check, and 213 s more against the core's. Because signoff shares no results between benches, a
 repeat can only be removed by changing what a bench runs, and none was changed here.
 
+Trim at ff, 1.98 V, -20 C
+-------------------------
+
+At ff with 1.98 V and -20 C the trim finds no crossing. Re(Zin) at 0.85 GHz stays below 50 ohm at
+every code, the search ends at code 15, and S11 at 0.7 GHz misses -8 dB there. Every point on this
+page is from the extracted LNA with the other blocks as schematics. The trim figures are from
+``signoff sim signoff/frontend.toml trim --corner ff --at temp=-20 --samples 0``:
+
+====  =======  ===========  ===========
+code  LO       Re(Zin)      S11
+====  =======  ===========  ===========
+8     0.85     36.38 ohm    -11.51 dB
+12    0.85     39.74 ohm    -11.33 dB
+14    0.85     41.22 ohm    -11.13 dB
+15    0.85     41.83 ohm    -11.01 dB
+15    0.7      28.84 ohm    -7.29 dB
+15    1.0      50.51 ohm    -16.49 dB
+====  =======  ===========  ===========
+
+Between codes 8 and 15 Re(Zin) rises by only 0.78 ohm a code, against 1.8 ohm at tt, ss and ff.
+
+We measured the spread of gm1 first and then split the miss between the LNA and its load.
+
+Measured cause
+~~~~~~~~~~~~~~
+
+Two sources of data were used. The tones bench at code 8 and 0.85 GHz (``signoff sim
+signoff/frontend.toml tones --corner C [--at vdd=V] [--at temp=T] --at flo=0.85e9 --at code=8
+--samples 0``, and ``signoff/crossings.toml`` for ss with the low R and C models) gives Re(Zin) at
+the port and the load Z_L at LO+5 MHz. An LNA probe outside the project gives the rest. It runs the
+model bench's LNA deck (``bench/model_lna.sp``) through ``signoff sim`` with the corner's models, takes
+the four differential y-parameters at LO+5 MHz from its two drives, and closes them with the tones
+bench's Z_L and the board's choke. The probe agrees with the tones bench to about 1 ohm at 0.7 and
+0.85 GHz (36.8 + j18.8 against 36.4 + j19.2 ohm at ff, -20 C, code 8, and 29.5 + j29.6 against
+28.8 + j29.6 ohm at 0.7 GHz, code 15). At 1.0 GHz it reads 4 to 10 ohm above the tones bench, which
+was not examined, so the conclusions below use 0.7 and 0.85 GHz only.
+
+==========================  ============  =========  ===============  ========  ==========  ==========
+point                       gm1 / gm2     I_CG       Z_L(LO+5)        Re(Zin)   own LNA,    tt LNA,
+                            (mS)          (mA)       (ohm, deg)       (ohm)     tt Z_L      own Z_L
+==========================  ============  =========  ===============  ========  ==========  ==========
+tt, 1.8 V, 27 C             48.7 / 16.9   5.17       109.5, -1.9      48.1      48.2        48.2
+ss, 1.62 V, -20 C           50.5 / 16.3   4.72       112.3, -9.3      48.2      47.5        49.2
+ff, 1.98 V, 85 C            45.8 / 16.2   5.33       112.6, +0.1      48.4      47.9        49.1
+ff, 1.98 V, -20 C           54.9 / 19.2   5.34       85.7, +14.8      36.4      49.0        38.3
+ss, 1.62 V, 85 C            41.7 / 14.1   4.67       138.5, -27.2     50.7      46.6        53.2
+ff, 1.62 V, 85 C            44.1 / 15.2   5.03       132.5, -14.6     50.4      44.9        54.7
+ss, low R and C             49.6 / 16.1   4.94       102.7, +2.4      43.9      46.3        45.7
+==========================  ============  =========  ===============  ========  ==========  ==========
+
+gm1 and gm2 are the probe's effective transconductances (model bench definitions) and I_CG the CG
+current of one side, all at code 8. Re(Zin) is the tones bench's. The last two columns are the probe's
+Re(Zin) with one part exchanged: the point's own LNA with the Z_L of tt, and the LNA of tt with the
+point's own Z_L.
+
+- gm1 spreads from 41.7 mS (ss, 1.62 V, 85 C, the lowest point) to 54.9 mS (ff, 1.98 V, -20 C), but
+  gm2 moves with it, so the LNA's own parameters move Re(Zin) by -3.3 to +0.8 ohm against tt. At the
+  cold fast point they raise it by 0.8 ohm.
+- The load moves it by -9.9 to +6.5 ohm. At ff, 1.98 V, -20 C, Z_L at LO+5 MHz is 22 % smaller than at
+  tt and leans inductive by +14.8 degrees at 0.85 GHz and +20.3 degrees at 0.7 GHz (86.4 ohm, code 15).
+  With the cold fast LNA the probe reads 49.0 ohm at code 8 on the Z_L of tt, 40.6 ohm with its
+  magnitude cut to 85.7 ohm, and 36.8 ohm with the phase then turned to +14.8 degrees, so the
+  magnitude costs about 8 ohm and the lean 4 ohm.
+- The TIA block bench (``bench/tia_block.sp``, ff with low R and C) puts the TIA input at 249 ohm at 5
+  MHz at 1.98 V, -20 C against 363 ohm at 85 C and 305 ohm at tt, with 34.9 dB of gain at 5 MHz against
+  32.0 dB at 85 C. The complex feedback acts through that gain (M12), and P5 below shows the lean
+  following R_C.
+
+Paper budget
+~~~~~~~~~~~~
+
+Eq. 13 of the reference gives Zin = (1/gm1 + x) / (1 - x gm2) with x = beta Z_L. With the tt figures
+(1/gm1 = 20.5 ohm, gm2 = 16.9 mS) Zin reaches 50 ohm at x = 16 ohm, where dZin/d(1/gm1) = 1/(1 - x
+gm2) = 1.37 and dZin/dgm2 = x Zin/(1 - x gm2) is 1.1 ohm a mS. From tt to the cold fast point 1/gm1
+falls by 2.3 ohm, which takes 3.2 ohm off the core, and gm2 rises by 2.3 mS, which puts 2.5 ohm back.
+The LNA's own spread is therefore -0.7 ohm on the core,
+and at the port the choke and the CG's input capacitance take most of a core change back (P2 below
+reads +2.8 ohm on the core and +0.2 ohm at the port). A 22 % smaller Z_L at the same beta takes x from
+16 to 12.5 ohm and the core from 50 to about 42 ohm. The bank must therefore cover the load, not gm1.
+
+The range it needs comes from the probe with an ideal capacitor added across each C1 at code 0 (ideal
+in the probe only). On that scale the present bank reads as 167 fF at code 8 and 305 fF at code 15 at
+ff, 1.98 V, -20 C.
+
+===============================  ==================  ===============  ========================
+point                            added C1 for 50     today's code     S11 at 0.7 / 0.85 GHz
+                                 ohm at 0.85 GHz                      at that C1
+===============================  ==================  ===============  ========================
+tt, 1.8 V, 27 C                  211 fF              9 (CI)           -10.8 / -18.3 dB (CI)
+ss, 1.62 V, 85 C                 200 fF              8 (trim)         -15.9 / -42.9 dB (trim)
+ff, 1.98 V, -20 C                537 fF              none             -5.70 / -8.30 dB
+===============================  ==================  ===============  ========================
+
+A binary bank brackets 200 and 537 fF inside codes 1 to 14 only if code 8 sits at 300 to 380 fF on
+this scale, against 167 fF today, and at 300 fF each step is about 3.2 ohm at tt. Rejection at tt, 1.0
+GHz falls by about 0.03 dB a code (16.57 dB at code 8 in CI, 16.54 dB at code 9 from ``signoff sim
+signoff/frontend.toml tones --corner tt --at flo=1.0e9 --at code=9``), so that move would cost 0.2 to
+0.3 dB at code 8, where the rejection is read. No bank meets S11 at 0.7 GHz at the cold fast point.
+Along the whole sweep (0 to 700 fF) the best S11 there is -8.24 dB, at 100 fF, where Re(Zin) at 0.85
+GHz is only 33.5 ohm, because the inductive load turns the port impedance upwards as C1 grows (50.0 +
+j41.6 ohm at the 0.85 GHz crossing).
+
+Predicted codes on the present bank, from Re(Zin) at codes 0, 8 and 15 on the probe:
+
+===============================  ==============  ===============
+point                            crossing        predicted code
+===============================  ==============  ===============
+tt, ss and ff                    near 9          9
+ss, 1.62 V, 85 C                 7.8             8
+ff, 1.62 V, 85 C                 7.7             8
+ss, low R and C                  12.5            12 or 13
+ff, 1.98 V, -20 C                none            15
+===============================  ==============  ===============
+
+The far end of the spread confirms the prediction. ``signoff sim signoff/frontend.toml trim --corner ss
+--at temp=85 --samples 0`` (ss, 1.62 V, 85 C, the lowest gm1) read 43.24, 46.64, 48.20 and 50.72 ohm
+at codes 4, 6, 7 and 8 and chose code 8, with S11 after trim of -15.86, -42.91 and -17.99 dB at 0.7,
+0.85 and 1.0 GHz. ``signoff sim signoff/crossings.toml trim --corner ss_low_rc --samples 0`` read
+49.30 and 50.40 ohm at codes 12 and 13 and chose code 12, with -9.82, -15.93 and -32.33 dB.
+
+Attempts
+~~~~~~~~
+
+Each attempt is a probe at ff, 1.98 V, -20 C (two-port with the tones bench's Z_L, or a copy of a tones
+run with one netlist line changed). None was kept, so the LNA schematic and layout are unchanged.
+
+====  ==========================  ==========================  ==============================  ==========
+#     change                      prediction                  figure                          outcome
+====  ==========================  ==========================  ==============================  ==========
+P1    C1 range: 0 to 700 fF       crossing near 500 fF with   crossing at 537 fF, S11 -5.70   undone
+      added across C1, code 0     Im(Zin) near +40 ohm, S11   / -8.30 dB at 0.7 / 0.85 GHz;
+                                  near -8.7 dB at 0.85 GHz    best S11 at 0.7 GHz -8.24 dB
+                                                              at 100 fF (Re 33.5 ohm)
+P2    gm1 spread removed: CG      eq. 13: +3 ohm, still no    core +2.8 ohm; port 37.0 ohm    undone
+      at 38 of 50 fingers, gm1    crossing                    at code 8 (36.8 before), 42.5
+      54.9 to 49.3 mS                                         at code 15 (43.0); S11 at
+                                                              0.7 GHz -7.09 dB at code 15
+P3    input capacitance, 100 to   lower Im(Zin) at the port   S11 at 0.7 GHz at the 0.85      undone
+      400 fF a side (ideal),      (no figure worked out)      GHz crossing -6.30 to -7.64 dB
+      C1 matched again
+P4    gm2 at cold: CS at 30 of    less gain in 1 - x gm2,     Re(Zin) at code 15 40.6 ohm     undone
+      36 fingers, gm2 19.2 to     Re(Zin) lower at every      (43.0); S11 at 0.7 GHz -7.75
+      16.6 mS                     code                        dB at code 15
+P5    R_C of the mixer 20 %       lean about 10 degrees       lean +4.9 / +10.5 degrees at    outside
+      higher (L 86 to 103 um),    less, crossing near code    0.85 / 0.7 GHz, \|Z_L\| 89.9 /  the LNA
+      code 13                     13, S11 at 0.7 GHz near     93.9 ohm; Re(Zin) 46.3 + j19.5
+                                  -8.5 dB                     ohm, S11 -13.9 / -8.91 dB at
+                                                              0.85 / 0.7 GHz; probe: 49.5
+                                                              ohm at code 15
+====  ==========================  ==========================  ==============================  ==========
+
+P2 and P4 are the gm1 and gm2 levers inside the LNA, and neither moves the crossing, since the port
+reading follows the load. P5 is a probe on a copy of a tones run (``signoff sim ... tones --corner ff
+--at temp=-20``, codes and LO changed in the copy, ngspice and ``tcl/tones_post.tcl`` by hand). It is
+the only lever that turns the port impedance back, and it belongs to the mixer, where R_C also sets the
+rejection at ss, 1.62 V, 85 C (R_C from 2.35 to 3.27 kohm cost 0.74 dB there, M12).
+
+Lever outside the LNA
+~~~~~~~~~~~~~~~~~~~~~
+
+The probe at ff, 1.98 V, -20 C with Z_L scaled and turned from its measured value, C1 swept as in P1:
+
+=================  ======================  =================================
+Z_L change         added C1 at crossing    S11 at 0.7 / 0.85 GHz
+=================  ======================  =================================
+none               537 fF                  -5.70 / -8.30 dB
+-10 degrees        339 fF                  -8.53 / -13.01 dB
+-20 degrees        286 fF                  -10.88 / -17.70 dB
++10 %, -10 deg     271 fF                  -8.71 / -13.35 dB
++20 %, 0 deg       317 fF                  -6.35 / -9.38 dB
+=================  ======================  =================================
+
+A larger Z_L alone does not mend S11 at 0.7 GHz. About 10 degrees less inductive lean at LO+5 MHz
+at the cold fast point meets S11 at 0.7 and 0.85 GHz, but the crossing then needs about 340 fF against
+the 305 fF of code 15, and P5 (10 degrees less lean and 5 % more \|Z_L\|) reads 49.5 ohm at code 15
+on the probe. With 10 % more \|Z_L\| as well the crossing falls near code 13. The LNA's share would
+then be margin at the top of the bank: folding the 44 fF fixed C1 into the bank (bits about 22 %
+larger) keeps code 8 where it is and adds about 30 fF at code 15 on the probe's scale. That change was
+not made, because it does not bring the trim inside the bank on today's load (P1). The lean must fall
+at the cold fast point without leaning the other corners further capacitive, since ss at 1.62 V and
+85 C already leans -27 degrees.
+
+Failures met
+~~~~~~~~~~~~
+
+- P5 was predicted to cross near code 13, with the bank taken at its nominal 25.5 fF a code, and read
+  46.3 ohm there. Against the probe's ideal capacitor the bank adds about 20 fF a code (167 fF at code
+  8 and 305 fF at code 15), so every added-C1 figure above is ideal capacitance, and today's codes are
+  placed on that scale by their measured Re(Zin).
+
 Rows still missed
 -----------------
 
