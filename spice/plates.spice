@@ -20,13 +20,6 @@ cplate_cacn xmixer.rfn 0 298f
 * C_NP, 23 units in a 2 x 12 array: 369 x 61.1 um, 267.6 + 35.2 fF, on the negative node of each pair
 cplate_cnpi xmixer.bb_in 0 303f
 cplate_cnpq xmixer.bb_qn 0 303f
-* SWITCH WELLS
-* Each baseband node holds the isolated p-well of its two switches, about 35 x 16 um in deep n-well:
-* 0.39 fF/um2 and 0.37 fF/um of the kit's pw2dn diode, 0.25 pF, to the n-well at vdd
-cwell_ip xmixer.bb_ip 0 250f
-cwell_in xmixer.bb_in 0 250f
-cwell_qp xmixer.bb_qp 0 250f
-cwell_qn xmixer.bb_qn 0 250f
 * second pole, 1 x 3 units: 92.0 x 30.3 um, 34.4 + 10.0 fF, on the negative TIA input
 cplate_c2i tin 0 44f
 cplate_c2q tqn 0 44f

@@ -10,10 +10,10 @@ C {iopin.sym} -400 -260 0 1 {name=p3 lab=vdd}
 C {iopin.sym} -400 -220 0 1 {name=p4 lab=vss}
 
 T {stage 1: weak pull-down} -260 -400 0 0 0.2 0.2 {}
-T {stage 2: lvt pull-down, whose delay grows when hot and shrinks at 1.98 V, so the closing edge tracks the opening one} -60 -480 0 0 0.2 0.2 {}
 T {stage 3: pull-up 2.7 times pull-down} 160 -400 0 0 0.2 0.2 {}
-T {stage 4: pull-down a third of pull-up, so the output falls late} 360 -440 0 0 0.2 0.2 {}
-T {Adjacent gates overlap above 0.9 V by 10 to 25 ps. A gap costs far more rejection at 1.62 V and 85 C than the overlap costs at 1.98 V.} -260 -440 0 0 0.2 0.2 {}
+T {stage 4 at 150 and 75 um. Its edges are set by stage 3, so the old 180 and 90 um bought no speed for 1 mW.} 360 -440 0 0 0.2 0.2 {}
+T {7 ps gap at ff, 1.0 GHz, 3 to 10 ps dead time at ss} 160 -360 0 0 0.2 0.2 {}
+T {output rise lags fall, no phase overlap} -260 -440 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} -200 -100 0 0 {name=M1 L=0.15 W=4.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 -130 0 1 {name=l1 sig_type=std_logic lab=vdd}
@@ -31,7 +31,7 @@ C {lab_pin.sym} 20 -130 0 1 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 -100 0 0 {name=l10 sig_type=std_logic lab=stage1}
 C {lab_pin.sym} 20 -70 0 1 {name=l11 sig_type=std_logic lab=stage2}
 C {lab_pin.sym} 20 -100 0 1 {name=l12 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 50 0 0 {name=M4 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 50 0 0 {name=M4 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 20 0 1 {name=l13 sig_type=std_logic lab=stage2}
 C {lab_pin.sym} -20 50 0 0 {name=l14 sig_type=std_logic lab=stage1}
 C {lab_pin.sym} 20 80 0 1 {name=l15 sig_type=std_logic lab=vss}
@@ -53,7 +53,7 @@ C {lab_pin.sym} 420 -130 0 1 {name=l25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 380 -100 0 0 {name=l26 sig_type=std_logic lab=stage3}
 C {lab_pin.sym} 420 -70 0 1 {name=l27 sig_type=std_logic lab=out}
 C {lab_pin.sym} 420 -100 0 1 {name=l28 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 400 50 0 0 {name=M8 L=0.15 W=50 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 50 0 0 {name=M8 L=0.15 W=75 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 20 0 1 {name=l29 sig_type=std_logic lab=out}
 C {lab_pin.sym} 380 50 0 0 {name=l30 sig_type=std_logic lab=stage3}
 C {lab_pin.sym} 420 80 0 1 {name=l31 sig_type=std_logic lab=vss}

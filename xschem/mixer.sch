@@ -35,48 +35,48 @@ C {sky130_fd_pr/cap_mim_m3_2.sym} -550 -150 0 0 {name=C12 model=cap_mim_m3_2 W=3
 C {lab_pin.sym} -550 -180 0 0 {name=l210 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} -550 -120 0 0 {name=l211 sig_type=std_logic lab=inn}
 
-T {switches, floor of Z_L at LO+100 MHz} -400 -270 0 0 0.2 0.2 {}
-T {Each pair shares an isolated p-well in deep n-well, tied to its baseband node. With no source-body bias R_SW is 10 % lower and the switch opens 0.1 V lower on the gate edge.} -400 -240 0 0 0.2 0.2 {}
+T {switches, 5.4 ohm at tt, 6.2 ohm at ss} -400 -240 0 0 0.2 0.2 {}
+T {floor of Z_L at LO+100 MHz} -400 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 -150 0 0 {name=M1 L=0.15 W=225 nf=45 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -380 -180 0 1 {name=l5 sig_type=std_logic lab=rfp}
 C {lab_pin.sym} -420 -150 0 0 {name=l6 sig_type=std_logic lab=g0}
 C {lab_pin.sym} -380 -120 0 1 {name=l7 sig_type=std_logic lab=bb_ip}
-C {lab_pin.sym} -380 -150 0 1 {name=l8 sig_type=std_logic lab=bb_ip}
+C {lab_pin.sym} -380 -150 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 0 0 0 {name=M2 L=0.15 W=225 nf=45 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -380 -30 0 1 {name=l9 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} -420 0 0 0 {name=l10 sig_type=std_logic lab=g0}
 C {lab_pin.sym} -380 30 0 1 {name=l11 sig_type=std_logic lab=bb_in}
-C {lab_pin.sym} -380 0 0 1 {name=l12 sig_type=std_logic lab=bb_in}
+C {lab_pin.sym} -380 0 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -250 -150 0 0 {name=M3 L=0.15 W=225 nf=45 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -230 -180 0 1 {name=l13 sig_type=std_logic lab=rfp}
 C {lab_pin.sym} -270 -150 0 0 {name=l14 sig_type=std_logic lab=g90}
 C {lab_pin.sym} -230 -120 0 1 {name=l15 sig_type=std_logic lab=bb_qp}
-C {lab_pin.sym} -230 -150 0 1 {name=l16 sig_type=std_logic lab=bb_qp}
+C {lab_pin.sym} -230 -150 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -250 0 0 0 {name=M4 L=0.15 W=225 nf=45 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -230 -30 0 1 {name=l17 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} -270 0 0 0 {name=l18 sig_type=std_logic lab=g90}
 C {lab_pin.sym} -230 30 0 1 {name=l19 sig_type=std_logic lab=bb_qn}
-C {lab_pin.sym} -230 0 0 1 {name=l20 sig_type=std_logic lab=bb_qn}
+C {lab_pin.sym} -230 0 0 1 {name=l20 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 -150 0 0 {name=M5 L=0.15 W=225 nf=45 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -80 -180 0 1 {name=l21 sig_type=std_logic lab=rfp}
 C {lab_pin.sym} -120 -150 0 0 {name=l22 sig_type=std_logic lab=g180}
 C {lab_pin.sym} -80 -120 0 1 {name=l23 sig_type=std_logic lab=bb_in}
-C {lab_pin.sym} -80 -150 0 1 {name=l24 sig_type=std_logic lab=bb_in}
+C {lab_pin.sym} -80 -150 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 0 0 0 {name=M6 L=0.15 W=225 nf=45 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -80 -30 0 1 {name=l25 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} -120 0 0 0 {name=l26 sig_type=std_logic lab=g180}
 C {lab_pin.sym} -80 30 0 1 {name=l27 sig_type=std_logic lab=bb_ip}
-C {lab_pin.sym} -80 0 0 1 {name=l28 sig_type=std_logic lab=bb_ip}
+C {lab_pin.sym} -80 0 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 50 -150 0 0 {name=M7 L=0.15 W=225 nf=45 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 70 -180 0 1 {name=l29 sig_type=std_logic lab=rfp}
 C {lab_pin.sym} 30 -150 0 0 {name=l30 sig_type=std_logic lab=g270}
 C {lab_pin.sym} 70 -120 0 1 {name=l31 sig_type=std_logic lab=bb_qn}
-C {lab_pin.sym} 70 -150 0 1 {name=l32 sig_type=std_logic lab=bb_qn}
+C {lab_pin.sym} 70 -150 0 1 {name=l32 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 50 0 0 0 {name=M8 L=0.15 W=225 nf=45 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 70 -30 0 1 {name=l33 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 30 0 0 0 {name=l34 sig_type=std_logic lab=g270}
 C {lab_pin.sym} 70 30 0 1 {name=l35 sig_type=std_logic lab=bb_qp}
-C {lab_pin.sym} 70 0 0 1 {name=l36 sig_type=std_logic lab=bb_qp}
+C {lab_pin.sym} 70 0 0 1 {name=l36 sig_type=std_logic lab=vss}
 
 T {N-path capacitors, 42 pF differential} 200 -240 0 0 0.2 0.2 {}
 T {more raises the N-path ratio and the I-Q loop margin, and the TIA noise gain} 200 -270 0 0 0.2 0.2 {}
