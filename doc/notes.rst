@@ -3102,6 +3102,218 @@ Together the repeats above hold about 1950 s of the 5664 s of simulator time in 
 check, and 213 s more against the core's. Because signoff shares no results between benches, a
 repeat can only be removed by changing what a bench runs, and none was changed here.
 
+Rejection at the low supply and 85 C
+------------------------------------
+
+At 1.62 V and 85 C the N-path floor at LO+100 MHz rises far more than at -20 C, and the rejection at
+the LNA output misses 15 dB at ss and tt. Every figure in this section is at code 8, with the LNA
+extracted (``make core``) and the other blocks as schematics with the wire and plate estimates. Unless
+named otherwise a figure comes from ``signoff sim signoff/frontend.toml tones --corner C --at flo=F
+[--at vdd=1.62 --at temp=85] --samples 0``.
+
+==============================  ==========  ===============  ================
+point, 1.0 GHz                  rejection   zl5              zl100
+==============================  ==========  ===============  ================
+ss, 1.62 V, -20 C (CI corner)   15.17 dB    107.4 ohm -23    15.22 ohm -38
+ss, 1.62 V, 85 C                12.42 dB    137.5 ohm -40    22.46 ohm -30
+tt, 1.62 V, 85 C                13.83 dB    130.5 ohm -28    17.92 ohm -36
+==============================  ==========  ===============  ================
+
+Between -20 and 85 C at ss the real part of zl100 grows from 11.9 to 19.5 ohm and its reactance from
+-9.4 to -11.2 ohm. zl5 grows too, but leans further capacitive.
+
+Budget at ss, 1.0 GHz
+~~~~~~~~~~~~~~~~~~~~~
+
+The terms of eq. 7 of "A Common-Gate Common-Source Low Noise Amplifier Based RF Front-End With
+Selective Input-Impedance Matching for Blocker Resilient Receivers" (Section 5.1), worked per side at
+LO+100 MHz:
+
+==========================================  ==============  ==============  =================================
+term                                        -20 C           85 C            source
+==========================================  ==============  ==============  =================================
+R_SW, one switch at its operating point     5.9 ohm         8.7 ohm         DC on one W=225 switch, gate at
+                                                                            1.62 V, baseband node at 0.479
+                                                                            and 0.496 V (operating point of
+                                                                            the tones deck)
+dead time at 0.9 V between adjacent gates   9.9 ps          27.5 ps         LO driver block bench at
+                                                                            ss_cold and at ss, 1.62 V, 85 C
+gate rise time, 10 to 90 %                  83 ps           86 ps           our driver bench (below)
+C_NP through 2 zeta                         -j6.9 ohm       -j6.9 ohm       46.9 pF differential
+C_AC in series                              -j1.6 ohm       -j1.6 ohm       89.8 pF a side
+TIA input through R2, at 100 MHz            0.3 ohm         0.3 ohm         R2 289 ohm, C5 10.8 pF a node
+==========================================  ==============  ==============  =================================
+
+With the fitted 1.14 R_SW of the N-path ratio budget the switches would explain 3.2 of the 7.5 ohm
+that the real part grows, and the switch probe below moves it by 1.9 ohm. The rest comes with the dead time, which takes all four switches off for
+11 % of the period at 85 C against 4 % at -20 C. The harmonic shunt and C_NP hardly move with
+temperature, so they set the floor at both ends but not its rise.
+
+We split the rise by probes on copies of the hot run folder, making one block cold at a time. ngspice
+has no ``dtemp`` for BSIM4, so each probe gives the block's devices a copy of their model with TNOM
+moved to 155.7 C, which puts T/TNOM at its -20 C value. One switch reads 5.549 ohm that way at 85 C
+against 5.545 ohm at -20 C.
+
+=============================  ==========  ================  ================  ========
+block made cold (ss, 85 C)     rejection   zl5               zl100             change
+=============================  ==========  ================  ================  ========
+none                           12.42 dB    137.5 ohm -40     22.46 ohm -30
+switches                       13.14 dB    136.3 ohm -41     20.66 ohm -32     +0.72
+LO drivers                     13.48 dB    118.3 ohm -39     18.14 ohm -34     +1.06
+switches and LO drivers        14.44 dB    117.4 ohm -36     15.81 ohm -37     +2.02
+TIAs                           12.68 dB    130.5 ohm -29     21.25 ohm -31     +0.26
+LNA, its CMFB and the bias     12.88 dB    136.2 ohm -39     22.42 ohm -30     +0.46
+=============================  ==========  ================  ================  ========
+
+So the drivers carry the largest share and the switches the next, and the TIA's share is the lean of
+zl5 that its lower gain leaves. Even a mixer and driver that behave as at -20 C leave ss, 85 C at
+14.44 dB.
+
+The driver's dead time grows at 85 C because its rising output passes two NMOS pull-downs (stages 1
+and 3), which slow down at 85 C, while the falling output passes two PMOS pull-ups, which speed up at
+85 C. On top of that the 0.9 V level sits above mid-supply at 1.62 V and below it at 1.98 V. Any
+skew that keeps the gates apart at 1.98 V therefore opens a wide gap at 1.62 V and 85 C. On a driver
+bench of our own (four drivers into the eight switches, both sides of each switch at 0.5 V), the
+dead time at ss, 1.62 V, 85 C, 1.0 GHz stood at least 16 ps above the smallest one over the corners
+(ff, 1.98 V, -20 C or 85 C, 0.7 GHz) for every resizing of a single stage that we tried. An lvt
+pull-down in stage 2 brought that spread to 10 ps (attempt H, below).
+
+Levers by rejection per mW
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Rejection at ss, 1.62 V, 85 C, 1.0 GHz, power change at tt, 0.9 GHz (the driver bench for the drivers
+alone, the tones bench where the body tie is in):
+
+- Output stage of the driver smaller (pull-down 60 or 50 um instead of 90): +0.5 to +1.0 dB and about
+  -1.4 mW, but the in-band load falls at tt as well, which the noise estimate pays for (below).
+- Body-tied switches: +0.40 dB at ss, 85 C and +0.26 dB at tt, 85 C for about +0.2 mW.
+- Wider switches (225 to 250 um): +0.05 dB for about 1.2 mW. 260 um with the driver scaled: -0.05 dB
+  for 1.8 mW, since the dead time grew to 31 ps.
+- Faster driver edges (stages 2 and 3 by 1.25 to 1.5): -0.05 dB for 0.7 mW. Stages 3 and 4 by 1.25:
+  -0.17 dB for 1.75 mW, again through the dead time.
+
+The dead time is the lever. Width and edge speed pay only when the skew is held.
+
+Attempts
+~~~~~~~~
+
+Every attempt below is one probe on a copy of a run folder (``cells.spice`` edited, ``ngspice -b
+run.sp`` and ``tcl/tones_post.tcl``), except H and K, which are ``signoff sim`` runs on commits of
+this branch. "ss hot" and "tt hot" are 1.62 V and 85 C at 1.0 GHz. A prediction was written before
+its run, or the column says that none was.
+
+===  ================================================  ==================  =====================================  ==========
+run  change                                            prediction          figure                                 kept
+===  ================================================  ==================  =====================================  ==========
+A    body tie (switch body to its baseband node)       ss hot +0.2 dB      ss hot 12.82 dB (+0.40), tt hot        into H
+                                                                           14.08 (+0.26), ff 1.0 16.39 (-0.10)
+B    driver M7 140, M8 70, M5 45, M6 17                none                ss hot 12.26 dB (-0.16)                undone
+C    switches 260 um, M7 208, M8 104                   about +0.1 dB       ss hot 12.37 dB (-0.05)                undone
+D    driver stages 3 and 4 by 1.25                     none                ss hot 12.25 dB (-0.17)                undone
+E    driver M7 150, M8 60                              ss hot about +1 dB  ss hot 12.90 dB, ff 1.0 16.57          into F
+F    A and E                                           none                ss hot 13.39 dB, ff 1.0 16.52          undone
+G    A and M7 150, M8 50                               none                ss hot 13.79, tt hot 14.57, ss 1.0     undone
+                                                                           16.09, ff 1.0 16.45, ff -20 C 16.67
+G2   G with switches 250 um                            none                ss hot 13.44 dB                        undone
+G3   G with stages 2 and 3 by 1.25 to 1.5              none                ss hot 13.74, tt hot 14.61             undone
+G4   A and M7 150, M8 40                               none                ss hot 14.17, tt hot 14.72, ff 1.0     undone
+                                                                           16.31, ff -20 C 16.58
+H    G with stage 2 pull-down an lvt of 4 um           ss hot about +0.3   probe: ss hot 14.50, tt hot 14.84,     undone
+                                                                           ff 1.0 16.26, ff -20 C 16.25
+                                                                           commit f922179: see below
+H2   H with the lvt pull-down at 3.5 um                none                ss hot 14.69, tt hot 14.92, ff 1.0     undone
+                                                                           15.93, ff -20 C 15.62
+K    M7 150, M8 75 alone                               ss hot +0.2 dB,     ss hot 12.35 (-0.07), tt hot 13.87     undone
+                                                       tt noise within     (+0.05), ss 1.0 14.91 (row missed),
+                                                       0.1 dB              commit 1278c85
+===  ================================================  ==================  =====================================  ==========
+
+H (commit f922179) met the rejection row at tt, 85 C at every LO and raised every other rejection
+figure at 1.62 V, but the noise estimate rose at tt, which the pending noise row does not allow:
+
+=================================  ==================  ==================
+figure                             before              H
+=================================  ==================  ==================
+rejection, ss hot 0.7 / 0.85 GHz   not run             16.14 / 15.47 dB
+rejection, ss hot 1.0 GHz          12.42 dB            14.69 dB
+rejection, tt hot 0.7 / 0.85 GHz   not run             16.28 / 15.84 dB
+rejection, tt hot 1.0 GHz          13.83 dB            15.06 dB
+rejection, ss 0.7 / 1.0 GHz        16.65 / 15.17 dB    17.30 / 16.45 dB
+rejection, tt 0.7 / 1.0 GHz        17.21 / 16.57 dB    17.33 / 16.86 dB
+rejection, ff 0.7 / 1.0 GHz        17.04 / 16.49 dB    16.86 / 16.49 dB
+rejection, ss_low_rc 1.0 GHz       14.65 dB            15.53 dB
+rejection, ff, 1.62 V, 85 C        14.59 dB            15.48 dB
+power, tt 0.9 GHz                  49.43 mW            48.09 mW
+noise, tt 0.7 / 1.0 GHz            7.98 / 7.53 dB      8.17 / 8.02 dB
+noise, ss 0.7 / 1.0 GHz            8.01 / 8.17 dB      8.19 / 8.21 dB
+compression, tt / ff 0.85 GHz      0.33 / 0.45 dB      0.39 / 0.60 dB
+pm_tia, tt / ss / ff               54.8 / 63.7 / 47.7  54.8 / 63.6 / 47.7
+=================================  ==================  ==================
+
+The before column is the clean-clone CI run, or for the crossings the single runs of Crossings on the
+rebuilt TIA, and for the hot points runs of the unchanged sources. Gain fell by at most 0.4 dB, and
+\|Zin\| at LO+100 MHz, the other loop margins and the blocked gain stayed within 1.5 ohm, 1.4 degrees
+and 0.4 dB of their rows' figures.
+
+The noise estimate replaces the N-path by its in-band load (zl5 from a tones run at tt) and refers the
+baseband through the conversion gain, so every change that lowers zl5 at tt raises it. Probes in
+copies of the tree (``noise --corner tt --at flo=1.0e9``) sorted the causes:
+
+=====================================================  ====================  ==================
+variant                                                noise tt 0.7 / 1.0    load at tt 1.0
+=====================================================  ====================  ==================
+before                                                 7.98 / 7.53 dB
+body tie alone                                         8.01 / 7.66 dB        106.6 - j10.0 ohm
+body tie with M7 150, M8 60                            8.05 / 7.79 dB        100.5 - j30.1 ohm
+body tie, M7 150, M8 50, lvt pull-down 8 um            not run / 7.79 dB     102.2 - j36.3 ohm
+H                                                      8.17 / 8.02 dB        87.9 - j26.1 ohm
+M7 150, M8 75 (K)                                      not run / 7.59 dB     114.4 - j23.6 ohm
+=====================================================  ====================  ==================
+
+The body tie costs noise by itself, likely because the RF-side junction of each switch then sits at
+zero bias and adds to the harmonic shunt. K keeps the gap between the gates about as it was and takes
+only the power. On commit 1278c85 it read 48.48 mW at tt, 0.9 GHz (-0.95 mW), noise 7.97 / 7.59 dB at
+tt and 8.00 / 8.06 dB at ss (0.7 / 1.0 GHz), rejection 17.17 and 16.51 dB at tt, 0.7 and 1.0 GHz, but
+14.91 dB at ss, 1.0 GHz, where the slower gate edges cost 0.26 dB. That misses a row, so K was undone
+as well, and the mixer, the LO drivers and their plate estimates stay as they were.
+
+Failures met
+~~~~~~~~~~~~
+
+- ngspice refuses ``dtemp`` on the BSIM4 card ("unknown parameter"), so a block cannot be given its
+  own temperature. The probes moved TNOM in a copy of the model instead (above).
+- Our first driver bench held the switches' RF side at half the supply and their baseband side at
+  0.5 V, so DC flowed through the on switch and the gate saw the wrong channel charge. Its dead times
+  were 5 ps off the LO driver block bench until both sides were put at 0.5 V.
+- The "no overlap at 0.9 V" rule of the driver turned out to cost rejection at 1.62 V and 85 C without
+  protecting anything at 1.98 V: 10 to 24 ps of overlap (H) moved ff, 1.0 GHz by 0.0 dB and ff at
+  -20 C by -0.6 dB. The row that stops it is the noise estimate at tt, not the overlap.
+- The probe of H read 14.50 and 14.84 dB at ss hot and tt hot, and the commit 14.69 and 15.06 dB. The
+  only difference is the 250 fF well estimate on each baseband node, so capacitance from the baseband
+  nodes to ground moved the rejection by 0.2 dB. This was not followed up.
+- H and K each met their own target and missed another row (noise at tt for H, rejection at ss,
+  1.0 GHz for K). Both were found only by the full set of runs after the commit, since the probes ran
+  the tones bench at the hot points alone.
+
+Still short
+~~~~~~~~~~~
+
+Both crossings stay short at 1.0 GHz: 12.42 dB at ss and 13.83 dB at tt with 1.62 V and 85 C (the
+ss figure from the run of the main tree, the tt figure from this branch). The best figures found
+were those of H, 14.69 and 15.06 dB, at a noise cost of up to 0.49 dB at tt, 1.0 GHz. The split
+shows why the mixer side alone cannot close ss:
+
+- A mixer and driver that behave at 85 C as at -20 C give 14.44 dB, so the switches and the driver
+  alone would not reach 15 dB even if their whole temperature drift were removed.
+- Removing the driver's dead time at 85 C also removes some at 1.8 V and 27 C, which lowers zl5 at
+  tt, and the noise estimate at tt follows zl5.
+- Width, whether in the switches or in the driver, buys at most 0.05 dB per mW at this point.
+
+The levers that remain lie outside the mixer and the drivers. The TIA's loss of gain at 85 C is
+worth 0.26 dB at ss (the lean of zl5 returns from -40 to -29 degrees), the LNA's own drift 0.46 dB,
+and the baseband node's DC level 46 mV above vcmbb at 85 C (0.496 V) adds 0.77 ohm to each switch.
+The noise estimate's dependence on the in-band load at tt is what keeps the driver lever closed.
+
 Rows still missed
 -----------------
 

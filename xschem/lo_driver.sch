@@ -11,7 +11,6 @@ C {iopin.sym} -400 -220 0 1 {name=p4 lab=vss}
 
 T {stage 1: weak pull-down} -260 -400 0 0 0.2 0.2 {}
 T {stage 3: pull-up 2.7 times pull-down} 160 -400 0 0 0.2 0.2 {}
-T {stage 4 at 150 and 75 um. Its edges are set by stage 3, so the old 180 and 90 um bought no speed for 1 mW.} 360 -440 0 0 0.2 0.2 {}
 T {7 ps gap at ff, 1.0 GHz, 3 to 10 ps dead time at ss} 160 -360 0 0 0.2 0.2 {}
 T {output rise lags fall, no phase overlap} -260 -440 0 0 0.2 0.2 {}
 
@@ -48,12 +47,12 @@ C {lab_pin.sym} 180 50 0 0 {name=l22 sig_type=std_logic lab=stage2}
 C {lab_pin.sym} 220 80 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 50 0 1 {name=l24 sig_type=std_logic lab=vss}
 
-C {sky130_fd_pr/pfet_01v8.sym} 400 -100 0 0 {name=M7 L=0.15 W=150 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -100 0 0 {name=M7 L=0.15 W=180 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -130 0 1 {name=l25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 380 -100 0 0 {name=l26 sig_type=std_logic lab=stage3}
 C {lab_pin.sym} 420 -70 0 1 {name=l27 sig_type=std_logic lab=out}
 C {lab_pin.sym} 420 -100 0 1 {name=l28 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 400 50 0 0 {name=M8 L=0.15 W=75 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 50 0 0 {name=M8 L=0.15 W=90 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 20 0 1 {name=l29 sig_type=std_logic lab=out}
 C {lab_pin.sym} 380 50 0 0 {name=l30 sig_type=std_logic lab=stage3}
 C {lab_pin.sym} 420 80 0 1 {name=l31 sig_type=std_logic lab=vss}
