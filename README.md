@@ -4,7 +4,9 @@ ariblockerfront is a blocker-resilient receive front end for 0.7 to 1.0 GHz on S
 capacitive-feedback CG-CS LNA drives a four-phase passive mixer whose N-path capacitors make the LNA load
 selective. The feedback capacitors C1 and C2 carry that selectivity back to the CG gates, so each input
 matches 50 ohm near the LO and falls toward 1/gm1 at blocker offsets, and blockers are attenuated at the
-input as well as at the LNA output. A 4-bit C1 bank trims the match, with its code on pins. Two
+input as well as at the LNA output. The match is centred on the desired channel at LO+5 MHz. At the LO
+frequency itself it is poorer, and S11 at 0.7 GHz misses -8 dB there. A 4-bit C1 bank trims the match,
+with its code on pins. Two
 transimpedance amplifiers deliver I and Q at baseband. The design follows the CG-CS front end of Ul Haq
 et al., "A Common-Gate Common-Source Low Noise Amplifier Based RF Front-End With Selective
 Input-Impedance Matching for Blocker Resilient Receivers" (Sections 4 to 7).
@@ -46,7 +48,7 @@ tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C) and ff (1.98 V, 85 C, low R a
 simulated from its extracted layout with merged fingers, and the other blocks (the mixer, the LO
 drivers, the TIAs and the bias) from their schematics with estimated wire loads and MIM bottom plates.
 The worst corner is shown. The noise figure is a DSB estimate from .noise with one switch phase frozen
-and the 25 % folding applied. The compression point and the IIP3 come from the baseband model, fitted
+and the 25 % folding applied. S11 and Re(Zin) are read with the tone at LO+5 MHz, the desired channel. The compression point and the IIP3 come from the baseband model, fitted
 at each corner in the same run. `doc/datasheet.md` (`make datasheet`) gives every row with its
 description and source, and the plots.
 
@@ -153,8 +155,8 @@ where the model's block runs do not see it, and model_agreement catches it.
 | `make trim CORNER=ss` | the production trim procedure, keeping its record in `build/trim/CORNER` |
 
 The trim procedure (`tcl/trim.tcl`) is written as a tester would run it. A four-step binary search on
-the sign of Re(Zin) - 50 ohm at 0.85 GHz is followed by an S11 comparison of the two codes around the
-crossing, and S11 is then read at 0.7, 0.85 and 1.0 GHz at the chosen code. It stops with a non-zero exit
+the sign of Re(Zin) - 50 ohm at 0.85 GHz, read with the tone at LO+5 MHz, the desired channel, is followed by an S11 comparison of the two codes around the
+crossing, and S11 is then read at 0.7, 0.85 and 1.0 GHz at the chosen code, each with the tone at LO+5 MHz. It stops with a non-zero exit
 and prints no code when any run fails.
 
 ## Tools

@@ -7,10 +7,11 @@ out-of-band blockers. A CG-CS LNA with capacitive feedback drives a four-phase p
 N-path capacitors behind the mixer make the LNA load selective, and the feedback capacitors C1 and
 C2 carry that selectivity back to the CG gates. Each input is therefore matched to 50 ohm near the
 LO and falls toward 1/gm1 at blocker offsets, so blockers are attenuated at the input as well as at
-the LNA output. A 4-bit C1 bank on pins trims the match, and two transimpedance amplifiers deliver
-I and Q at baseband. The design follows Ul Haq et al., "A Common-Gate Common-Source Low Noise
-Amplifier Based RF Front-End With Selective Input-Impedance Matching for Blocker Resilient
-Receivers" (Sections 4 to 7).
+the LNA output. The match is centred on the desired channel at LO+5 MHz. At the LO frequency itself
+it is poorer, and S11 at 0.7 GHz misses -8 dB there. A 4-bit C1 bank on pins trims the match, and
+two transimpedance amplifiers deliver I and Q at baseband. The design follows Ul Haq et al., "A
+Common-Gate Common-Source Low Noise Amplifier Based RF Front-End With Selective Input-Impedance
+Matching for Blocker Resilient Receivers" (Sections 4 to 7).
 
 ## Ports
 
@@ -30,7 +31,8 @@ Every row holds at each corner: tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and 
 It is rounded to the resolution of its unit, and the status is the verdict signoff gave on the whole figure.
 The source is the extracted core (the LNA alone, from its layout), the front end with the extracted
 LNA and the other blocks from their schematics, a front end of schematics only, or the baseband model.
-A row on the pending list is unmet whatever its figure, and its reason is given below.
+A row on the pending list is unmet whatever its figure, and its reason is given below. S11 and
+Re(Zin) are read with the tone at LO+5 MHz, the desired channel.
 
 ### signoff/frontend.toml
 
