@@ -31,6 +31,7 @@ bblocker emfmid 0 v={blockerpeak}*sin(2*3.14159265358979*{blockerfreq}*time)*0.5
 .tran 50p {after+window} 0 5p
 
 .control
+set num_threads=1
 run
 linearize
 set wr_singlescale

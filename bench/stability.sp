@@ -25,6 +25,7 @@ vcloseq3 cmqi cmqo 0
 vcloseq4 c1qi c1qo 0
 
 .control
+set num_threads=1
 set noaskquit
 set wr_singlescale
 set wr_vecnames

@@ -400,3 +400,41 @@ CI run is named.
        digits at ss. The CI run at 1dedbfc reads 0.30, 0.38 and 0.43 dB of compression at tt, ss
        and ff and a model compression point of -2.9, -4.0 and -4.6 dBm.
      - function and bcp rows at every corner; the recorded reordered run in the notes
+
+Review of the supply and temperature crossings
+----------------------------------------------
+
+The rows hold over 1.62 to 1.98 V and -20 to 85 C at every corner, and CI's corners cover two of
+those crossings. These cases came from crossing runs of the function, tones and trim benches. Each is
+now a row of the project's configurations (doc/notes.rst, Crossings of the supply and temperature
+ranges).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Y1
+     - A -8 dBm blocker compressed 1.7 to 2.0 dB at ff (1.62 V, 85 C; 1.98 V, -20 C) and ss low R, C.
+     - main figure missed
+     - TIA second stage widened; output CMFB given gain at DC.
+     - three compression crossing rows
+   * - Y2
+     - Rejection reads 12.5 and 13.8 dB at ss and tt, 1.62 V, 85 C, 1.0 GHz.
+     - binding row missed
+     - Open: attempts A to K; the best cost noise. Pending.
+     - rejection_hot_low
+   * - Y3
+     - At ff, 1.98 V, -20 C the trim ends at code 15; S11 at 0.7 GHz misses.
+     - binding row missed
+     - Open: the load leans inductive there; attempts P1 to P5. Pending.
+     - trim_inside_ff_cold, s11 ff_cold rows
+   * - Y4
+     - On the new TIA the model stopped at ss (pole past the axis) and ff (no 1 dB point).
+     - model rows unjudged
+     - Real pole from the gain ratio; compression fitted at -8 and -2 dBm.
+     - model rows; model_sv fit-2 to fit-4

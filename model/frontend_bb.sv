@@ -102,7 +102,7 @@ module frontend_bb #(
   initial begin : load
     string path;
     complex_t s;
-    complex_t ratio;
+    real ratio;
     real w_if, w_b1, F;
     path = parameter_path();
 
@@ -155,14 +155,17 @@ module frontend_bb #(
     // LNA output to I output at f_if and f_b1
     for (int tone = 0; tone < 2; tone++) K[tone] = cmul(mixer_gain(Z_BBtot[tone]), A_TIA[tone]);   // eq. 10
 
-    // Baseband pole from K(f_b1)/K(f_if) = (p + j w_if)/(p + j w_b1)
+    // Real baseband pole from |K(f_b1)/K(f_if)| = |p + j w_if|/|p + j w_b1|: I and Q are real filters.
+    // The phase at f_b1, which carries the op-amp's and the N-path's feedthrough, is left out.
     w_if = 2.0 * PI * f_if;
     w_b1 = 2.0 * PI * f_b1;
     if (cabs(K[1]) >= cabs(K[0]))
       $fatal(1, "baseband gain does not roll off: |K(f_b1)| = %g, |K(f_if)| = %g", cabs(K[1]), cabs(K[0]));
-    ratio = cdiv(K[1], K[0]);
-    pole = cmul(cplx(0.0, 1.0), cdiv(csub(cscale(ratio, w_b1), cplx(w_if, 0.0)), csub(cplx(1.0, 0.0), ratio)));
-    if (!(re(pole) > 0.0)) $fatal(1, "baseband pole has Re(p) = %g 1/s, not positive", re(pole));
+    ratio = cabs(K[1]) / cabs(K[0]);
+    if (ratio <= w_if / w_b1)
+      $fatal(1, "baseband gain rolls off faster than one pole: |K(f_b1)/K(f_if)| = %g, at least %g",
+             ratio, w_if / w_b1);
+    pole = cplx($sqrt((ratio ** 2 * w_b1 ** 2 - w_if ** 2) / (1.0 - ratio ** 2)), 0.0);
 
     // Impulse-invariant step, with g set so that the steady-state gain at f_if is K_if exactly
     decay = cexp(cscale(pole, -T));

@@ -10,7 +10,9 @@ source [file join $here model_fit.tcl]
 
 namespace eval model::bench {
     variable offsets {if 5e6 b1 100e6 b2 195e6}
-    variable levels {none -20 -8}
+    # -8 and -2 dBm bracket the 1 dB point at every corner, so the fit interpolates it. From -20 and
+    # -8 dBm it extrapolated, and a gain that rises slightly at -8 dBm (ff) gave no 1 dB point at all.
+    variable levels {none -8 -2}
     variable desired -50
     variable window {300e-9 500e-9}
 }
@@ -195,7 +197,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         exit 1
     }
 
-    puts "note: model parameters from block runs at this corner; compression fitted to transistor runs at -20 and -8 dBm"
+    puts "note: model parameters from block runs at this corner; compression fitted to transistor runs at [join [lrange $model::bench::levels 1 end] " and "] dBm"
     puts [format "gain_error_db = %.4f" $error]
     puts [format "bcp_dbm = %.3f" [dict get $figures bcp_dbm]]
     puts [format "oob_iip3_dbm = %.3f" [dict get $figures oob_iip3_dbm]]
@@ -220,7 +222,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
     puts [format "fourier_if = %.4f" [dict get $mixer if fourier]]
     puts [format "a_tia_if = %.3f" [tones::magnitude [dict get $mixer if A_TIA]]]
-    puts "note: compression fitted with [expr {[dict get $fit form] eq "both" ? "k3 and k5 through both levels" : "k3 alone through -8 dBm, since k5 came out positive"}]"
+    puts "note: compression fitted with [expr {[dict get $fit form] eq "both" ? "k3 and k5 through both levels" : "k3 alone through [lindex $model::bench::levels end] dBm, since k5 came out positive"}]"
     puts [format "k3_emf = %.5g" [dict get $fit k3_emf]]
     puts [format "k5_emf = %.5g" [dict get $fit k5_emf]]
 }

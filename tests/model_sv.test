@@ -189,11 +189,30 @@ test fit-1 {a baseband gain that does not roll off fails} -body {
     list [expr {$status != 0}] [string match {*does not roll off*} $output]
 } -result {1 1}
 
-test fit-2 {a pole in the right half plane fails} -body {
-    # 10 (-20 + 5j) / (-20 + 100j): the same magnitude as a 20 MHz pole, with Re(p) < 0
-    set path [variant unstable {^A_TIA_im_b1 = .*$} {A_TIA_im_b1 = 1.826923}]
+test fit-2 {a roll-off steeper than one pole fails} -body {
+    # |A_TIA_b1| = 0.4 against 10: 0.04 is below f_if / f_b1 = 0.05, which no real pole gives
+    set path [variant steep {^A_TIA_re_b1 = .*\nA_TIA_im_b1 = .*$} "A_TIA_re_b1 = 0.4\nA_TIA_im_b1 = 0"]
     lassign [simulate $run_image +params=$path] status output
-    list [expr {$status != 0}] [string match {*Re(p) = -*not positive*} $output]
+    list [expr {$status != 0}] [string match {*rolls off faster than one pole*} $output]
 } -result {1 1}
+
+test fit-3 {the real pole of the flat case is 20 MHz} -body {
+    # |A_TIA_b1| / |A_TIA_if| = |20 + 5j| / |20 + 100j| = 0.2022, the magnitude of a 20 MHz pole
+    lassign [simulate $run_image +params=[file join $cases model_case_flat.params]] status output
+    if {![regexp -line {baseband pole (\S+?)([+-]\S+)j MHz} $output -> real imaginary]} {
+        error "no baseband pole in the output"
+    }
+    list $status [expr {abs($real - 20.0) < 0.01}] [expr {$imaginary == 0}]
+} -result {0 1 1}
+
+test fit-4 {the pole follows the magnitude only, so a phase turned past 90 degrees gives the same pole} -body {
+    # A_TIA_b1 = -1.8269 - 0.8654j has the magnitude of the flat case turned by -90 degrees
+    set path [variant turned {^A_TIA_re_b1 = .*\nA_TIA_im_b1 = .*$} "A_TIA_re_b1 = -1.8269\nA_TIA_im_b1 = -0.8654"]
+    lassign [simulate $run_image +params=$path] status output
+    if {![regexp -line {baseband pole (\S+?)([+-]\S+)j MHz} $output -> real imaginary]} {
+        error "no baseband pole in the output"
+    }
+    list $status [expr {abs($real - 20.0) < 0.01}]
+} -result {0 1}
 
 cleanupTests

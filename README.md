@@ -126,11 +126,11 @@ and LNA output load) gives the floorplan, the extraction and the figures beside 
 `model/frontend_bb.sv` is a complex-envelope model of the front end after Section 5 of the reference:
 the input impedance of eq. 12 with the choke, the LNA gain of eqs. 4 and 5 referred to the pin, the
 N-path load of eqs. 7 and 11, the mixer of eq. 10, and the gain from the N-path node to the output. One
-odd nonlinearity at the LNA output gives the compression, and one complex pole gives the baseband
-roll-off. Desired and blocker envelopes go in, and I and Q come out. The model bench
+odd nonlinearity at the LNA output gives the compression, and one real pole, set by the gain ratio
+between 5 and 100 MHz, gives the baseband roll-off. Desired and blocker envelopes go in, and I and Q come out. The model bench
 (`tcl/model_bench.tcl`) takes every parameter from block runs at the corner (the LNA two-port, the
 mixer, LO drivers and TIAs behind a Norton LNA, and the noise bench's two .noise runs), fits the
-compression to transistor runs of the whole front end at -20 and -8 dBm against one without blocker, and
+compression to transistor runs of the whole front end at -8 and -2 dBm against one without blocker, and
 compares the model's gain with theirs at the pin. `model/frontend_bb_run.sv` measures the gain, the
 1 dB blocker compression point and the out-of-band IIP3 (tones at LO+100 and LO+195 MHz). The
 parameters, the fit and its failures are in `doc/notes.rst` (Baseband model).
