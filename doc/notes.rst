@@ -3687,6 +3687,98 @@ worth 0.26 dB at ss (the lean of zl5 returns from -40 to -29 degrees), the LNA's
 and the baseband node's DC level 46 mV above vcmbb at 85 C (0.496 V) adds 0.77 ohm to each switch.
 The noise estimate's dependence on the in-band load at tt is what keeps the driver lever closed.
 
+Crossings of the supply and temperature ranges
+----------------------------------------------
+
+The specification's rows hold over 1.62 to 1.98 V and -20 to 85 C at every corner. CI's three corners
+hold two of those crossings (ss cold at 1.62 V, ff hot at 1.98 V), so the crossings where a row was
+seen to miss are rows of the project's own configurations, run in every CI run:
+
+========================  ======================  ==============================  ====  =====================
+row                       configuration           point                           code  sections
+========================  ======================  ==============================  ====  =====================
+compression_ff_hot_low    signoff/frontend.toml   ff, 1.62 V, 85 C, 3 LOs         8     TIA under a blocker
+compression_ff_cold       signoff/frontend.toml   ff, 1.98 V, -20 C, 3 LOs        15    TIA under a blocker
+compression_trimmed       signoff/ss_low_rc.toml  ss, low R and C, 1.62 V, -20 C  14    TIA under a blocker
+rejection_hot_low         signoff/frontend.toml   tt and ss, 1.62 V, 85 C, 3 LOs  8     Rejection at the low
+                                                                                        supply and 85 C
+trim_inside_ff_cold,      signoff/frontend.toml   ff, 1.98 V, -20 C               trim  Trim at ff, 1.98 V,
+s11_*_ff_cold                                                                           -20 C
+========================  ======================  ==============================  ====  =====================
+
+Each compression row takes the code that the trim takes at its point: 8 at ff, 1.62 V, 85 C, 15 at
+ff, 1.98 V, -20 C, and 14 at ss with the low R and C models on the current TIA (9 on the TIA before
+its output-loop change; ``signoff sim signoff/ss_low_rc.toml trim`` by the same procedure). The
+ss crossing with the low R and C models needs its own corner, so it has its own configuration, run
+beside the front end's by ``make signoff``.
+
+Failures met
+~~~~~~~~~~~~
+
+- The first CI run with these rows (e588a53) failed after 101 minutes. The model bench stopped at ss
+  and ff (Model on the new TIA) and ran past its 30 minutes at tt. The three ss_low_rc function runs
+  ran past their 15 minutes, and one mismatch tones sample past its 10. Eleven items ran at once on
+  8 cores, with four simulators in each model bench and more in each trim search, and every run took
+  two to three times as long as in the CI run at b1b020e (tones 5 to 6 minutes against 1.5 to 2, a
+  crossing function run 13 to 14 minutes). The time-outs are now tones 25, function 40, noise 30,
+  trim 45 and model 60 minutes. They only bound a hung run, and the work done is unchanged.
+- The function and stability decks ran without ``set num_threads=1`` of their own. Under signoff its
+  own init file sets it, but a deck run by hand took all the cores. Both decks now set it.
+
+Model on the new TIA
+--------------------
+
+The model bench stopped at two corners on the TIA of TIA under a blocker (CI run at e588a53, repeated
+from the run folders of a clean-clone run at the same commit):
+
+- ss: the pole from K(f_b1)/K(f_if) = (p + j w_if)/(p + j w_b1) came out at Re(p) = -6.8e3 1/s, and
+  the model stops on a pole that is not in the left half plane. The op-amp and the N-path turn K by
+  about 180 degrees between 5 and 100 MHz (A_TIA -171 degrees at 100 MHz against -10 at 5 MHz at ss), more than
+  one pole can, and the complex pole that matched the phase slid onto the imaginary axis. At tt it
+  sat at 1.54 - 21.3j MHz.
+- ff: the desired gain rose by 0.077 dB under a -8 dBm blocker and by 0.001 dB under -20 dBm. Both
+  points read expansion, so the fit took k3 = +0.070 alone and the model found no 1 dB point up to
+  +30 dBm.
+
+Fixes:
+
+- The pole is real and comes from the gain ratio alone, p^2 = (r^2 w_b1^2 - w_if^2)/(1 - r^2) with
+  r = \|K(f_b1)/K(f_if)\|. I and Q are real filters, and the phase at 100 MHz carries the op-amp's and
+  the N-path's feedthrough, which no figure of the model reads. g still makes the gain at f_if exact.
+  On the same parameters the tt figures did not move (gain 39.0185 dB, bcp 2.4648 dBm, IIP3 25.5374
+  dBm), and the poles are 20.6, 14.6 and 27.4 MHz at tt, ss and ff. A roll-off steeper than one pole
+  (r at most f_if/f_b1) now stops the model. The tests fit-2 to fit-4 of the model check the
+  known 20 MHz pole, the same pole with the phase turned by 90 degrees, and the steep case.
+- The compression is fitted at -8 and -2 dBm instead of -20 and -8 dBm. Prediction: the -2 dBm run
+  lies past the 1 dB point at every corner, so the fit interpolates. From -20 and -8 dBm it had put
+  tt at +2.5 dBm, 5.7 dB above a level at which the transistors are already 1.9 dB down.
+
+Transistor runs at -2 and 0 dBm (copies of the CI run's function decks, one thread each), and the
+model's point from each pair of levels on the same block parameters:
+
+======  ========  ========  ========  ===============  ==============  =============
+corner  -8 dBm    -2 dBm    0 dBm     bcp, -20 and -8  bcp, -8 and -2  bcp, -8 and 0
+======  ========  ========  ========  ===============  ==============  =============
+tt      0.064 dB  1.930 dB  5.061 dB  +2.46 dBm        -3.22 dBm       -2.91 dBm
+ss      0.222 dB  1.677 dB  4.192 dB  -2.92 dBm        -3.36 dBm       -3.41 dBm
+ff      -0.077    2.925 dB  7.058 dB  none             -3.57 dBm       -2.83 dBm
+======  ========  ========  ========  ===============  ==============  =============
+
+The model bench on the change (``signoff sim signoff/frontend.toml model --corner tt,ss,ff``, LNA
+extracted), against 1 dB of agreement and -8 dBm:
+
+======  ==============  ========  ========  ===========  =========  =========
+corner  gain agreement  bcp       IIP3      -2 dBm drop  k3_emf     k5_emf
+======  ==============  ========  ========  ===========  =========  =========
+tt      0.43 dB         -3.27     +25.6     1.986 dB     +0.058     -0.917
+ss      0.73 dB         -3.48     +20.7     1.786 dB     -0.142     -0.448
+ff      0.23 dB         -3.59     +18.7     2.970 dB     +0.286     -1.704
+======  ==============  ========  ========  ===========  =========  =========
+
+The -2 dBm drops read 0.02 to 0.06 dB above the hand-run copies, which ran without the sign-off's
+init file. The compression point reads 1.2 to 2.1 dB above the CI run at b1b020e (-4.5, -4.8 and -5.7 dBm at
+tt, ss and ff), which had the TIA before its output-loop change and the fit at -20 and -8 dBm.
+
 Rows still missed
 -----------------
 

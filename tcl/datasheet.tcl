@@ -371,7 +371,10 @@ proc datasheet::write {output runs config layout} {
     lappend text "The source is the extracted core (the LNA alone, from its layout), the front end with the extracted"
     lappend text "LNA and the other blocks from their schematics, a front end of schematics only, or the baseband model."
     lappend text "A row on the pending list is unmet whatever its figure, and its reason is given below. S11 and"
-    lappend text "Re(Zin) are read with the tone at LO+5 MHz, the desired channel."
+    lappend text "Re(Zin) are read with the tone at LO+5 MHz, the desired channel. Rows that name a supply or a"
+    lappend text "temperature hold at that crossing of the ranges. These cases fail: the rejection at the LNA output"
+    lappend text "misses 15 dB at ss and at tt with 1.62 V and 85 C, at ff with 1.98 V and -20 C the trim runs to its"
+    lappend text "end code 15 and S11 at 0.7 GHz misses -8 dB, and the noise figure misses 7 dB at every corner."
     dict for {configuration lines} $sections {
         lappend text "" "### signoff/$configuration.toml" ""
         lappend text "| Row | Description | Limit | Worst | Unit | Where | Source | Status |" "|---|---|---|---|---|---|---|---|"

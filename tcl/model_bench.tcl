@@ -12,7 +12,8 @@ namespace eval model::bench {
     variable offsets {if 5e6 b1 100e6 b2 195e6}
     # -8 and -2 dBm bracket the 1 dB point at every corner, so the fit interpolates it. From -20 and
     # -8 dBm it extrapolated, and a gain that rises slightly at -8 dBm (ff) gave no 1 dB point at all.
-    variable levels {none -8 -2}
+    # Each run is its own reference, in its window before the blocker, as in the function bench.
+    variable levels {-8 -2}
     variable desired -50
     variable window {300e-9 500e-9}
 }
@@ -76,12 +77,15 @@ proc model::bench::mixer {folder flo} {
 }
 
 # TRANSISTOR RUNS
-# Desired output amplitudes and the pin-referred gains in the function bench's window after the blocker
-# has risen and the baseband has settled.
-proc model::bench::outputs {folder} {
+# Desired output amplitudes and the pin-referred gains in one of the function bench's settled windows:
+# before the blocker is ramped in, or after it has risen and the baseband has settled.
+proc model::bench::outputs {folder {window after}} {
+    if {$window ni {before after}} {
+        error "model: no window '$window' in a function run, only before and after"
+    }
     set parameters [file join $folder function.par]
     set flo [tones::read_parameter $parameters flo]
-    set from [tones::read_parameter $parameters after]
+    set from [tones::read_parameter $parameters $window]
     set to [expr {$from + [tones::read_parameter $parameters window]}]
     set table [tones::read_table [file join $folder function.dat]]
     set time [tones::column $table time]
@@ -163,21 +167,21 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             [list flo $flo rout [expr {1.0 / (1.0 / [dict get $chosen ro_CS] + [dict get $chosen beta] * [dict get $chosen gm1] + 1.0 / [dict get $chosen ro_CG])}] \
                 cout [dict get $chosen C_out]] [model::bench::mixer_control]
         set runs [list [file join $folder mixer]]
-        # the run without blocker holds its source at -300 dBm, about 1e-15 V
         foreach level $model::bench::levels {
             set run [file join $folder blocker_[string map {- ""} $level]]
             decks::compose bench/function.sp $run "model: gain with a blocker of $level dBm at $flo Hz" \
-                [list flo $flo code 8 pdesired $model::bench::desired pblocker [expr {$level eq "none" ? -300 : $level}]]
+                [list flo $flo code 8 pdesired $model::bench::desired pblocker $level]
             lappend runs $run
         }
         decks::run $runs
         set mixer [model::bench::mixer [file join $folder mixer] $flo]
-        set reference [model::bench::outputs [lindex $runs 1]]
+        # the transistors' gain before the first run's blocker
+        set reference [model::bench::outputs [lindex $runs 1] before]
         set gains [list [dict get $reference gain_i] [dict get $reference gain_q]]
         set points {}
         set drops {}
-        foreach level [lrange $model::bench::levels 1 end] run [lrange $runs 2 end] {
-            set drop [model::drop $reference [model::bench::outputs $run]]
+        foreach level $model::bench::levels run [lrange $runs 1 end] {
+            set drop [model::drop [model::bench::outputs $run before] [model::bench::outputs $run after]]
             lappend points [list [model::emf $level] $drop]
             lappend drops $level $drop
         }
@@ -197,7 +201,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         exit 1
     }
 
-    puts "note: model parameters from block runs at this corner; compression fitted to transistor runs at [join [lrange $model::bench::levels 1 end] " and "] dBm"
+    puts "note: model parameters from block runs at this corner; compression fitted to transistor runs at [join $model::bench::levels " and "] dBm"
     puts [format "gain_error_db = %.4f" $error]
     puts [format "bcp_dbm = %.3f" [dict get $figures bcp_dbm]]
     puts [format "oob_iip3_dbm = %.3f" [dict get $figures oob_iip3_dbm]]

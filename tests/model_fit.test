@@ -169,7 +169,7 @@ test figures-4 {a nan fails} -body {
 # falling to 0.8, 15 and 9 mV at 500 ns. The window is the one that the run names.
 source [file join $root tcl model_bench.tcl]
 
-proc function_run {folder after} {
+proc function_run {folder after {before ""}} {
     set pi 3.14159265358979
     set handle [open [file join $folder function.dat] w]
     puts $handle "time v(rfp) v(rfn) v(bbip) v(bbin) v(bbqp) v(bbqn)"
@@ -184,6 +184,7 @@ proc function_run {folder after} {
     close $handle
     set handle [open [file join $folder function.par] w]
     puts $handle "flo = 0.85e9"
+    if {$before ne ""} { puts $handle "before = $before" }
     if {$after ne ""} { puts $handle "after = $after" }
     puts $handle "window = 2e-7"
     close $handle
@@ -208,6 +209,32 @@ test outputs-3 {a run that names no window fails} -body {
     function_run $folder ""
     model::bench::outputs $folder
 } -returnCodes error -match glob -result {*no after in*}
+
+test outputs-4 {the window before the blocker} {
+    set folder [makeDirectory model_run_both]
+    function_run $folder 7e-7 2e-7
+    set result [model::bench::outputs $folder before]
+    lmap name {i q gain_i gain_q} {format %.4f [dict get $result $name]}
+} {0.0400 0.0200 26.0206 20.0000}
+
+test outputs-5 {the drop between the two windows of one run, the larger of I and Q} {
+    set folder [makeDirectory model_run_drop]
+    function_run $folder 7e-7 2e-7
+    # I falls from 0.02 to 0.015 (2.499 dB), Q from 0.01 to 0.009 (0.915 dB)
+    format %.3f [model::drop [model::bench::outputs $folder before] [model::bench::outputs $folder after]]
+} {2.499}
+
+test outputs-6 {an unknown window fails} -body {
+    set folder [makeDirectory model_run_window]
+    function_run $folder 7e-7 2e-7
+    model::bench::outputs $folder during
+} -returnCodes error -match glob -result {*no window 'during'*}
+
+test outputs-7 {a run that names no window before the blocker fails} -body {
+    set folder [makeDirectory model_run_no_before]
+    function_run $folder 7e-7
+    model::bench::outputs $folder before
+} -returnCodes error -match glob -result {*no before in*}
 
 # AGREEMENT
 test agreement-1 {the worse of two transistor gains, in both orders} {

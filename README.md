@@ -28,7 +28,7 @@ Input-Impedance Matching for Blocker Resilient Receivers" (Sections 4 to 7).
 | `bias` | xschem | 50 uA NMOS diode at `ibias`, PMOS diode, vmid = vdd/2 and vcmbb = 0.28 vdd from one res_high_po divider |
 | `lo_driver` | xschem | four skewed inverters from one LO phase to two switch gates, last stage W=180/90, 9.9 ps dead time at ss and 7.0 ps at ff (1.0 GHz), no overlap at any crossing |
 | `mixer` | xschem | C_AC 80 pF a side (cap_mim_m3_2 stacked on cap_mim_m3_1), eight nfet_01v8_lvt switches (W=225, 5.4 ohm at tt), C_NP 42 pF per pair, second pole 260 ohm and 5.4 pF differential, R_C 5.0 kohm with a 0.9 pF lead across each, both into the N-path nodes |
-| `tia` | xschem | two-stage fully differential Miller op-amp: lvt PMOS pair at L=0.5 (2.0 mA tail, bulk at vdd) into degenerated current sinks (300 ohm) with a first-stage common-mode loop that holds x1 at a replica of the second stage's Vgs, a second stage of 250 to 285 uA a side, 0.12 pF Miller capacitors with 3.5 kohm nulling resistors, a flat open-loop gain (34.6 dB and -8.7 deg at 5 MHz at tt, TIA block bench), its own output CMFB and start-up sinks, R_F 16.7 kohm, C_F 35 fF |
+| `tia` | xschem | two-stage fully differential Miller op-amp: lvt PMOS pair at L=0.5 (2.0 mA tail, bulk at vdd) into degenerated current sinks (300 ohm) with a first-stage common-mode loop that holds x1 at a replica of the second stage's Vgs, a second stage of W=96 devices at 250 to 285 uA a side into 1.3 kohm res_high_po loads, 0.12 pF Miller capacitors with 3.5 kohm nulling resistors, its own output CMFB with a mirror-loaded amplifier and a 4 kohm, 4 pF zero, so that it has gain at DC and holds the output common mode under a blocker's residue, start-up sinks, R_F 16.7 kohm, C_F 35 fF |
 | `frontend` | SPICE | `spice/frontend.spice`, with estimated wire loads in `spice/wires.spice` outside the drawn LNA and the MIM bottom plates of the mixer and TIAs in `spice/plates.spice` |
 
 | Port | Direction | Function |

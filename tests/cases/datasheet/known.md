@@ -32,7 +32,10 @@ It is rounded to the resolution of its unit, and the status is the verdict signo
 The source is the extracted core (the LNA alone, from its layout), the front end with the extracted
 LNA and the other blocks from their schematics, a front end of schematics only, or the baseband model.
 A row on the pending list is unmet whatever its figure, and its reason is given below. S11 and
-Re(Zin) are read with the tone at LO+5 MHz, the desired channel.
+Re(Zin) are read with the tone at LO+5 MHz, the desired channel. Rows that name a supply or a
+temperature hold at that crossing of the ranges. These cases fail: the rejection at the LNA output
+misses 15 dB at ss and at tt with 1.62 V and 85 C, at ff with 1.98 V and -20 C the trim runs to its
+end code 15 and S11 at 0.7 GHz misses -8 dB, and the noise figure misses 7 dB at every corner.
 
 ### signoff/frontend.toml
 
