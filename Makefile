@@ -140,6 +140,9 @@ datasheet: plots
 CODES := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
 BLOCKERS := -30,-20,-14,-10,-8,-6,-4,-2
 
+# At present this fails in tcl/sweep.tcl: signoff sim adds the tt and ss points of the rejection row
+# at 1.62 V and 85 C to every code, and the sweep refuses runs that differ in more than the code.
+# doc/data/s11_codes.csv is the record made at 4c22cbb.
 s11-codes: netlist $(MERGED)
 	@mkdir -p build/sweeps
 	-signoff sim signoff/frontend.toml tones --corner tt,ss --at flo=0.85e9 --at code=$(CODES) --samples 0 -j 4 --out build/sweeps/s11_codes > build/sweeps/s11_codes.log 2>&1
@@ -150,9 +153,11 @@ zin-sweep: netlist $(MERGED)
 	-signoff sim signoff/frontend.toml zin_offset --corner tt --at flo=0.85e9 --at code=8 --samples 0 --out build/sweeps/zin_offset > build/sweeps/zin_offset.log 2>&1
 	tclsh tcl/sweep.tcl zin-sweep build/sweeps/zin_offset doc/data/zin_offset_tt.csv
 
+# The crossing rows read the function bench at their own code, supply and temperature, so the sweep
+# names all three, and signoff sim runs the tt point alone.
 compression-transistor: netlist $(MERGED)
 	@mkdir -p build/sweeps
-	-signoff sim signoff/frontend.toml function --corner tt --at flo=0.85e9 --at pblocker=$(BLOCKERS) --samples 0 -j 4 --out build/sweeps/compression > build/sweeps/compression.log 2>&1
+	-signoff sim signoff/frontend.toml function --corner tt --at flo=0.85e9 --at code=8 --at vdd=1.8 --at temp=27 --at pblocker=$(BLOCKERS) --samples 0 -j 8 --out build/sweeps/compression > build/sweeps/compression.log 2>&1
 	tclsh tcl/sweep.tcl compression-transistor build/sweeps/compression doc/data/compression_transistor_tt.csv
 
 compression-model: build/model/frontend_bb_run.vvp

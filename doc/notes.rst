@@ -2985,6 +2985,33 @@ commands should be given one after the other.
 CI wall times
 -------------
 
+The clean-clone CI run with the crossing rows
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clean-clone run of ``.ci/run`` at d9854ca took 4162 s (69 minutes) on 8 cores, against the
+30-minute aim. The core's configuration took about 4 minutes, then the front end's spec check
+3329 s and its faults 598 s, with the ss_low_rc configuration (1094 s) beside the spec check. Wall
+times of single runs, from the first to the last file of each folder, under a load of 10 to 17:
+
+=========================================  ==================  =====
+run                                        seconds             start
+=========================================  ==================  =====
+tones, tt, 0.7 GHz                         378                 02:20
+tones, 0.85 GHz, mismatch sample 1         325                 02:48
+noise, ff, 1.0 GHz                         498                 02:30
+trim, tt / ss / ff                         1811 / 1573 / 1770  02:20
+trim, ff, 1.98 V, -20 C                    1340                02:53
+model, tt / ss / ff                        1027 / 984 / 985    02:31
+function, tt                               875                 02:39
+function, ff, 1.98 V, -20 C, 1.0 GHz       781                 02:57
+function, ss, low R and C, 1.0 GHz         1056                02:20
+=========================================  ==================  =====
+
+The trim search is the longest chain: five tones runs one after another, each 4 to 7 minutes under
+this load. The crossing rows added a fourth trim search, six function runs and six tones runs, and
+the ss_low_rc configuration three function runs.
+The fault on the crossed Q feedback now runs six tones runs instead of three model benches.
+
 The final design's clean-clone CI run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -3268,7 +3295,9 @@ TIA gain phase at 5 MHz (deg)    -8.8 / -9.8 / -7.8     -9.2 / -10.3 / -8.1
 - The noise estimate fell by 0.03 to 0.21 dB at tt and ss. The ff noise run was not made.
 - Power rose by 0.05 mW. The replica keeps the second stage at eight times its current, and the
   wider sinks keep their share of the pair current.
-- S11 after trim, the trimmed code, the model rows and the mismatch rows were not run on this change.
+- S11 after trim, the trimmed code, the model rows and the mismatch rows were not run on this change
+  alone. The clean-clone CI run at d9854ca ran every row on it (Crossings of the supply and
+  temperature ranges, Model on the new TIA, Rows still missed).
 
 TIA block bench at the crossings (``tclsh tcl/crossings.tcl POINT tia_block``, schematic), against
 Crossings on the rebuilt TIA:
@@ -3694,23 +3723,27 @@ The specification's rows hold over 1.62 to 1.98 V and -20 to 85 C at every corne
 hold two of those crossings (ss cold at 1.62 V, ff hot at 1.98 V), so the crossings where a row was
 seen to miss are rows of the project's own configurations, run in every CI run:
 
-========================  ======================  ==============================  ====  =====================
-row                       configuration           point                           code  sections
-========================  ======================  ==============================  ====  =====================
-compression_ff_hot_low    signoff/frontend.toml   ff, 1.62 V, 85 C, 3 LOs         8     TIA under a blocker
-compression_ff_cold       signoff/frontend.toml   ff, 1.98 V, -20 C, 3 LOs        15    TIA under a blocker
-compression_trimmed       signoff/ss_low_rc.toml  ss, low R and C, 1.62 V, -20 C  14    TIA under a blocker
-rejection_hot_low         signoff/frontend.toml   tt and ss, 1.62 V, 85 C, 3 LOs  8     Rejection at the low
-                                                                                        supply and 85 C
-trim_inside_ff_cold,      signoff/frontend.toml   ff, 1.98 V, -20 C               trim  Trim at ff, 1.98 V,
-s11_*_ff_cold                                                                           -20 C
-========================  ======================  ==============================  ====  =====================
+==================================  ======================  ==============================  ====  ====================================
+row                                 configuration           point                           code  section
+==================================  ======================  ==============================  ====  ====================================
+compression_ff_hot_low              signoff/frontend.toml   ff, 1.62 V, 85 C, 3 LOs         8     TIA under a blocker
+compression_ff_cold                 signoff/frontend.toml   ff, 1.98 V, -20 C, 3 LOs        15    TIA under a blocker
+compression_trimmed                 signoff/ss_low_rc.toml  ss, low R and C, 1.62 V, -20 C  14    TIA under a blocker
+rejection_hot_low                   signoff/frontend.toml   tt and ss, 1.62 V, 85 C, 3 LOs  8     Rejection at the low supply and 85 C
+trim_inside_ff_cold, s11_*_ff_cold  signoff/frontend.toml   ff, 1.98 V, -20 C               trim  Trim at ff, 1.98 V, -20 C
+==================================  ======================  ==============================  ====  ====================================
 
 Each compression row takes the code that the trim takes at its point: 8 at ff, 1.62 V, 85 C, 15 at
 ff, 1.98 V, -20 C, and 14 at ss with the low R and C models on the current TIA (9 on the TIA before
 its output-loop change; ``signoff sim signoff/ss_low_rc.toml trim`` by the same procedure). The
 ss crossing with the low R and C models needs its own corner, so it has its own configuration, run
 beside the front end's by ``make signoff``.
+
+In the clean-clone CI run at d9854ca the compression rows read 0.49, 0.58 and 0.65 dB at ff, 1.62 V,
+85 C, -0.04, 0.13 and 0.29 dB at ff, 1.98 V, -20 C, and 0.23, 0.44 and 0.62 dB at ss with the low R
+and C models (0.7, 0.85 and 1.0 GHz), all met. The rejection row reads 12.48 to 15.41 dB and misses
+at five of its six points, and at ff, 1.98 V, -20 C the trim ends at code 15 with S11 at -7.21,
+-10.73 and -15.83 dB, so the code row and the 0.7 GHz row miss.
 
 Failures met
 ~~~~~~~~~~~~
@@ -3721,7 +3754,17 @@ Failures met
   8 cores, with four simulators in each model bench and more in each trim search, and every run took
   two to three times as long as in the CI run at b1b020e (tones 5 to 6 minutes against 1.5 to 2, a
   crossing function run 13 to 14 minutes). The time-outs are now tones 25, function 40, noise 30,
-  trim 45 and model 60 minutes. They only bound a hung run, and the work done is unchanged.
+  trim 45 and model 60 minutes. They only bound a hung run, and the work done is unchanged. The
+  clean-clone run at d9854ca ended in 69 minutes with no time-out (CI wall times).
+- ``make compression-transistor`` also ran the blocker levels at code 15 and -20 C at tt, because
+  ``signoff sim`` keeps a row's own values (here compression_ff_cold's) for every name that the
+  command line leaves out, and the sweep would have read both sets as one curve. The target now names
+  the code, the supply and the temperature, and runs the eight tt points alone.
+- ``make s11-codes`` met the same, with the rejection row's tt and ss points at 1.62 V and 85 C added
+  to every code. Its two corners have different supplies and temperatures, so one command cannot
+  name them, and the sweep now fails when the runs of a corner differ in more than the swept
+  parameter (test collect-5). It was stopped, and ``doc/data/s11_codes.csv`` is still the record made
+  at 4c22cbb, on the TIA before its output-loop change. Open: the target needs one command a corner.
 - The function and stability decks ran without ``set num_threads=1`` of their own. Under signoff its
   own init file sets it, but a deck run by hand took all the cores. Both decks now set it.
 
@@ -3768,7 +3811,7 @@ The model bench on the change (``signoff sim signoff/frontend.toml model --corne
 extracted), against 1 dB of agreement and -8 dBm:
 
 ======  ==============  ========  ========  ===========  =========  =========
-corner  gain agreement  bcp       IIP3      -2 dBm drop  k3_emf     k5_emf
+corner  gain agreement  bcp, dBm  IIP3, dBm -2 dBm drop  k3_emf     k5_emf
 ======  ==============  ========  ========  ===========  =========  =========
 tt      0.43 dB         -3.27     +25.6     1.986 dB     +0.058     -0.917
 ss      0.73 dB         -3.48     +20.7     1.786 dB     -0.142     -0.448
@@ -3779,33 +3822,77 @@ The -2 dBm drops read 0.02 to 0.06 dB above the hand-run copies, which ran witho
 init file. The compression point reads 1.2 to 2.1 dB above the CI run at b1b020e (-4.5, -4.8 and -5.7 dBm at
 tt, ss and ff), which had the TIA before its output-loop change and the fit at -20 and -8 dBm.
 
+One run a level
+~~~~~~~~~~~~~~~
+
+The model bench read each level against a run without blocker in the same window. Since the benches
+ramp the blocker in and read settled windows, each blocked run holds its own reference in the window
+before the blocker, which is how the function bench reads its row. The model bench now runs two
+function decks a corner instead of three. On the model runs of the clean-clone CI run at ecd007c
+(stopped during its crossing runs when this change was made), the two readings compare so:
+
+======  ====================  ====================  ====================  ==============
+corner  -8 dBm drop, old/new  -2 dBm drop, old/new  gain I, old/new (dB)  bcp, old/new
+======  ====================  ====================  ====================  ==============
+tt      0.0643 / 0.0554 dB    1.9856 / 1.9770 dB    38.591 / 38.588       -3.27 / -3.24
+ss      0.2217 / 0.2115 dB    1.7855 / 1.7743 dB    39.390 / 39.392       -3.48 / -3.44
+ff      -0.0770 / -0.0831 dB  2.9698 / 2.9641 dB    37.126 / 37.123       -3.59 / -3.58
+======  ====================  ====================  ====================  ==============
+
+The new readings are those of the function bench's own row (0.0554, 0.2115 and -0.0831 dB in the same
+run). The clean-clone CI run at d9854ca, with this change, reads bcp -3.24, -3.44 and -3.58 dBm,
+agreement 0.43, 0.73 and 0.24 dB and IIP3 +24.8, +21.1 and +18.6 dBm at tt, ss and ff.
+
+The fitted polynomial holds only near its two levels. At tt, 1 + k3 E^2 + k5 E^4 falls to zero near
++1.3 dBm, and the curve of ``make compression-model`` reads 18.4 dB at +1 dBm and turns negative
+from +3 dBm. The compression point search stops at the first level 1 dB down (-3.24 dBm), so no row
+reads that region, and the datasheet's plot draws the model only up to -2 dBm, the highest level of
+the transistor sweep. Tests outputs-4 to outputs-7 of the model fit check the window before the blocker, the drop
+between the two windows, and a window that is unknown or missing.
+
+Crossed Q feedback
+~~~~~~~~~~~~~~~~~~
+
+The planted fault ``tests/faults/q_feedback_crossed.patch`` was caught by model_agreement, which ran the
+whole model bench at three corners, twelve simulators for about twenty minutes after the spec check.
+On a patched copy (``signoff sim signoff/frontend.toml tones --corner tt,ss --at flo=1.0e9``) the
+rejection at 1.0 GHz reads 14.87 and 12.54 dB at tt and ss, against 16.54 and 15.07 dB unpatched,
+and the load at LO+5 MHz turns to -101 degrees (tt, 1.62 V, 85 C). The fault now names the
+rejection row, which the spec check runs in six tones runs. No planted fault stands on
+model_agreement any more.
+
 Rows still missed
 -----------------
 
-Each item below stands in ``signoff/pending`` with its figure. Figures are from the clean-clone runs of
-``.ci/run`` at 02c9ed8 and b1b020e, which gave identical figures (``signoff run
-signoff/frontend.toml`` at tt, ss and ff, LNA extracted, the
-other blocks as schematics with the wire and plate estimates), against the one at 1dedbfc before the
-TIA rebuild. The rejection row is met at every corner and band end in that run and left the list.
+Each item below stands in ``signoff/pending`` with its figure. Figures are from the clean-clone run of
+``.ci/run`` at d9854ca (``signoff run signoff/frontend.toml`` at tt, ss and ff and at the crossings
+that the rows name, LNA extracted, the other blocks as schematics with the wire and plate estimates),
+against the one at b1b020e, before the TIA's output-loop change.
 
 ======  ====  ==========  ==========  =========  =========
 corner  LO    rejection   before      noise      before
 ======  ====  ==========  ==========  =========  =========
-tt      0.7   17.21 dB    14.61 dB    7.98 dB    8.12 dB
-tt      1.0   16.57 dB    14.18 dB    7.53 dB    8.18 dB
-ss      0.7   16.65 dB    13.83 dB    8.01 dB    7.98 dB
-ss      1.0   15.17 dB    13.10 dB    8.17 dB    7.78 dB
-ff      0.7   17.04 dB    15.03 dB    8.11 dB    8.55 dB
-ff      1.0   16.49 dB    14.75 dB    7.92 dB    8.48 dB
+tt      0.7   17.03 dB    17.21 dB    7.95 dB    7.98 dB
+tt      1.0   16.54 dB    16.57 dB    7.41 dB    7.53 dB
+ss      0.7   16.44 dB    16.65 dB    7.90 dB    8.01 dB
+ss      1.0   15.07 dB    15.17 dB    7.96 dB    8.17 dB
+ff      0.7   16.87 dB    17.04 dB    8.12 dB    8.11 dB
+ff      1.0   16.48 dB    16.49 dB    7.88 dB    7.92 dB
 ======  ====  ==========  ==========  =========  =========
 
-- Noise figure estimate: 7.53 to 8.17 dB, worst at ss, 1.0 GHz. The attempts on the levers of the
+- Noise figure estimate: 7.41 to 8.12 dB, worst at ff, 0.7 GHz. The attempts on the levers of the
   design review are recorded above: the TIA's first stage (X2, X3), R_C, its lead, C_NP and C_c
-  (T1 to T17), and before them C_out and gm2 (X4, X5). On the final split, the baseband needs to fall
-  from 2.44 to 0.89 of the noise factor at ss, 1.0 GHz, where the lean that meets the rejection row
-  narrows the in-band load, and at ff, 0.7 GHz the source and LNA terms alone come to 7.4 dB. The
-  levers left are the LNA's own terms (the CS/CG split and bias) and the TIA's undegenerated
-  common-mode sinks. The row is not called out of reach.
-- The crossed-Miller fault is not caught by any row (TIA first stage, Failures met).
-- The rejection misses 15 dB by about 0.4 dB at the two crossings with the low R and C models at
-  1.62 V, in single runs outside CI (Crossings on the rebuilt TIA).
+  (T1 to T17), and before them C_out and gm2 (X4, X5). On the split before the TIA's output-loop
+  change, the baseband needs to fall from 2.44 to 0.89 of the noise factor at ss, 1.0 GHz, where the
+  lean that meets the rejection row narrows the in-band load, and at ff, 0.7 GHz the source and LNA
+  terms alone come to 7.4 dB. The levers left are the LNA's own terms (the CS/CG split and bias) and
+  the TIA's undegenerated common-mode sinks. The row is not called out of reach.
+- Rejection at 1.62 V and 85 C: 14.87, 13.86 and 12.48 dB at ss and 15.41, 14.78 and 13.82 dB at tt
+  (0.7, 0.85 and 1.0 GHz), against 15 dB (Rejection at the low supply and 85 C). Not called out of
+  reach.
+- Trim at ff, 1.98 V, -20 C: the search ends at code 15, and S11 reads -7.21, -10.73 and -15.83 dB at
+  0.7, 0.85 and 1.0 GHz (Trim at ff, 1.98 V, -20 C). Not called out of reach.
+- The crossed-Miller fault is not caught by any row (TIA first stage, Failures met). In the fault run
+  at d9854ca pm_tia reads 61.9, 73.6 and 52.2 degrees at tt, ss and ff.
+- The rejection misses 15 dB by about 0.5 dB at the two crossings with the low R and C models at
+  1.62 V, in single runs outside CI (14.54 and 14.48 dB at 1.0 GHz).

@@ -92,6 +92,10 @@ def compression(data, output):
     transistor = read(data / "compression_transistor_tt.csv",
                       ["corner", "blocker_dbm", "compression_db", "gain_before_db", "blocked_gain_db"])
     model = read(data / "compression_model_tt.csv", ["corner", "blocker_dbm", "compression_db"])
+    # The model's polynomial holds only near its fit at -8 and -2 dBm: at tt its gain factor falls to
+    # zero near +1 dBm. It is drawn up to the highest level that the transistors were run at.
+    highest = max(row["blocker_dbm"] for row in transistor)
+    model = [row for row in model if row["blocker_dbm"] <= highest]
     plot, axes = figure()
     axes.plot([row["blocker_dbm"] for row in transistor], [row["compression_db"] for row in transistor],
               "o-", markersize=3, label="transistors")

@@ -6,8 +6,8 @@ namespace eval datasheet {
     variable configurations {frontend ss_low_rc core}
     variable plots {
         zin_offset.png "Single-ended input impedance against offset from a 0.85 GHz LO at tt, trimmed code 8"
-        s11_codes.png "S11 at 0.85 GHz against the trim code at tt and ss"
-        compression.png "Drop of the desired gain against the level of a blocker at LO+100 MHz, on transistors and on the model, at tt"
+        s11_codes.png "S11 at 0.85 GHz against the trim code at tt and ss, recorded at 4c22cbb on the TIA before its output-loop change"
+        compression.png "Drop of the desired gain against the level of a blocker at LO+100 MHz, on transistors and on the model over the same levels, at tt"
     }
     variable header {| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |}
 

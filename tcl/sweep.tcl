@@ -46,16 +46,26 @@ proc sweep::conditions {folder} {
 
 # ONE ROW A RUN
 # Rows of corner, the swept parameter and each figure, sorted by corner and then by the parameter.
+# Every run of one corner must hold the same other conditions, so that a row's own point (a crossing's
+# supply or temperature) that signoff sim adds is not read as part of the curve.
 proc sweep::collect {folder bench parameter names} {
     set runs [glob -nocomplain -type d [file join $folder spec $bench *]]
     if {[llength $runs] == 0} {
         error "sweep: no run of $bench in $folder"
     }
     set rows {}
+    set held {}
     foreach run $runs {
         set conditions [conditions $run]
         if {![dict exists $conditions $parameter]} {
             error "sweep: the run [file tail $run] does not set $parameter"
+        }
+        set others [lsort -stride 2 -index 0 [dict remove $conditions corner $parameter]]
+        set corner [dict get $conditions corner]
+        if {![dict exists $held $corner]} {
+            dict set held $corner [list $others [file tail $run]]
+        } elseif {[lindex [dict get $held $corner] 0] ne $others} {
+            error "sweep: the runs [lindex [dict get $held $corner] 1] and [file tail $run] differ in more than $parameter"
         }
         set figures [figures $run]
         set row [list [dict get $conditions corner] [format %g [dict get $conditions $parameter]]]

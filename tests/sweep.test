@@ -47,6 +47,10 @@ test collect-4 {a folder with no run fails} -body {
     sweep::collect [file join $cases s11] function pblocker {compression_db}
 } -returnCodes error -match glob -result {sweep: no run of function in *}
 
+test collect-5 {a run at a crossing's supply and temperature beside the sweep fails} -body {
+    sweep::collect [file join $cases mixed] tones code {s11_db}
+} -returnCodes error -match glob -result {*differ in more than code*}
+
 test count-1 {a sweep with runs missing fails} -body {
     set status [catch {exec tclsh [file join $root tcl sweep.tcl] s11-codes [file join $cases s11] \
         [file join [temporaryDirectory] s11.csv] 2>@1} output]

@@ -42,9 +42,10 @@ Input-Impedance Matching for Blocker Resilient Receivers" (Sections 4 to 7).
 
 ## Results
 
-From `signoff run signoff/frontend.toml` in the runs of `.ci/run` on clean clones at commits 02c9ed8 and b1b020e
-(`make test`), which gave identical figures, at
-tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C) and ff (1.98 V, 85 C, low R and C). The LNA is
+From `signoff run signoff/frontend.toml` and `signoff run signoff/ss_low_rc.toml` in the run of `.ci/run`
+on a clean clone at commit d9854ca (`make test`), at
+tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C) and ff (1.98 V, 85 C, low R and C), and at the
+crossings that the rows name. The LNA is
 simulated from its extracted layout with merged fingers, and the other blocks (the mixer, the LO
 drivers, the TIAs and the bias) from their schematics with estimated wire loads and MIM bottom plates.
 The worst corner is shown. The noise figure is a DSB estimate from .noise with one switch phase frozen
@@ -54,49 +55,59 @@ description and source, and the plots.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| gain (5 MHz IF, mid code) | >= 12 dB | 36.5 dB | ff, 1.0 GHz | met |
-| S11 at 0.7 GHz after trim | <= -8 dB | -9.7 dB | ff | met |
-| S11 at 0.85 GHz after trim | <= -8 dB | -15.5 dB | ff | met |
-| S11 at 1.0 GHz after trim | <= -8 dB | -20.8 dB | ss | met |
+| gain (5 MHz IF, mid code) | >= 12 dB | 36.7 dB | ff, 1.0 GHz | met |
+| S11 at 0.7 GHz after trim, tone at LO+5 MHz | <= -8 dB | -9.3 dB | ff | met |
+| S11 at 0.85 GHz after trim, tone at LO+5 MHz | <= -8 dB | -14.6 dB | ff | met |
+| S11 at 1.0 GHz after trim, tone at LO+5 MHz | <= -8 dB | -21.8 dB | ss | met |
 | \|Zin\| at LO+100 MHz | <= 35 ohm | 23.7 ohm | ff, 0.7 GHz | met |
-| rejection at the LNA output | >= 15 dB | 15.2 dB | ss, 1.0 GHz | met (16.5 to 17.2 dB elsewhere) |
-| noise figure (estimate) | <= 7 dB | 8.2 dB | ss, 1.0 GHz | missed, pending (7.5 to 8.2 dB) |
-| blocker 1 dB compression (model) | >= -8 dBm | -5.7 dBm | ff | met (-4.5 dBm at tt, -4.8 dBm at ss) |
-| power at 0.9 GHz | <= 50 mW | 49.4 mW | tt | met |
-| gain with a -8 dBm blocker | >= 11 dB | 36.3 dB | ff | met |
-| compression by a -8 dBm blocker | <= 1 dB | 0.33 dB | tt | met |
-| model agreement | <= 1 dB | 0.66 dB | ss | met (0.39 dB at tt, 0.21 dB at ff) |
-| out-of-band IIP3 (model) | >= +5 dBm | +17.4 dBm | ss | stretch, met |
-| TIA differential phase margin | >= 45 deg | 47.7 deg | ff | met |
-| TIA common-mode phase margin | >= 45 deg | 71.0 deg | ss | met |
-| LNA common-mode phase margin | >= 45 deg | 57.4 deg | tt | met |
-| gain over 8 mismatch samples | >= 12 dB | 38.1 dB | tt | met |
-| offset, sigma of 8 samples | reported | 11.4 mV | tt | stretch |
-| I/Q gain mismatch, sigma of 8 samples | reported | 0.16 dB | tt | stretch |
-| power-up settling (own row) | <= 5 us | 1.25 us | ss | met |
-| TIA start from vdd (own row) | <= 100 mV | 67.1 mV | ff | met |
-| TIA gain phase at 5 MHz (own row) | within 20 deg | -10.3 deg | ss | met |
-| trimmed code off the end codes (own row) | 1 to 14 | 9 | every corner | met |
-| TIA first-stage common-mode margin (own row) | >= 45 deg | 87.1 deg | ss | met |
+| rejection at the LNA output | >= 15 dB | 15.1 dB | ss, 1.0 GHz | met (16.4 to 17.0 dB elsewhere) |
+| noise figure (estimate) | <= 7 dB | 8.1 dB | ff, 0.7 GHz | missed, pending (7.4 to 8.1 dB) |
+| blocker 1 dB compression (model) | >= -8 dBm | -3.6 dBm | ff | met (-3.2 dBm at tt, -3.4 dBm at ss) |
+| power at 0.9 GHz | <= 50 mW | 49.5 mW | tt | met |
+| gain with a -8 dBm blocker | >= 11 dB | 37.0 dB | ff | met |
+| compression by a -8 dBm blocker | <= 1 dB | 0.06 dB | tt | met |
+| model agreement | <= 1 dB | 0.73 dB | ss | met (0.43 dB at tt, 0.24 dB at ff) |
+| out-of-band IIP3 (model) | >= +5 dBm | +18.6 dBm | ff | stretch, met |
+| TIA differential phase margin | >= 45 deg | 48.5 deg | ff | met |
+| TIA common-mode phase margin | >= 45 deg | 61.2 deg | ss | met |
+| LNA common-mode phase margin | >= 45 deg | 57.5 deg | tt | met |
+| gain over 8 mismatch samples | >= 12 dB | 38.2 dB | tt | met |
+| offset, sigma of 8 samples | reported | 9.4 mV | tt | stretch |
+| I/Q gain mismatch, sigma of 8 samples | reported | 0.19 dB | tt | stretch |
+| power-up settling (own row) | <= 5 us | 0.51 us | ss | met |
+| TIA start from vdd (own row) | <= 100 mV | 42.9 mV | ff | met |
+| TIA gain phase at 5 MHz (own row) | within 20 deg | -9.8 deg | ss | met |
+| trimmed code off the end codes (own row) | 1 to 14 | 10 | every corner | met |
+| TIA first-stage common-mode margin (own row) | >= 45 deg | 87.3 deg | ss | met |
+| compression, ff, 1.62 V, 85 C, code 8 (own row) | <= 1 dB | 0.65 dB | 1.0 GHz | met (0.49 to 0.65 dB) |
+| compression, ff, 1.98 V, -20 C, code 15 (own row) | <= 1 dB | 0.29 dB | 1.0 GHz | met (-0.04 to 0.29 dB) |
+| compression, ss, low R and C, 1.62 V, -20 C, code 14 (own row) | <= 1 dB | 0.62 dB | 1.0 GHz | met (0.23 to 0.62 dB) |
+| rejection, tt and ss, 1.62 V, 85 C (own row) | >= 15 dB | 12.5 dB | ss, 1.0 GHz | missed, pending (12.5 to 15.4 dB) |
+| trimmed code, ff, 1.98 V, -20 C (own row) | 1 to 14 | 15 | ff | missed, pending |
+| S11 at 0.7 GHz after trim, tone at LO+5 MHz, ff, 1.98 V, -20 C (own row) | <= -8 dB | -7.2 dB | ff | missed, pending (-10.7 and -15.8 dB at 0.85 and 1.0 GHz) |
 
-The function bench ramps the -8 dBm blocker in over 200 ns and reads settled windows, and reads 0.33,
-0.39 and 0.45 dB of compression at tt, ss and ff, with 21.9, 16.4 and 28.4 mV of 100 MHz blocker at
-the TIA input. The offset comes from the TIAs' own input offset through the DC gain of the coupled I
-and Q loop (`doc/notes.rst`, Baseband offset). The planted faults `tests/faults/lead_polarity.patch`
-(caught by the TIA loop margin) and `tests/faults/q_feedback_crossed.patch` (caught by
-model_agreement) are caught. `tests/faults/miller_crossed.patch`, the two Miller capacitors crossed
-to the other half, is caught by no row and stands in the pending list as a listed miss. The verdict
-of the run at b1b020e is SIGNOFF OPEN: every failure is on the pending list, and nothing is signed off.
+These cases fail. The rejection at the LNA output misses 15 dB at ss and at tt with 1.62 V and 85 C
+(12.5 and 13.8 dB at 1.0 GHz), where the N-path floor at the blocker offset rises with temperature.
+At ff with 1.98 V and -20 C, Re(Zin) at 0.85 GHz stays below 50 ohm at every code, so the trim runs
+to its end code 15, and S11 at 0.7 GHz misses -8 dB there. The noise figure misses 7 dB at every
+corner. In single runs outside CI, the rejection at 1.0 GHz also misses by about 0.5 dB at the two
+crossings with the low R and C models at 1.62 V (14.54 and 14.48 dB). `signoff/pending` holds each of
+these with its figure and reason, and the attempts are in `doc/notes.rst` (Rejection at the low supply
+and 85 C; Trim at ff, 1.98 V, -20 C; Noise split on the final design).
 
-The TIA's first stage was rebuilt for noise: the pair runs at 1.67 times the current with half the
-gate, and its loads are degenerated current sinks with a common-mode loop of their own. With the
-faster TIA, R_C keeps 5.0 kohm with a quarter of the old lead, and with the stacked C_AC, the wider
-switches and 23 units of C_NP the rejection row is met at every corner and band end (15.17 dB worst,
-13.10 dB before). The noise estimate is 7.53 to 8.17 dB (7.78 to 8.55 dB before). At ss, 1.0 GHz the
-lean that meets the rejection narrows the in-band load, and at ff, 0.7 GHz the LNA's own terms come to
-7.4 dB (`doc/notes.rst`, TIA first stage, R_C, its lead and C_NP on the new TIA, Noise split on the
-final design). The rejection misses by about 0.4 dB at two crossings with the low R and C models at
-1.62 V, outside CI (`doc/notes.rst`, Crossings on the rebuilt TIA).
+The blocker compression point is -8 dBm or better at every corner and at the crossings above. The TIA's
+second stage is wider, with lower loads, and its output common-mode amplifier has gain at DC, so a
+-8 dBm blocker's residue no longer pulls the output common mode down at the lowest supply
+(`doc/notes.rst`, TIA under a blocker). The function bench ramps the -8 dBm blocker in over 200 ns,
+reads settled windows, and reads 0.06, 0.21 and -0.08 dB of compression at tt, ss and ff. The model
+fits its compression between -8 and -2 dBm, which bracket the 1 dB point at every corner
+(`doc/notes.rst`, Model on the new TIA). The offset comes from the TIAs' own input offset through the
+DC gain of the coupled I and Q loop (`doc/notes.rst`, Baseband offset). The planted faults
+`tests/faults/lead_polarity.patch` (caught by the TIA loop margin) and
+`tests/faults/q_feedback_crossed.patch` (caught by the rejection row) are caught.
+`tests/faults/miller_crossed.patch`, the two Miller capacitors crossed to the other half, is caught by
+no row and stands in the pending list as a listed miss. The verdict of the run at d9854ca is SIGNOFF
+OPEN: every failure is on the pending list, and nothing is signed off.
 
 `signoff/pending` lists every row that is missed or not built yet, with its figure and reason. The design
 notes in `doc/notes.rst` give the causes, and `doc/design_review.rst` the review findings.
@@ -106,13 +117,13 @@ notes in `doc/notes.rst` give the causes, and `doc/design_review.rst` the review
 The LNA and its C1 bank are drawn by `layout/core.tcl` in Magic, with the CG and CS pairs as ABBA rows
 between dummies in the middle and each side's load, bank and gate feeds in a mirrored cluster beside
 them (`doc/lna_layout.png`). The bank is built from columns of 4.86 um MIM units. Every bench of
-`signoff/frontend.toml` simulates its extraction with merged fingers (`make core`). In the CI run at 02c9ed8
+`signoff/frontend.toml` simulates its extraction with merged fingers (`make core`). In the CI run at d9854ca
 `signoff run signoff/core.toml` ended in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in
 Magic's full rules, an LVS match, and the gain row met on the extracted LNA.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| gain at 0.85 GHz, extracted LNA | >= 12 dB | 38.4 dB | 39.2 dB | 36.9 dB |
+| gain at 0.85 GHz, extracted LNA | >= 12 dB | 38.6 dB | 39.4 dB | 37.1 dB |
 
 The extraction (`make core`) puts 56 and 64 fF of wiring on outp and outn, 44 and 47 fF on the CG
 gates and 21 to 23 fF on each input, on top of the devices' own 145, 107 and 123 fF (MIM plate edges and
@@ -130,13 +141,12 @@ odd nonlinearity at the LNA output gives the compression, and one real pole, set
 between 5 and 100 MHz, gives the baseband roll-off. Desired and blocker envelopes go in, and I and Q come out. The model bench
 (`tcl/model_bench.tcl`) takes every parameter from block runs at the corner (the LNA two-port, the
 mixer, LO drivers and TIAs behind a Norton LNA, and the noise bench's two .noise runs), fits the
-compression to transistor runs of the whole front end at -8 and -2 dBm against one without blocker, and
+compression to transistor runs of the whole front end at -8 and -2 dBm, each read against its own window
+before the blocker, and
 compares the model's gain with theirs at the pin. `model/frontend_bb_run.sv` measures the gain, the
 1 dB blocker compression point and the out-of-band IIP3 (tones at LO+100 and LO+195 MHz). The
 parameters, the fit and its failures are in `doc/notes.rst` (Baseband model).
 
-The planted fault `tests/faults/q_feedback_crossed.patch` crosses the Q feedback pair at the top level,
-where the model's block runs do not see it, and model_agreement catches it.
 
 ## Use
 
@@ -147,10 +157,10 @@ where the model's block runs do not see it, and model_agreement catches it.
 | `make netlist` | xschem netlists of the leaf cells into `build/xschem` |
 | `make core` | draws the LNA in Magic (`layout/core.tcl`), checks Magic's DRC, extracts the GDS, merges the fingers, lists the wiring capacitance of the RF nets (`layout/wirecap.tcl`) and runs LVS through `signoff extract` |
 | `make sim CORNER=ss VDD=1.62 TEMP=-20 FLO=1e9 VIEW=extracted` | the whole front end in ngspice (tones bench) at any corner, supply, temperature and LO, with the extracted LNA or (`VIEW=schematic`) every block as a schematic; it lists each row as met or missed, exits 0 when only rows miss and fails when a run fails |
-| `make model CORNER=ss` | the baseband model bench at one corner: block runs, three transistor runs with and without a blocker, the fit, then the model in Icarus; the fitted parameters stay in `build/model/CORNER/frontend_bb.params` |
+| `make model CORNER=ss` | the baseband model bench at one corner: block runs, two transistor runs with a blocker ramped in, the fit, then the model in Icarus; the fitted parameters stay in `build/model/CORNER/frontend_bb.params` |
 | `make model-check` | the model's self-checking bench on the known-answer cases in `tests/cases/model_case_*.params` (also run by `make unit`) |
 | `make datasheet` | `doc/datasheet.md` and its plots from the last `signoff run` and the records in `doc/data` (`DOC=build/doc` writes elsewhere, as CI does) |
-| `make s11-codes`, `make zin-sweep`, `make compression-transistor`, `make compression-model` | the recorded sweeps behind the plots, outside CI (32, 1, 8 tones or function runs, and one model run); they depend on `build/layout/lna_merged.spice`, so the core is drawn again only when its sources change |
+| `make s11-codes`, `make zin-sweep`, `make compression-transistor`, `make compression-model` | the recorded sweeps behind the plots, outside CI (32, 1, 8 tones or function runs, and one model run); they depend on `build/layout/lna_merged.spice`, so the core is drawn again only when its sources change; `make s11-codes` fails at present, because signoff sim adds the points of the rejection row at 1.62 V and 85 C, and its table is the one recorded at 4c22cbb |
 | `make layout-png` | `doc/lna_layout.png`, the metal and MIM layers of the drawn LNA |
 | `make trim CORNER=ss` | the production trim procedure, keeping its record in `build/trim/CORNER` |
 
@@ -183,10 +193,10 @@ a CI run. With the first drawn LNA, before the baseband rework was joined, one `
 132 CPU-s at tt and 115 CPU-s at ss, against 103 and 88 CPU-s with `--schematic` (signoff's own work
 included). ngspice alone takes 101 and 91 CPU-s on those decks, against 90 and 81 CPU-s.
 
-The clean-clone run of `.ci/run` at commit b1b020e took 30.2 minutes of wall time on 8 cores (1809 s),
-core and fault runs included, with the machine idle when it started (load average 0.01) and no other
-simulation beside it. The spec check of `signoff/frontend.toml` took 17.0 minutes and its three faults
-9.3 minutes. The longest single run is the trim bench at ff (860 s), and the model bench, which runs
-three function-bench transients at a 5 ps step beside its mixer block run, takes about 580 s a corner.
-`make test` now runs the unit tests beside the sign-off; `doc/notes.rst` (CI wall times) lists every
-run's wall time.
+The clean-clone run of `.ci/run` at commit d9854ca took 69 minutes of wall time on 8 cores (4162 s),
+against an aim of 30, with no other ngspice run beside it. The core's configuration took about 4
+minutes, the spec check of `signoff/frontend.toml` 55.5 minutes, with `signoff/ss_low_rc.toml` beside
+it, and its three faults 10 minutes. The longest chain is the trim search, five tones runs one after
+another (26 to 30 minutes a corner under the CI load), and the crossing rows add a fourth search, nine
+function runs and six tones runs to the run at b1b020e (30.2 minutes). `make test` runs the unit
+tests beside the sign-off; `doc/notes.rst` (CI wall times) lists the runs' wall times.

@@ -68,9 +68,9 @@ end code 15 and S11 at 0.7 GHz misses -8 dB, and the noise figure misses 7 dB at
 
 ![Single-ended input impedance against offset from a 0.85 GHz LO at tt, trimmed code 8](zin_offset.png)
 
-![S11 at 0.85 GHz against the trim code at tt and ss](s11_codes.png)
+![S11 at 0.85 GHz against the trim code at tt and ss, recorded at 4c22cbb on the TIA before its output-loop change](s11_codes.png)
 
-![Drop of the desired gain against the level of a blocker at LO+100 MHz, on transistors and on the model, at tt](compression.png)
+![Drop of the desired gain against the level of a blocker at LO+100 MHz, on transistors and on the model over the same levels, at tt](compression.png)
 
 The drawn LNA core, metal and MIM layers:
 
