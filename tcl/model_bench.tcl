@@ -175,13 +175,16 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         }
         decks::run $runs
         set mixer [model::bench::mixer [file join $folder mixer] $flo]
-        # the transistors' gain before the first run's blocker
-        set reference [model::bench::outputs [lindex $runs 1] before]
-        set gains [list [dict get $reference gain_i] [dict get $reference gain_q]]
+        set gains {}
         set points {}
         set drops {}
         foreach level $model::bench::levels run [lrange $runs 1 end] {
-            set drop [model::drop [model::bench::outputs $run before] [model::bench::outputs $run after]]
+            set before [model::bench::outputs $run before]
+            # the transistors' gain before the first run's blocker
+            if {![llength $gains]} {
+                set gains [list [dict get $before gain_i] [dict get $before gain_q]]
+            }
+            set drop [model::drop $before [model::bench::outputs $run after]]
             lappend points [list [model::emf $level] $drop]
             lappend drops $level $drop
         }
