@@ -426,12 +426,12 @@ ranges).
    * - Y2
      - Rejection reads 12.5 and 13.8 dB at ss and tt, 1.62 V, 85 C, 1.0 GHz.
      - binding row missed
-     - Open: attempts A to K; the best cost noise. Pending.
+     - Open: attempts A to K on the drivers cost noise; L1 to L3 on the N-path level cost compression at 1.62 V. Pending.
      - rejection_hot_low
    * - Y3
      - At ff, 1.98 V, -20 C the trim ends at code 15; S11 at 0.7 GHz misses.
      - binding row missed
-     - Open: the load leans inductive there; attempts P1 to P5. Pending.
+     - Open: the TIA's temperature drift leans the load; attempts P1 to P8. Pending.
      - trim_inside_ff_cold, s11 ff_cold rows
    * - Y4
      - On the new TIA the model stopped at ss (pole past the axis) and ff (no 1 dB point).

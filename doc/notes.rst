@@ -3496,6 +3496,58 @@ not made, because it does not bring the trim inside the bank on today's load (P1
 at the cold fast point without leaning the other corners further capacitive, since ss at 1.62 V and
 85 C already leans -27 degrees.
 
+Split by block at the cold fast point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Probes on copies of the trim points of the clean-clone CI run at f7dba43 (code 15, ff with the low
+R and C models, 1.98 V, -20 C; ngspice and ``tcl/tones_post.tcl`` by hand). One group of blocks at a
+time acts as at 85 C. Its transistors get a copy of their models with TNOM at -58.9 C, which puts
+T/TNOM at its 85 C value. One lvt device at 0.1 V and a gate of 1.1 V then reads 553 uA at -20 C,
+against 557 uA at 85 C on the real models. Resistors and capacitors stay at -20 C. No prediction was
+written for the split.
+
+===========================  ==============  ==============  ================
+blocks as at 85 C            Re(Zin), 0.85   S11, 0.7 GHz    zl5, 0.85 GHz
+===========================  ==============  ==============  ================
+none (CI trim point)         39.92 ohm       -7.21 dB        81.0 ohm, +15.9
+TIA                          50.18 ohm       -7.86 dB        96.0 ohm, +7.4
+mixer and LO drivers         42.93 ohm       -7.47 dB        85.5 ohm, +13.6
+LNA, its CMFB and the bias   41.30 ohm       -7.56 dB        81.5 ohm, +15.5
+all of them                  52.22 ohm       -8.16 dB        100.5 ohm, +5.6
+===========================  ==============  ==============  ================
+
+With the TIA as at 85 C, code 8 reads 42.27 ohm at 0.85 GHz (34.996 in CI), so the crossing falls
+near code 15. The TIA's drift is thus most of the cause: it carries 10.3 of the 12.3 ohm. Yet even
+that TIA leaves S11 at 0.7 GHz at -7.86 dB. Only the whole chain as at 85 C meets -8 dB, and only
+just.
+
+Attempts on the TIA's drift
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Probes on the same copies, each changing one netlist line. In the table, "ss hot" is ss with 1.62 V
+and 85 C at 1.0 GHz, the worst point of the rejection row (12.48 dB in CI).
+
+====  ===============================  ============================  =================================  =======
+#     change                           prediction                    figure                             outcome
+====  ===============================  ============================  =================================  =======
+P6    TIA tail and fixed sinks         A -16 %, Zin of the TIA       code 15: 44.24 ohm at 0.85 GHz,    undone
+      scaled by T/300 K (MT 675, MPF   +19 %, zl5 +9 %; S11 at 0.7   S11 -7.49 dB at 0.7 GHz, zl5
+      12.99 um at -20 C), as a         GHz near -7.6 dB, Re(Zin)     88.1 ohm +12.2; code 8: 38.18
+      PTAT first stage would           near 42 ohm; ss hot +0.2 dB   ohm; ss hot at 85 C scaling:
+                                                                     12.46 dB (-0.02)
+P7    N-path level about 40 mV         none                          code 15: 40.23 ohm, S11 -7.26 dB   undone
+      higher at 1.98 V (MC1 14 um)                                   at 0.7 GHz; noise ff 0.7 GHz
+                                                                     8.08 dB (8.12 in CI)
+P8    every TIA current scaled by      none                          code 15: 43.99 ohm, -7.48 dB       undone
+      T/300 K (MB1 3.37 um)
+====  ===============================  ============================  =================================  =======
+
+P6 met its prediction at the port and missed it at ss hot. A TIA bias that tracks T (P6, P8) buys
+about 4 of the 10.3 ohm of the TIA's share. The rest of that share is not in the TIA's currents, and
+was not split further. A bias of that kind needs a PTAT or constant-gm source, with its own start-up,
+inside the front end. It was not built, because on these probes it brings neither the code nor S11
+at 0.7 GHz inside their limits.
+
 Failures met
 ~~~~~~~~~~~~
 
@@ -3679,6 +3731,38 @@ tt and 8.00 / 8.06 dB at ss (0.7 / 1.0 GHz), rejection 17.17 and 16.51 dB at tt,
 14.91 dB at ss, 1.0 GHz, where the slower gate edges cost 0.26 dB. That misses a row, so K was undone
 as well, and the mixer, the LO drivers and their plate estimates stay as they were.
 
+N-path level
+~~~~~~~~~~~~
+
+Probes on copies of the tones runs of the clean-clone CI run at f7dba43 (ngspice and
+``tcl/tones_post.tcl`` by hand). The TIA's output CMFB holds the output common mode, and with it the
+switches' channel, about 40 mV over vcmbb, because MC1 is 10 um against 8 um for MC2. A narrower MC1
+lowers that level and gives each switch more gate drive at 1.62 V. For L1 the paper figure was
++0.3 to +0.5 dB at ss hot. It comes from about 0.4 ohm less R_SW (+0.09 dB at the 0.23 dB an ohm of
+the switch probe) and about 5 ps less dead time (+0.3 dB at the 0.06 dB a ps of the driver probe).
+The level column is the mean of the TIA output over 300 to 500 ns.
+
+====  =====  ============  ========================  ========================  ================  ==========================
+#     MC1    level, ss     ss hot 0.7 / 0.85 / 1.0   tt hot 1.0 / ss cold 1.0  noise tt 0.7/1.0  compression at 1.0 GHz,
+             hot                                                                                 ff 1.62 V 85 C / ss low RC
+====  =====  ============  ========================  ========================  ================  ==========================
+CI    10 um  0.486 V       14.87 / 13.86 / 12.48     13.82 / 15.07 dB          7.95 / 7.41 dB    0.65 / 0.62 dB
+L1    8 um   0.450 V       12.92 dB at 1.0 GHz       14.18 / 15.48 dB          7.97 / 7.47 dB    1.03 / 0.93 dB
+L2    6 um   0.401 V       15.77 / 14.87 / 13.50     14.69 dB / not run        8.01 / 7.56 dB    1.79 / 1.49 dB
+L3    4 um   0.313 V       14.28 dB at 1.0 GHz       15.15 dB / not run        not run           not run
+====  =====  ============  ========================  ========================  ================  ==========================
+
+Predictions were L1 +0.3 to +0.5 dB at ss hot (figure +0.44) and L2 13.36 and 14.5 dB at ss and
+tt hot (figures 13.50 and 14.69). L3 had none. The noise runs are ``tcl/noise_bench.tcl`` on copies;
+an unchanged copy read 7.43 dB at tt, 1.0 GHz, 0.02 dB over CI. At L3 the gain at tt hot fell by 2.9
+dB; its cause was not probed.
+
+Each step buys 1.0 to 1.2 dB of rejection at ss hot per 100 mV. But the compression row at ff with
+1.62 V and 85 C misses from the first step on. The likely cause, not probed, is the input pair's
+Vsd: 0.27 V there, 0.13 V over Vdsat (Crossings on the rebuilt TIA), and a lower input level takes
+from it while the second stage holds x1. The specification's main figure thus keeps the level where
+it is. Even at 0.31 V (L3) ss hot stays at 14.28 dB. None was kept.
+
 Failures met
 ~~~~~~~~~~~~
 
@@ -3711,10 +3795,13 @@ shows why the mixer side alone cannot close ss:
   tt, and the noise estimate at tt follows zl5.
 - Width, whether in the switches or in the driver, buys at most 0.05 dB per mW at this point.
 
-The levers that remain lie outside the mixer and the drivers. The TIA's loss of gain at 85 C is
-worth 0.26 dB at ss (the lean of zl5 returns from -40 to -29 degrees), the LNA's own drift 0.46 dB,
-and the baseband node's DC level 46 mV above vcmbb at 85 C (0.496 V) adds 0.77 ohm to each switch.
-The noise estimate's dependence on the in-band load at tt is what keeps the driver lever closed.
+The levers outside the mixer and the drivers are small. The TIA's loss of gain at 85 C is worth
+0.26 dB at ss (the lean of zl5 returns from -40 to -29 degrees), and a TIA bias that tracks T gave
+-0.02 dB (P6 of Trim at ff, 1.98 V, -20 C). The LNA's own drift is worth 0.46 dB. The N-path level
+is worth 1.0 to 1.2 dB per 100 mV, but the compression row at ff, 1.62 V, 85 C misses once it falls
+by 36 mV (N-path level). Two things keep the row short. The noise estimate follows the in-band load
+at tt, which closes the driver lever, and the TIA first stage's headroom at 1.62 V closes the level
+lever. Each lever that is left trades one of them.
 
 Crossings of the supply and temperature ranges
 ----------------------------------------------
@@ -3888,10 +3975,13 @@ ff      1.0   16.48 dB    16.49 dB    7.88 dB    7.92 dB
   terms alone come to 7.4 dB. The levers left are the LNA's own terms (the CS/CG split and bias) and
   the TIA's undegenerated common-mode sinks. The row is not called out of reach.
 - Rejection at 1.62 V and 85 C: 14.87, 13.86 and 12.48 dB at ss and 15.41, 14.78 and 13.82 dB at tt
-  (0.7, 0.85 and 1.0 GHz), against 15 dB (Rejection at the low supply and 85 C). Not called out of
-  reach.
+  (0.7, 0.85 and 1.0 GHz), against 15 dB. Attempts A to K on the mixer and drivers and L1 to L3 on
+  the N-path level are recorded (Rejection at the low supply and 85 C). Each lever left costs noise
+  at tt or compression at ff, 1.62 V, 85 C. Not called out of reach.
 - Trim at ff, 1.98 V, -20 C: the search ends at code 15, and S11 reads -7.21, -10.73 and -15.83 dB at
-  0.7, 0.85 and 1.0 GHz (Trim at ff, 1.98 V, -20 C). Not called out of reach.
+  0.7, 0.85 and 1.0 GHz. With the blocks made to act as at 85 C, the whole chain adds 12.3 ohm to Re(Zin)
+  at 0.85 GHz and the TIA alone 10.3 ohm, and attempts P1 to P8 are recorded (Trim at ff, 1.98 V, -20 C).
+  Not called out of reach.
 - The crossed-Miller fault is not caught by any row (TIA first stage, Failures met). In the fault run
   at d9854ca pm_tia reads 61.9, 73.6 and 52.2 degrees at tt, ss and ff.
 - The rejection misses 15 dB by about 0.5 dB at the two crossings with the low R and C models at
