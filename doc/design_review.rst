@@ -426,7 +426,7 @@ ranges).
    * - Y2
      - Rejection reads 12.5 and 13.8 dB at ss and tt, 1.62 V, 85 C, 1.0 GHz.
      - binding row missed
-     - Open: attempts A to K on the drivers cost noise; L1 to L3 on the N-path level cost compression at 1.62 V. Pending.
+     - Open: driver attempts A to K cost noise; level attempts L1 to L3 cost compression at 1.62 V. Pending.
      - rejection_hot_low
    * - Y3
      - At ff, 1.98 V, -20 C the trim ends at code 15; S11 at 0.7 GHz misses.
