@@ -3012,6 +3012,10 @@ this load. The crossing rows added a fourth trim search, six function runs and s
 the ss_low_rc configuration three function runs.
 The fault on the crossed Q feedback now runs six tones runs instead of three model benches.
 
+The clean-clone run at 44440c1 took 4072 s (68 minutes): spec check 3280 s, faults 579 s, ss_low_rc
+908 s. Its values.csv of both configurations equals that of the run at d9854ca, and its verdicts are
+the same.
+
 The final design's clean-clone CI run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
