@@ -424,10 +424,10 @@ ranges).
      - TIA second stage widened; output CMFB given gain at DC.
      - three compression crossing rows
    * - Y2
-     - Rejection reads 12.5 and 13.8 dB at ss and tt, 1.62 V, 85 C, 1.0 GHz.
+     - Rejection under 15 dB: ss, 1.0 GHz, 1.62 V from 0 C, 1.8 V hot; tt, 1.62 V, 85 C; ss low R, C.
      - binding row missed
-     - Open: driver attempts A to K cost noise; level attempts L1 to L3 cost compression at 1.62 V. Pending.
-     - rejection_hot_low
+     - Open, pending: A to K cost noise; L1 to L3 compression.
+     - rejection_hot_low, crossings
    * - Y3
      - At ff, 1.98 V, -20 C the trim ends at code 15; S11 at 0.7 GHz misses.
      - binding row missed

@@ -3981,7 +3981,8 @@ ff      1.0   16.48 dB    16.49 dB    7.88 dB    7.92 dB
 - Rejection at 1.62 V and 85 C: 14.87, 13.86 and 12.48 dB at ss and 15.41, 14.78 and 13.82 dB at tt
   (0.7, 0.85 and 1.0 GHz), against 15 dB. Attempts A to K on the mixer and drivers and L1 to L3 on
   the N-path level are recorded (Rejection at the low supply and 85 C). Each lever left costs noise
-  at tt or compression at ff, 1.62 V, 85 C. Not called out of reach.
+  at tt or compression at ff, 1.62 V, 85 C. Not called out of reach. In single runs outside CI, at ss
+  the row also misses at 1.0 GHz at 1.62 V from 0 C up and at 1.8 V when hot.
 - Trim at ff, 1.98 V, -20 C: the search ends at code 15, and S11 reads -7.21, -10.73 and -15.83 dB at
   0.7, 0.85 and 1.0 GHz. With the blocks made to act as at 85 C, the whole chain adds 12.3 ohm to Re(Zin)
   at 0.85 GHz and the TIA alone 10.3 ohm, and attempts P1 to P8 are recorded (Trim at ff, 1.98 V, -20 C).
@@ -3989,4 +3990,5 @@ ff      1.0   16.48 dB    16.49 dB    7.88 dB    7.92 dB
 - The crossed-Miller fault is not caught by any row (TIA first stage, Failures met). In the fault run
   at d9854ca pm_tia reads 61.9, 73.6 and 52.2 degrees at tt, ss and ff.
 - The rejection misses 15 dB by about 0.5 dB at the two crossings with the low R and C models at
-  1.62 V, in single runs outside CI (14.54 and 14.48 dB at 1.0 GHz).
+  1.62 V, in single runs outside CI (14.54 and 14.48 dB at 1.0 GHz); at ss with those models it misses
+  at every LO.

@@ -373,8 +373,11 @@ proc datasheet::write {output runs config layout} {
     lappend text "A row on the pending list is unmet whatever its figure, and its reason is given below. S11 and"
     lappend text "Re(Zin) are read with the tone at LO+5 MHz, the desired channel. Rows that name a supply or a"
     lappend text "temperature hold at that crossing of the ranges. These cases fail: the rejection at the LNA output"
-    lappend text "misses 15 dB at ss and at tt with 1.62 V and 85 C, at ff with 1.98 V and -20 C the trim runs to its"
-    lappend text "end code 15 and S11 at 0.7 GHz misses -8 dB, and the noise figure misses 7 dB at every corner."
+    lappend text "misses 15 dB at ss at 1.0 GHz at 1.62 V from 0 C up and at 1.8 V when hot (it holds there only near"
+    lappend text "-20 C, at 1.8 V and 27 C, and at 1.98 V), at tt with 1.62 V and 85 C, at ss with the low R and C"
+    lappend text "models at every LO, and at ff with the low R and C models at 1.62 V and 85 C at 1.0 GHz; at ff with"
+    lappend text "1.98 V and -20 C the trim runs to its end code 15 and S11 at 0.7 GHz misses -8 dB; and the noise"
+    lappend text "figure misses 7 dB at every corner."
     dict for {configuration lines} $sections {
         lappend text "" "### signoff/$configuration.toml" ""
         lappend text "| Row | Description | Limit | Worst | Unit | Where | Source | Status |" "|---|---|---|---|---|---|---|---|"

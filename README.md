@@ -86,14 +86,17 @@ description and source, and the plots.
 | trimmed code, ff, 1.98 V, -20 C (own row) | 1 to 14 | 15 | ff | missed, pending |
 | S11 at 0.7 GHz after trim, tone at LO+5 MHz, ff, 1.98 V, -20 C (own row) | <= -8 dB | -7.2 dB | ff | missed, pending (-10.7 and -15.8 dB at 0.85 and 1.0 GHz) |
 
-These cases fail. The rejection at the LNA output misses 15 dB at ss and at tt with 1.62 V and 85 C
-(12.5 and 13.8 dB at 1.0 GHz), where the N-path floor at the blocker offset rises with temperature.
-At ff with 1.98 V and -20 C, Re(Zin) at 0.85 GHz stays below 50 ohm at every code, so the trim runs
-to its end code 15, and S11 at 0.7 GHz misses -8 dB there. The noise figure misses 7 dB at every
-corner. In single runs outside CI, the rejection at 1.0 GHz also misses by about 0.5 dB at the two
-crossings with the low R and C models at 1.62 V (14.54 and 14.48 dB). `signoff/pending` holds each of
-these with its figure and reason, and the attempts are in `doc/notes.rst` (Rejection at the low supply
-and 85 C; Trim at ff, 1.98 V, -20 C; Noise split on the final design).
+These cases fail. The rejection at the LNA output misses 15 dB at ss at 1.0 GHz at 1.62 V from 0 C up
+and at 1.8 V when hot (12.5 dB at 1.62 V and 85 C); it holds there only near -20 C, at 1.8 V and 27 C,
+and at 1.98 V. At tt it misses at 1.62 V and 85 C (13.8 dB at 1.0 GHz). The N-path floor at the blocker
+offset rises with temperature, most at the low supply. At ss with the low R and C models it misses at
+every LO, not at 1.0 GHz alone (14.54 dB at 1.0 GHz, 1.62 V, -20 C), and at ff with the low R and C
+models at 1.62 V and 85 C it misses at 1.0 GHz (14.48 dB). Apart from the CI rows at 1.62 V and 85 C,
+these misses come from single runs outside CI. At ff with 1.98 V and -20 C, Re(Zin) at 0.85 GHz stays
+below 50 ohm at every code, so the trim runs to its end code 15, and S11 at 0.7 GHz misses -8 dB there.
+The noise figure misses 7 dB at every corner. `signoff/pending` holds each of these with its figure and
+reason, and the attempts are in `doc/notes.rst` (Rejection at the low supply and 85 C; Trim at ff,
+1.98 V, -20 C; Noise split on the final design).
 
 The blocker compression point is -8 dBm or better at every corner and at the crossings above. The TIA's
 second stage is wider, with lower loads, and its output common-mode amplifier has gain at DC, so a

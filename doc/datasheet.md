@@ -34,8 +34,10 @@ LNA and the other blocks from their schematics, a front end of schematics only, 
 A row on the pending list is unmet whatever its figure, and its reason is given below. S11 and
 Re(Zin) are read with the tone at LO+5 MHz, the desired channel. Rows that name a supply or a
 temperature hold at that crossing of the ranges. These cases fail: the rejection at the LNA output
-misses 15 dB at ss and at tt with 1.62 V and 85 C, at ff with 1.98 V and -20 C the trim runs to its
-end code 15 and S11 at 0.7 GHz misses -8 dB, and the noise figure misses 7 dB at every corner.
+misses 15 dB at ss at 1.0 GHz at 1.62 V from 0 C up and at 1.8 V when hot (it holds there only near
+-20 C, at 1.8 V and 27 C, and at 1.98 V), at tt with 1.62 V and 85 C, at ss with the low R and C
+models at every LO, and at ff with the low R and C models at 1.62 V and 85 C at 1.0 GHz; at ff with
+1.98 V and -20 C the trim runs to its end code 15 and S11 at 0.7 GHz misses -8 dB; and the noise
 
 ### signoff/frontend.toml
 
@@ -91,7 +93,7 @@ end code 15 and S11 at 0.7 GHz misses -8 dB, and the noise figure misses 7 dB at
 - `frontend:nf`: 7.41 to 8.12 dB, worst at ff 0.7 GHz (7.95 and 7.41 at tt, 7.90 and 7.96 at ss, 8.12 and 7.88 at ff, 0.7 and 1.0 GHz), against 7 dB; on the split before the TIA's output-loop change (Noise split on the final design) the baseband carried 2.44 of the noise factor of 6.57 at ss 1.0 GHz (series resistor 0.87, TIA pair 0.42, TIA first-stage loads 0.54), because the lean of R_C and the larger C_NP that hold the rejection there narrow the in-band load, and 7 dB needs it at 0.89; at ff 0.7 GHz the source and LNA terms alone come to 5.48 (7.4 dB) against 5.01 for 7 dB, with the CS pair at 2.91, so no baseband change closes that point; attempts recorded on the TIA's first stage (X2, X3), R_C, its lead, C_NP and C_c (T1 to T17); the remaining levers are the LNA's CS/CG split and bias and the TIA's undegenerated common-mode sinks (Design notes, TIA first stage, R_C, its lead and C_NP on the new TIA, Noise split on the final design); not called out of reach
 - `frontend:trim_inside_ff_cold`: code 15 at ff with 1.98 V and -20 C: Re(Zin) at 0.85 GHz stays below 50 ohm at every code (39.92 ohm at code 15); with one group of blocks at a time acting as at 85 C (TNOM moved in a copy of the models) the TIA adds 10.3 ohm there and the whole chain 12.3, so the main cause is the TIA's temperature drift, most of it outside its currents (a TIA bias that tracks T adds about 4 ohm, P6 and P8); attempts P1 to P5 on the LNA and R_C and P6 to P8 on the TIA bias and the N-path level recorded; the lever left is a TIA whose in-band input impedance does not drift with temperature (Design notes, Trim at ff, 1.98 V, -20 C); not called out of reach
 - `frontend:s11_700_ff_cold`: -7.21 dB at code 15 at ff with 1.98 V and -20 C, against -8 dB (-10.73 and -15.83 dB at 0.85 and 1.0 GHz); with the TIA acting as at 85 C it reads -7.86 dB, and with the whole chain as at 85 C -8.16 dB; best in the attempts -8.24 dB at 100 fF of C1 (P1, on the TIA before its output-loop change), where Re(Zin) at 0.85 GHz is 33.5 ohm; same cause and lever as the trim row (Design notes, Trim at ff, 1.98 V, -20 C); not called out of reach
-- `frontend:rejection_hot_low`: at code 8, 14.87, 13.86 and 12.48 dB at ss and 15.41, 14.78 and 13.82 dB at tt (0.7, 0.85 and 1.0 GHz), 1.62 V, 85 C, against 15 dB: the N-path floor at LO+100 MHz rises with temperature at the lowest supply; of the shortfall at ss, 1.0 GHz the switches and LO drivers give 2.02 dB, the TIA 0.26 and the LNA 0.46; attempts A to K on the mixer and drivers, best H at 14.69 and 15.06 dB at ss and tt, not kept for 0.49 dB more noise at tt; attempts L1 to L3 on the N-path level, 1.0 to 1.2 dB per 100 mV, not kept because the compression row at ff, 1.62 V, 85 C reads 1.03 dB after the first 36 mV; the levers left trade the noise at tt or the headroom of the TIA first stage at 1.62 V (Design notes, Rejection at the low supply and 85 C); not called out of reach
+- `frontend:rejection_hot_low`: at code 8, 14.87, 13.86 and 12.48 dB at ss and 15.41, 14.78 and 13.82 dB at tt (0.7, 0.85 and 1.0 GHz), 1.62 V, 85 C, against 15 dB; in single runs outside CI, at ss the rejection at 1.0 GHz also misses at 1.62 V from 0 C up and at 1.8 V when hot, and holds only near -20 C, at 1.8 V and 27 C, and at 1.98 V: the N-path floor at LO+100 MHz rises with temperature, most at the lowest supply; of the shortfall at ss, 1.0 GHz the switches and LO drivers give 2.02 dB, the TIA 0.26 and the LNA 0.46; attempts A to K on the mixer and drivers, best H at 14.69 and 15.06 dB at ss and tt, not kept for 0.49 dB more noise at tt; attempts L1 to L3 on the N-path level, 1.0 to 1.2 dB per 100 mV, not kept because the compression row at ff, 1.62 V, 85 C reads 1.03 dB after the first 36 mV; the levers left trade the noise at tt or the headroom of the TIA first stage at 1.62 V (Design notes, Rejection at the low supply and 85 C); not called out of reach
 
 ## Plots
 

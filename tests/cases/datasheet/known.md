@@ -34,8 +34,11 @@ LNA and the other blocks from their schematics, a front end of schematics only, 
 A row on the pending list is unmet whatever its figure, and its reason is given below. S11 and
 Re(Zin) are read with the tone at LO+5 MHz, the desired channel. Rows that name a supply or a
 temperature hold at that crossing of the ranges. These cases fail: the rejection at the LNA output
-misses 15 dB at ss and at tt with 1.62 V and 85 C, at ff with 1.98 V and -20 C the trim runs to its
-end code 15 and S11 at 0.7 GHz misses -8 dB, and the noise figure misses 7 dB at every corner.
+misses 15 dB at ss at 1.0 GHz at 1.62 V from 0 C up and at 1.8 V when hot (it holds there only near
+-20 C, at 1.8 V and 27 C, and at 1.98 V), at tt with 1.62 V and 85 C, at ss with the low R and C
+models at every LO, and at ff with the low R and C models at 1.62 V and 85 C at 1.0 GHz; at ff with
+1.98 V and -20 C the trim runs to its end code 15 and S11 at 0.7 GHz misses -8 dB; and the noise
+figure misses 7 dB at every corner.
 
 ### signoff/frontend.toml
 
