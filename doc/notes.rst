@@ -3014,7 +3014,8 @@ The fault on the crossed Q feedback now runs six tones runs instead of three mod
 
 The clean-clone run at 44440c1 took 4072 s (68 minutes): spec check 3280 s, faults 579 s, ss_low_rc
 908 s. Its values.csv of both configurations equals that of the run at d9854ca, and its verdicts are
-the same.
+the same. The run at 43f2ef9, which changed documents only, took 4785 s (80 minutes): spec check
+3801 s, faults 670 s, ss_low_rc 1237 s, with the same verdicts and the same printed figures.
 
 The final design's clean-clone CI run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -43,7 +43,7 @@ Input-Impedance Matching for Blocker Resilient Receivers" (Sections 4 to 7).
 ## Results
 
 From `signoff run signoff/frontend.toml` and `signoff run signoff/ss_low_rc.toml` in the run of `.ci/run`
-on a clean clone at commit 44440c1 (`make test`; every figure as in the run at d9854ca), at
+on a clean clone at commit 43f2ef9 (`make test`; every figure as in the runs at 44440c1 and d9854ca), at
 tt (1.8 V, 27 C), ss (1.62 V, -20 C, high R and C) and ff (1.98 V, 85 C, low R and C), and at the
 crossings that the rows name. The LNA is
 simulated from its extracted layout with merged fingers, and the other blocks (the mixer, the LO
@@ -109,7 +109,7 @@ DC gain of the coupled I and Q loop (`doc/notes.rst`, Baseband offset). The plan
 `tests/faults/lead_polarity.patch` (caught by the TIA loop margin) and
 `tests/faults/q_feedback_crossed.patch` (caught by the rejection row) are caught.
 `tests/faults/miller_crossed.patch`, the two Miller capacitors crossed to the other half, is caught by
-no row and stands in the pending list as a listed miss. The verdict of the run at 44440c1 is SIGNOFF
+no row and stands in the pending list as a listed miss. The verdict of the run at 43f2ef9 is SIGNOFF
 OPEN: every failure is on the pending list, and nothing is signed off.
 
 `signoff/pending` lists every row that is missed or not built yet, with its figure and reason. The design
@@ -120,7 +120,7 @@ notes in `doc/notes.rst` give the causes, and `doc/design_review.rst` the review
 The LNA and its C1 bank are drawn by `layout/core.tcl` in Magic, with the CG and CS pairs as ABBA rows
 between dummies in the middle and each side's load, bank and gate feeds in a mirrored cluster beside
 them (`doc/lna_layout.png`). The bank is built from columns of 4.86 um MIM units. Every bench of
-`signoff/frontend.toml` simulates its extraction with merged fingers (`make core`). In the CI run at 44440c1
+`signoff/frontend.toml` simulates its extraction with merged fingers (`make core`). In the CI run at 43f2ef9
 `signoff run signoff/core.toml` ended in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in
 Magic's full rules, an LVS match, and the gain row met on the extracted LNA.
 
@@ -196,10 +196,10 @@ a CI run. With the first drawn LNA, before the baseband rework was joined, one `
 132 CPU-s at tt and 115 CPU-s at ss, against 103 and 88 CPU-s with `--schematic` (signoff's own work
 included). ngspice alone takes 101 and 91 CPU-s on those decks, against 90 and 81 CPU-s.
 
-The clean-clone run of `.ci/run` at commit 44440c1 took 68 minutes of wall time on 8 cores (4072 s),
-against an aim of 30, with no other ngspice run beside it. The core's configuration took about 4
-minutes, the spec check of `signoff/frontend.toml` 54.7 minutes, with `signoff/ss_low_rc.toml` beside
-it, and its three faults 9.7 minutes. The longest chain is the trim search, five tones runs one after
+The clean-clone run of `.ci/run` at commit 43f2ef9 took 80 minutes of wall time on 8 cores (4785 s),
+against an aim of 30, with no other ngspice run beside it. The core's configuration took about 5
+minutes, the spec check of `signoff/frontend.toml` 63.4 minutes, with `signoff/ss_low_rc.toml` beside
+it (20.6 minutes), and its three faults 11.2 minutes. The longest chain is the trim search, five tones runs one after
 another (26 to 30 minutes a corner under the CI load), and the crossing rows add a fourth search, nine
 function runs and six tones runs to the run at b1b020e (30.2 minutes). `make test` runs the unit
 tests beside the sign-off; `doc/notes.rst` (CI wall times) lists the runs' wall times.
