@@ -3845,9 +3845,18 @@ Failures met
   ran past their 15 minutes, and one mismatch tones sample past its 10. Eleven items ran at once on
   8 cores, with four simulators in each model bench and more in each trim search, and every run took
   two to three times as long as in the CI run at b1b020e (tones 5 to 6 minutes against 1.5 to 2, a
-  crossing function run 13 to 14 minutes). The time-outs are now tones 25, function 40, noise 30,
-  trim 45 and model 60 minutes. They only bound a hung run, and the work done is unchanged. The
+  crossing function run 13 to 14 minutes). The time-outs were set to tones 25, function 40, noise
+  30, trim 45 and model 60 minutes. They only bound a hung run, and the work done is unchanged. The
   clean-clone run at d9854ca ended in 69 minutes with no time-out (CI wall times).
+- A later CI run at 55202d9 failed the front end's spec check after 5306 s. The part of its output
+  that was kept does not name the failed row. The ss_low_rc spec check beside it took 1682 s against
+  1237 s in the clean-clone run at the same commit here, 36% longer, while the front end's faults
+  took 638 s against 670 s. In that run here the trim search took 33.2 minutes at tt and 32.5 at ff,
+  74% of its 45-minute time-out, the tightest of the benches (function 42%, model 34%, noise 29%,
+  tones 28%); 36% longer, it reaches 45.2 minutes. Cause taken: the trim at tt or ff timed out. Fix:
+  the trim's time-out is 90 minutes in both configurations, as for the others at 2.3 times the
+  longest run or more. The run count of the search is unchanged (four runs, then two to six side by
+  side).
 - ``make compression-transistor`` also ran the blocker levels at code 15 and -20 C at tt, because
   ``signoff sim`` keeps a row's own values (here compression_ff_cold's) for every name that the
   command line leaves out, and the sweep would have read both sets as one curve. The target now names
