@@ -3854,11 +3854,12 @@ Failures met
   took 638 s against 670 s. In that run here the trim search took 33.2 minutes at tt and 32.5 at ff,
   74% of its 45-minute time-out, the tightest of the benches (function 42%, model 34%, noise 29%,
   tones 28%); 36% longer, it reaches 45.2 minutes. Cause taken: the trim at tt or ff timed out. Fix:
-  the trim's time-out is 90 minutes in both configurations, as the others stand at 2.3 times their
-  longest run or more. The run count of the search is unchanged (four runs, then two to six side by
-  side). The CI run at 9232494 here (5071 s, the machine's own environment and HOME) ended with exit
-  0, the same verdicts and the same values.csv in all three configurations; its trim took 36.2
-  minutes at tt and 38.0 at ff.
+  the trim's time-out is 90 minutes in both configurations, as the others stood at 2.3 times their
+  longest run or more in that run. The run count of the search is unchanged (four runs, then two to
+  six side by side). The CI run at 9232494 here (5071 s, the machine's own environment and HOME)
+  ended with exit 0, the same verdicts and the same values.csv in all three configurations; its trim
+  took 36.2 minutes at tt and 38.0 at ff, and the function runs up to 18.5 minutes in the front
+  end's check and 22.7 in the ss_low_rc one, against their 40.
 - ``make compression-transistor`` also ran the blocker levels at code 15 and -20 C at tt, because
   ``signoff sim`` keeps a row's own values (here compression_ff_cold's) for every name that the
   command line leaves out, and the sweep would have read both sets as one curve. The target now names
